@@ -1,0 +1,217 @@
+Design review
+=============
+
+The plan's design review was held before any design work, and each of its
+nine findings changed the plan. This note keeps those findings with the check that
+covers each one. Where the check belongs to a part that is not built yet, the
+last column names that part.
+
+At present the project builds three primitives of release 0.1 (``pair``,
+``mirror`` and ``guard_ring``). They are covered by the netlister unit tests,
+by sign-off LVS of ``pair`` and ``mirror`` at two sizes each
+(``signoff run signoff/lif.toml``) and by the ``mirror_match`` bench. That bench
+drives 300 pA into the reference of the extracted NMOS and PMOS mirrors at
+every corner and prints the error of the output current against its ratio. It
+is a stretch row and gates nothing.
+
+A second review raised three cases against parts that are not built yet. They
+are listed after the findings, each with the rule that its part must keep.
+
+Findings of the plan's design review
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 12 26 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR-1 wildcard open item hides a regression
+     - Trip, kick, rest current and footprint are met while the rheobase is
+       still open. A later change drops the kick to 88 mV at ``ff_hot``. A
+       single ``lif:spec:*`` row in the open items would absorb that miss, and
+       sign-off would end ``SIGNOFF OPEN`` with exit 0 while CI stays green.
+     - Breaks sign-off, because a met row must fail CI when it regresses.
+     - The open items carry exactly one row for each open specification row
+       and each fault, and no wildcard. A row is removed in the commit that
+       meets it, and the locked list is narrowed at each review.
+     - ``signoff/pending`` holds one row per open specification row and per
+       fault, with no wildcard. The branch test (kick met and its row removed,
+       ``Cfb`` at 0.8 pF, must end ``SIGNOFF FAIL``) comes with the kick bench
+       (release 0.1).
+   * - DR-2 hold nodes charged from ``VDD`` clamp the membrane when hot
+     - At ff and 85 °C with no input, a PMOS charger from ``VDD`` (W 0.15 um,
+       L 1 um) lets the refractory node settle at 0.77 V. The reset then sinks
+       32 uA and the neuron never fires, which puts the rheobase in the
+       microamps. Gating the charger from the first inverter's output still
+       gave no spike at 0.5, 1 or 3 nA.
+     - Blocks the rheobase row at the hot corners. Loses the refractory and
+       adaptation stretch rows.
+     - The refractory and adaptation nodes are charged from ``SPIKE`` alone.
+       They discharge through a current-referenced path (a PMOS or a biased
+       device). The reset length (its width stays 2 um) and the sink gate set
+       the node capacitance, and gate tunnelling is counted in the budget. The
+       rest and rheobase benches do not force either node.
+     - Comes with the lif neuron and its rest bench (release 0.1). The rest
+       bench prints both node voltages, which must stay less than 0.1 V above
+       their rest level at ``tt_hot`` and ``ff_hot``, and a 1 nA step must give
+       two spikes within 15 ms.
+   * - DR-3 rheobase bench measures the reset current
+     - With ``VMEM`` held at the trip level (``SPIKE`` at VDD/2) the bench reads
+       1.0 uA, because the inverter chain is at mid-rail and the reset is on.
+       Only 0.8 mV lower it reads 0.22 nA.
+     - Blocks the rheobase row at every corner.
+     - The rheobase is taken as the largest DC sink current on ``VMEM`` over a
+       sweep from its rest level to the point where ``SPIKE`` first exceeds
+       0.1·VDD. Transients at 0.9 times that current (no spike) and 1.1 times
+       (a spike within 250 ms) confirm it.
+     - Comes with the rheobase bench (release 0.1). It must print 0.2 nA to
+       0.35 nA at typical, and more than 2 nA with the ``leak_widened`` fault.
+   * - DR-4 long channels and large gates raise the rest current
+     - Inverters of W 0.5 um and L 2 um draw 6.75 nA at ff and 85 °C, over the
+       5 nA row. In this kit an off NMOS leaks more as it gets longer (W 0.5 um,
+       Vgs 0, Vds 1.0 V at ff and 85 °C gives 0.72 nA at L 0.13 um and 6.4 nA
+       at L 0.5 um). A gate held at ``VDD`` also tunnels (W 2 um, L 1 um at
+       1.2 V draws 0.98 nA at tt and 27 °C and 5.3 nA at ff and 85 °C).
+     - Blocks the rest current row at ``ff_hot``.
+     - NMOS devices that are off at rest get minimum length, PMOS devices may
+       be long, and every gate at ``VDD`` at rest gets the least area that
+       works. The sizing script adds the off current and tunnelling of every
+       device at ff and 85 °C and compares the sum with 5 nA.
+     - Comes with the sizing script and the rest bench (release 0.1). The rest
+       bench on the extracted cell at ``ff_hot`` is compared with the sizing
+       script's sum.
+   * - DR-5 energy hand check cannot pass and the energy row is out of reach
+     - At 1 nA and typical the reduced cell spends 104 pJ per spike (41 pJ to
+       342 pJ over the corners), nearly all of it crowbar current in the first
+       inverter while the membrane ramps slowly. Comparing 7.2 pJ with that
+       energy within a factor of 2 fails CI. The check could not run at all if
+       sizing read a report before sign-off had produced it.
+     - Breaks CI. The 10 pJ stretch row cannot be met as planned.
+     - The 7.2 pJ is compared with ½·C·VDD², where C is the ``cap_cmim``
+       capacitance on ``VMEM`` in the extracted netlist. The energy per spike
+       gets its own hand model (crowbar charge from a DC sweep, plus Cfb·VDD,
+       plus rest current over the interval). Both comparisons run after
+       ``signoff run`` and read its ``report.json``. If three attempts miss,
+       the energy row is recorded as unmet with its analysis.
+     - Comes with the sizing script and the energy bench (release 0.1). Both
+       comparisons run on a full sign-off run, and a patch that doubles
+       ``Cmem`` must fail the ½·C·VDD² comparison.
+   * - DR-6 ABBA end dummies sit on drain diffusion
+     - With one finger per device (A B B A) and a dummy at each end, ``DA`` lies
+       next to both dummies. A dummy tied to a rail is then an off NMOS from
+       ``DA`` to that rail. LVS reports it as an extra device, and it leaks
+       about 3.9 nA into ``DA`` at ff and 85 °C.
+     - Breaks LVS of ``pair``, ``mirror`` and every cell built from them.
+     - Each device gets an even finger count (A A B B B B A A). Both ends of
+       the diffusion are then source, and the dummies are fully shorted. A
+       diffusion break before the dummy is the alternative.
+     - The ``pair`` and ``mirror`` tilers place an even finger count per
+       device, and the netlister rejects an odd count (unit tests). Sign-off
+       runs LVS of both listed sizes of ``pair`` and ``mirror``. The
+       ``mirror_match`` bench at ``ff_hot`` prints the output error against
+       10%, as a stretch row.
+   * - DR-7 a mis-sized pull-down does not stop the 6T write
+     - Pull-downs 10 um wide, or 0.15 um wide and 1, 3 or 10 um long, still
+       allow both writes at tt and 27 °C, ss at 0 and 85 °C and ff at 0 and
+       85 °C. The only failures are read upsets with the 3 um and 10 um long
+       pull-downs at ff and 85 °C. A 2 um pull-up (ten times the access
+       width) blocks the write at all five corners.
+     - Costs release 0.2, because the ``pulldown`` fault as first worded would
+       not be caught.
+     - The cell is not weakened. The ``pulldown`` patch mis-sizes the
+       pull-down so that a read upsets the bit, and states this. The write and
+       read test reads every weight, so an upset fails it. If no mis-size
+       fails at any corner, the fault stays listed as a miss with this
+       analysis. A ``pullup`` case is added beside it for the unwritable cell.
+     - Comes with the synapse cell and the ``write_read`` test (release 0.2),
+       run with each patch at every corner.
+   * - DR-8 more than 23 neurons break the MIM area rule
+     - A 9x24 array holds about 175,900 um² of MIM, above the 174,800 um² per
+       chip that MIM.gR allows. Sign-off runs the DRC deck with that rule.
+     - Costs the larger arrays after release 0.2.
+     - The compiler refuses more than 23 neurons in one layout with a clear
+       message, and the datasheet states the limit. Arrays grow in rows.
+     - Comes with the array compiler (release 0.2). Its tests build 23 and 24
+       columns, and one DRC run is made on a row of 24 neurons.
+   * - DR-9 CI does not fit 60 minutes on 2 cores at release 0.2
+     - Sign-off of ``lif`` and ``synapse_array`` on a 2-core machine is
+       estimated at 60 to 165 CPU minutes. The ``lif`` run takes 30 to 45, the
+       ``write_read`` test 7 to 8, the pull-down fault 7 to 8, two extracted
+       columns 7 to 11 (35 to 53 with all ten patterns) and array DRC, LVS and
+       PEX about 5.
+     - Breaks CI.
+     - Under ``taskset -c 0,1`` the ``lif`` run is held to 20 minutes and
+       ``synapse_array`` to 25 minutes. Every transient is bounded by a step
+       count. The two extracted columns apply their own pattern and the other
+       column's, with at least 0.1 pC per input pulse and at most five output
+       spikes. Write and read uses two short patterns over all 90 bits. Each
+       primitive is listed at the sizes that the neuron uses plus one more,
+       and CI prints the time of each check.
+     - Comes with the lif benches (release 0.1) and the ``synapse_array``
+       benches (release 0.2). Every closing note that changes a bench gives
+       the per-check times of a ``taskset -c 0,1`` run.
+
+Cases from the second review
+----------------------------
+
+None of the three cases is wrong. The off current of 40 pA per idle synapse
+in case 2 is the second review's figure and has not been measured here. The
+column bench will give it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 27 11 24 15 11
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - Case 1 rheobase holds only with an ideal bias loop
+     - The rheobase bench servos ``VBLEAK`` at each corner until a replica
+       carries 300 pA, standing in for a bias cell that no release builds. At
+       one fixed gate voltage the leak spans 3.4 pA (ss, 0 °C) to 3.9 nA
+       (ff, 85 °C), a ratio near 1150, while the row allows 100 pA to 2 nA, a
+       ratio of 20. Temperature alone at tt gives 22 pA to 1.0 nA, a ratio of
+       45. A higher gate voltage narrows the spread only slowly in
+       subthreshold. No fixed ``VBLEAK`` meets the row, and a shipped neuron
+       could not be biased to it.
+     - Breaks the rheobase row on silicon, although sign-off passes it on
+       the ideal loop.
+     - A transistor-level leak-bias cell is built in release 0.1 and listed
+       under release 0.1 in the open items. The rheobase bench drives
+       ``VBLEAK`` from that cell's extracted netlist instead of an ideal loop.
+       The rheobase row stays open until then.
+     - Comes with the leak-bias cell and the rheobase bench (release 0.1).
+     - not built yet
+   * - Case 2 idle synapses make the neuron fire
+     - At ff and 85 °C each idle synapse is taken to leak 40 pA into the
+       membrane. Nine of them give 360 pA against the 300 pA leak. The net
+       60 pA charges 11 pF (``Cmem`` plus ``Cfb``) through 0.4 V in 73 ms, and
+       the neuron fires at that interval with no input.
+     - Breaks the column at the hot corners, with spikes and no input.
+     - The total off current of a column's synapses is budgeted well below
+       the leak reference, with every weight at 1. A column bench with all
+       weights at 1 and every input idle must give no spike within 250 ms at
+       any corner, and the rheobase of the column must stay within 100 pA to
+       2 nA.
+     - Comes with the synapse column (release 0.2).
+     - not built yet
+   * - Case 3 the 6T cell is not tested with mismatch
+     - The write and read test runs 90 identical nominal cells. They check the
+       array's wiring and addressing, but on the cell's margin they tell
+       little more than a single instance. A cell that fails under mismatch at
+       one corner would pass.
+     - Hides write and read failures that silicon would show.
+     - One extracted synapse with its bit-line load runs a fixed-seed set of
+       mismatch samples at every corner with the kit's mismatch models. Each
+       sample writes and reads both values and checks the stored bit. The
+       bench states its sample count, and no sample may fail. The run must fit
+       the 25 minute ``synapse_array`` budget.
+     - Comes with the synapse cell (release 0.2).
+     - not built yet

@@ -1,0 +1,23 @@
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from sugartile.catalogue import build  # noqa: E402
+from sugartile.kit import load  # noqa: E402
+from sugartile.tiler import Tiler  # noqa: E402
+
+# klayout -rd sets these as globals of this script
+arguments = {name: globals().get(name) for name in ("cell", "kind", "params", "kit", "out")}
+if not arguments["cell"] or not arguments["out"]:
+    sys.exit("usage: klayout -zz -r scripts/tile.py -rd cell=NAME -rd out=FILE.gds [-rd kind=K -rd params=JSON]")
+kit_name = arguments["kit"] or "ihp-sg13g2"
+params = json.loads(arguments["params"]) if arguments["params"] else None
+design = build(arguments["cell"], arguments["kind"], params, kit=kit_name)
+tiler = Tiler(load(kit_name), design.name)
+design.draw(tiler)
+missing = [port for port in design.ports if port not in tiler.pins]
+if missing:
+    sys.exit(f"{design.name}: ports not labelled: {' '.join(missing)}")
+tiler.write(arguments["out"])

@@ -1,0 +1,33 @@
+from .primitives import KINDS
+
+# SIGN-OFF CELLS
+# The small sizes are the ones that the neuron's leak, its replica and its bias mirrors use.
+CELLS = {
+    "pair_n_leak": ("pair", dict(flavour="nmos", w=0.5, l=2.0, fingers=2)),
+    "pair_n_wide": ("pair", dict(flavour="nmos", w=4.0, l=0.5, fingers=4)),
+    "pair_p_leak": ("pair", dict(flavour="pmos", w=0.5, l=2.0, fingers=2)),
+    "pair_p_wide": ("pair", dict(flavour="pmos", w=4.0, l=0.5, fingers=4)),
+    "mirror_n_bias": ("mirror", dict(flavour="nmos", w=0.5, l=2.0, fingers=2, ratios=[1])),
+    "mirror_n_ratio": ("mirror", dict(flavour="nmos", w=1.0, l=1.0, fingers=2, ratios=[2, 4])),
+    "mirror_p_bias": ("mirror", dict(flavour="pmos", w=0.5, l=2.0, fingers=2, ratios=[1])),
+    "mirror_p_ratio": ("mirror", dict(flavour="pmos", w=1.0, l=1.0, fingers=2, ratios=[2, 4])),
+    "guard_ring_n": ("guard_ring", dict(flavour="nmos", width=2.0, height=2.0,
+                                        guarded=dict(w=2.0, l=0.13, fingers=2))),
+    "guard_ring_n_wide": ("guard_ring", dict(flavour="nmos", width=12.0, height=6.0,
+                                             guarded=dict(w=4.0, l=1.0, fingers=4))),
+    "guard_ring_p": ("guard_ring", dict(flavour="pmos", width=2.0, height=2.0,
+                                        guarded=dict(w=2.0, l=0.13, fingers=2))),
+    "guard_ring_p_wide": ("guard_ring", dict(flavour="pmos", width=12.0, height=6.0,
+                                             guarded=dict(w=4.0, l=1.0, fingers=4))),
+}
+
+
+def build(name, kind=None, params=None, kit="ihp-sg13g2"):
+    """The cell of that name from the catalogue, or one made from a kind and its parameters."""
+    if kind is None:
+        if name not in CELLS:
+            raise KeyError(f"no cell named {name} in the catalogue")
+        kind, params = CELLS[name]
+    if kind not in KINDS:
+        raise KeyError(f"no cell kind {kind}")
+    return KINDS[kind](name, kit=kit, **params)

@@ -1,0 +1,2 @@
+class DesignError(ValueError):
+    """A parameter or kit setting that no cell can be built from."""
