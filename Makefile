@@ -8,6 +8,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all views signoff check test clean
+.DELETE_ON_ERROR:
 all: signoff
 
 views: $(SPICE) $(GDS)

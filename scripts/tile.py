@@ -8,10 +8,18 @@ from sugartile.catalogue import build  # noqa: E402
 from sugartile.kit import load  # noqa: E402
 from sugartile.tiler import Tiler  # noqa: E402
 
+
+
+def stop(message):
+    # KLayout drops the text of sys.exit("...") and returns 0, so print it and exit with a number.
+    print(message, file=sys.stderr)
+    sys.exit(1)
+
+
 # klayout -rd sets these as globals of this script
 arguments = {name: globals().get(name) for name in ("cell", "kind", "params", "kit", "out")}
 if not arguments["cell"] or not arguments["out"]:
-    sys.exit("usage: klayout -zz -r scripts/tile.py -rd cell=NAME -rd out=FILE.gds [-rd kind=K -rd params=JSON]")
+    stop("usage: klayout -zz -r scripts/tile.py -rd cell=NAME -rd out=FILE.gds [-rd kind=K -rd params=JSON]")
 kit_name = arguments["kit"] or "ihp-sg13g2"
 params = json.loads(arguments["params"]) if arguments["params"] else None
 design = build(arguments["cell"], arguments["kind"], params, kit=kit_name)
@@ -19,5 +27,5 @@ tiler = Tiler(load(kit_name), design.name)
 design.draw(tiler)
 missing = [port for port in design.ports if port not in tiler.pins]
 if missing:
-    sys.exit(f"{design.name}: ports not labelled: {' '.join(missing)}")
+    stop(f"{design.name}: ports not labelled: {' '.join(missing)}")
 tiler.write(arguments["out"])

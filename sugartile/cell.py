@@ -107,6 +107,8 @@ class Cell:
                    "-rd", f"kit={self.kit_name}", "-rd", f"params={json.dumps(self.params)}", "-rd", f"out={path}"]
         try:
             result = subprocess.run(command, env=environment, capture_output=True, text=True)
+        except OSError as error:
+            raise DesignError(f"cannot run {klayout}: {error}") from error
         finally:
             shutil.rmtree(scratch, ignore_errors=True)
         if result.returncode != 0 or not os.path.isfile(path):

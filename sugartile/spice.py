@@ -8,7 +8,7 @@ _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
 def number(value):
-    """Format a size in um for SPICE, on the 5 nm grid."""
+    """Format a size in um for SPICE, to the nearest nm."""
     return f"{round(value * 1000) / 1000:g}u"
 
 

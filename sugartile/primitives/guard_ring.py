@@ -5,6 +5,9 @@ from ..tiler import Box, snap_up
 from .row import Row, arrange, strip_nets
 
 TAPS = {"nmos": "ptap1", "pmos": "ntap1"}
+# Magic reads a parasitic pnpMPA where the p+ devices' pSD comes within 50 nm of the n+ ring
+# (clean from 70 nm in our runs), so the pSD keeps 100 nm from it.
+PMOS_PSD_ROOM = 100
 
 
 def tap_offset(length, kit):
@@ -50,6 +53,9 @@ class Ring:
         self.inner = Box(left, bottom, left + width, bottom + height)
         self.outer = self.inner.grown(self.thickness)
 
+    def metal_inset(self):
+        return metal_inset(self.thickness, self.tiler.kit)
+
     def draw(self, label=None):
         tiler, inner, outer, t = self.tiler, self.inner, self.outer, self.thickness
         tap = TAPS[self.flavour]
@@ -63,25 +69,43 @@ class Ring:
             if len(active) != 1 or active[0].width != side.width or active[0].height != side.height:
                 raise DesignError(f"{tap} PCell did not draw {side.width} x {side.height} nm")
             tiler.place(cell, side.left, side.bottom)
+        # Metal1 stops at the inner contacts, which leaves the devices more room under the wide-line rule.
+        inset = self.metal_inset()
+        for side in (Box(outer.left, outer.bottom, outer.right, inner.bottom - inset),
+                     Box(outer.left, inner.top + inset, outer.right, outer.top),
+                     Box(outer.left, outer.bottom, inner.left - inset, outer.top),
+                     Box(inner.right + inset, outer.bottom, outer.right, outer.top)):
             tiler.rect("Metal1", side)
         if self.flavour == "pmos":
             tiler.rect("NWell", outer.grown(tiler.kit.nm("NW_e")))
         if label:
-            tiler.pin(label, "Metal1", sides[0])
+            tiler.pin(label, "Metal1", Box(outer.left, outer.bottom, outer.right, inner.bottom - inset))
         return self
 
 
+def metal_inset(thickness, kit):
+    """How far the ring's Metal1 stays back from its inner edge: the tap PCell's own Metal1 ends M1_c1 past its contacts."""
+    return tap_offset(thickness, kit) - kit.nm("M1_c1")
+
+
 def ring_clearance(kit, flavour):
-    """Room between the devices and their wiring and the ring's inner edge."""
-    if flavour == "nmos":
-        return max(kit.nm("Act_b"), kit.nm("M1_e"))
-    # The n+ ring's nBuLay reaches NW_e inside the ring and must keep NBL_f from the p+ devices.
-    return max(kit.nm("NBL_f") + kit.nm("NW_e"), kit.nm("M1_e"))
+    """Least room, layer by layer, from what the ring guards to the ring's inner edge."""
+    metal = kit.nm("M1_e") - metal_inset(tap_width(flavour, kit), kit)
+    room = {"Activ": kit.nm("Act_b"), "GatPoly": kit.nm("Gat_d"), "Cont": kit.nm("Cnt_e"), "Metal1": metal}
+    if flavour == "pmos":
+        room["pSD"] = PMOS_PSD_ROOM
+    return room
 
 
 def enclose(tiler, flavour, label, least=None):
-    """Puts a body ring around everything drawn so far, at least as large as least, and labels it."""
-    inner = tiler.extent().grown(ring_clearance(tiler.kit, flavour))
+    """Puts a body ring around everything drawn so far, at least as large as least, and labels it.
+
+    Metal2 and Metal3 may run over the ring, so only the layers that meet it set its size.
+    """
+    inner = None
+    for layer, room in ring_clearance(tiler.kit, flavour).items():
+        box = tiler.extent([layer]).grown(room)
+        inner = box if inner is None else inner.union(box)
     if least is not None:
         inner = inner.union(Box(inner.centre_x - least.width // 2, inner.centre_y - least.height // 2,
                                 inner.centre_x + least.width // 2, inner.centre_y + least.height // 2))

@@ -6,7 +6,12 @@ from .row import Row, arrange, strip_nets
 
 
 class Pair(Cell):
-    """Two matched devices on one diffusion, A A B B B B A A, with a dummy finger at each end."""
+    """Two matched devices on one diffusion with a dummy finger at each end.
+
+    Fingers go in pairs that share a drain, so both ends of the row are source. From four
+    fingers each the pairs are placed about a common centre (A A B B B B A A); with two
+    fingers each the row is A A B B.
+    """
 
     kind = "pair"
     ports = ("DA", "DB", "GA", "GB", "S", "B")

@@ -135,7 +135,9 @@ class Row:
         # STRIPS TO METAL3
         via_y = (strips[1].bottom + strips[1].top) // 2
         bus_pitch = kit.nm("Mn_a") + kit.nm("Mn_b")
-        bus_y = {net: via_y + (index + 1) * bus_pitch for index, net in enumerate(bus_nets)}
+        # Buses alternate above and below the vias, which keeps the row short.
+        bus_y = {net: via_y + (index // 2 + 1) * bus_pitch * (-1 if index % 2 else 1)
+                 for index, net in enumerate(bus_nets)}
         metal_half = kit.nm("Mn_a") // 2
         via_reach = kit.nm("Vn_a") // 2 + kit.nm("Mn_c1")
         least_length = snap_up(kit.rule("Mn_d") * 1e6 / kit.nm("Mn_a"), 10)
@@ -145,8 +147,13 @@ class Row:
                 continue
             tiler.via(1, strip.centre_x, via_y, horizontal_above=False)
             tiler.via(2, strip.centre_x, bus_y[net], horizontal_below=False, horizontal_above=True)
-            top = bus_y[net] + via_reach
-            bottom = min(via_y - via_reach, top - least_length)
+            top = max(via_y, bus_y[net]) + via_reach
+            bottom = min(via_y, bus_y[net]) - via_reach
+            if top - bottom < least_length:
+                if bus_y[net] > via_y:
+                    bottom = top - least_length
+                else:
+                    top = bottom + least_length
             tiler.rect("Metal2", Box(strip.centre_x - metal_half, bottom, strip.centre_x + metal_half, top))
             reach.setdefault(net, []).append(strip.centre_x)
         for net, xs in reach.items():

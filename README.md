@@ -1,0 +1,46 @@
+# sugartile
+
+`sugartile` is a Python library that designs silicon neurons and their synapse columns on IHP SG13G2 at 1.2 V. It uses three devices only (`sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim`) with the kit's `ptap1` and `ntap1` ties. Each cell is described once, and from that description the library writes its SPICE netlist and tiles its GDS. Device geometry comes from the kit's SG13_dev PCells, run inside `klayout -zz -r scripts/tile.py`. The tiler places them and draws the wiring, vias, wells, rings and port labels between them.
+
+Release 0.1 is five primitives and an Axon-Hillock LIF neuron. The primitives built so far are `pair`, `mirror` and `guard_ring`.
+
+## Use
+
+```python
+import sugartile
+
+pair = sugartile.Pair("my_pair", flavour="nmos", w=4.0, l=0.5, fingers=4)
+pair.write_spice("build/spice/my_pair.spice")
+pair.write_gds("build/gds/my_pair.gds")
+
+mirror = sugartile.Mirror("my_mirror", flavour="pmos", w=1.0, l=1.0, fingers=2, ratios=[2, 4])
+print(mirror.spice())
+```
+
+Sizes are in um. `w` is the total width of one device and `fingers` its finger count, which must be even so that both ends of the row are source. A bad parameter raises `sugartile.DesignError` before any file is written.
+
+| cell | parameters | ports |
+|---|---|---|
+| `Pair` | `flavour`, `w`, `l`, `fingers` | `DA DB GA GB S B` |
+| `Mirror` | `flavour`, `w`, `l`, `fingers` of the reference, `ratios` of the outputs | `IREF OUT [OUT2 ...] S B` |
+| `GuardRing` | `flavour`, `width`, `height` of the guarded region, optional `guarded` device (`w`, `l`, `fingers`) | `RING`, with `D G S` for a guarded device |
+
+The pair and the mirror take their body tie from a guard ring around them, so `B` is the ring.
+
+## Build and check
+
+```
+make          # netlists and GDS of every catalogue cell into build/, then the sign-off run
+make check    # unit tests and the whole sign-off run
+```
+
+`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. The sign-off cells are listed in `sugartile/catalogue.py` and in `signoff/lif.toml`.
+
+## Tools
+
+The project needs KLayout, Magic, Netgen, ngspice and the machine's sign-off command `signoff`. `signoff run signoff/lif.toml` runs the kit's DRC deck, LVS, RC extraction and our benches at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows of `signoff/pending` stay open, the last line is `SIGNOFF OPEN`.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
+- `doc/mirror_match.md`: the mirrors at 300 pA over the corners.
