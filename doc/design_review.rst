@@ -8,7 +8,7 @@ last column names that part.
 
 At present the project builds three primitives of release 0.1 (``pair``,
 ``mirror`` and ``guard_ring``). They are covered by the netlister unit tests,
-by sign-off LVS of ``pair`` and ``mirror`` at two sizes each
+by sign-off DRC, LVS and extraction of each at two sizes per flavour
 (``signoff run signoff/lif.toml``) and by the ``mirror_match`` bench. That bench
 drives 300 pA into the reference of the extracted NMOS and PMOS mirrors at
 every corner and prints the error of the output current against its ratio. It
@@ -113,7 +113,10 @@ Findings of the plan's design review
        device, and the netlister rejects an odd count (unit tests). Sign-off
        runs LVS of both listed sizes of ``pair`` and ``mirror``. The
        ``mirror_match`` bench at ``ff_hot`` prints the output error against
-       10%, as a stretch row.
+       10%, as a stretch row. The dummies pass LVS, but the 10% is missed: the
+       PMOS bias mirror gives 16.7% at ``ff_hot`` and the NMOS mirrors miss at
+       every corner, from drain-induced barrier lowering and from off current
+       near or above 300 pA at the hot corners (``doc/mirror_match.md``).
    * - DR-7 a mis-sized pull-down does not stop the 6T write
      - Pull-downs 10 um wide, or 0.15 um wide and 1, 3 or 10 um long, still
        allow both writes at tt and 27 °C, ss at 0 and 85 °C and ff at 0 and
@@ -183,8 +186,9 @@ column bench will give it.
        could not be biased to it.
      - Breaks the rheobase row on silicon, although sign-off passes it on
        the ideal loop.
-     - A transistor-level leak-bias cell is built in release 0.1 and listed
-       under release 0.1 in the open items. The rheobase bench drives
+     - A transistor-level leak-bias cell is built in release 0.1. The open
+       items name it in the locked rows ``release-0.1:cell:lif`` and
+       ``lif:spec:rheobase``, because the project may not add rows of its own. The rheobase bench drives
        ``VBLEAK`` from that cell's extracted netlist instead of an ideal loop.
        The rheobase row stays open until then.
      - Comes with the leak-bias cell and the rheobase bench (release 0.1).
@@ -199,7 +203,7 @@ column bench will give it.
        the leak reference, with every weight at 1. A column bench with all
        weights at 1 and every input idle must give no spike within 250 ms at
        any corner, and the rheobase of the column must stay within 100 pA to
-       2 nA.
+       2 nA. The locked row ``release-0.2:cell:column`` names that bench.
      - Comes with the synapse column (release 0.2).
      - not built yet
    * - Case 3 the 6T cell is not tested with mismatch
@@ -212,6 +216,7 @@ column bench will give it.
        mismatch samples at every corner with the kit's mismatch models. Each
        sample writes and reads both values and checks the stored bit. The
        bench states its sample count, and no sample may fail. The run must fit
-       the 25 minute ``synapse_array`` budget.
+       the 25 minute ``synapse_array`` budget. The locked row
+       ``release-0.2:cell:synapse`` names that bench.
      - Comes with the synapse cell (release 0.2).
      - not built yet

@@ -11,13 +11,13 @@ CELLS = {
     "mirror_n_ratio": ("mirror", dict(flavour="nmos", w=1.0, l=1.0, fingers=2, ratios=[2, 4])),
     "mirror_p_bias": ("mirror", dict(flavour="pmos", w=0.5, l=2.0, fingers=2, ratios=[1])),
     "mirror_p_ratio": ("mirror", dict(flavour="pmos", w=1.0, l=1.0, fingers=2, ratios=[2, 4])),
-    "guard_ring_n": ("guard_ring", dict(flavour="nmos", width=2.0, height=2.0,
+    "guard_ring_n": ("guard_ring", dict(flavour="nmos", width=0.78, height=0.78,
                                         guarded=dict(w=2.0, l=0.13, fingers=2))),
-    "guard_ring_n_wide": ("guard_ring", dict(flavour="nmos", width=12.0, height=6.0,
+    "guard_ring_n_wide": ("guard_ring", dict(flavour="nmos", width=0.78, height=0.78,
                                              guarded=dict(w=4.0, l=1.0, fingers=4))),
-    "guard_ring_p": ("guard_ring", dict(flavour="pmos", width=2.0, height=2.0,
+    "guard_ring_p": ("guard_ring", dict(flavour="pmos", width=1.98, height=1.98,
                                         guarded=dict(w=2.0, l=0.13, fingers=2))),
-    "guard_ring_p_wide": ("guard_ring", dict(flavour="pmos", width=12.0, height=6.0,
+    "guard_ring_p_wide": ("guard_ring", dict(flavour="pmos", width=1.98, height=1.98,
                                              guarded=dict(w=4.0, l=1.0, fingers=4))),
 }
 

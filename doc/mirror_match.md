@@ -106,4 +106,21 @@ Two effects add up.
 - At `tt_hot` the PMOS ratio reference leaks 50.2 pA and its mirror misses at 10.5%, while the bias reference leaks 13.7 pA and meets at 1.81%.
 - The NMOS references leak 212 pA to 10.4 nA at the hot corners, near or above the 300 pA they are fed. At `ff_hot` they settle at 1.8 mV and 1.4 mV, and each output carries about its own off current (`mirror_n_bias` 7116 pA against 6785 pA off).
 
-With these sizes a 300 pA mirror can be built only in PMOS, and not for `ff_hot`. A longer NMOS reference does not help, because in this kit an off NMOS leaks more as it gets longer (DR-4). The stretch rows stay missed until the bias currents or the mirror sizes change.
+## NMOS sizing study
+
+To find out whether another NMOS size would mirror 300 pA, `benches/mirror_sizing.sh RUN_FOLDER` runs `benches/mirror_sizing.sp` on the schematic at every corner. It sweeps the finger width (0.15, 0.25, 0.5 and 1 um, two fingers per device) and the length (0.13 um to 10 um), with the output at 0.6 V as in the bench. For each size it also prints the current of a second output at 0.15 V, the off current at zero gate drive, and the error of a copy whose output drain is held at the reference's own voltage. The figures below come from that deck. The best sizes near the minimum length come from two more runs of the same deck with finer `set fingers` and `set lengths` lists.
+
+| Size (finger x L, um) | typical | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| 0.19 x 0.13 (least worst case) | 64.3 | 57.3 | 89.1 | 38.5 | 58.4 | 75.7 | 236.3 |
+| 0.15 x 0.13 | 54.7 | 48.4 | 80.1 | 32.2 | 49.9 | 65.5 | 276.7 |
+| 0.15 x 10 | 19.7 | 9.9 | 163.5 | 7.8 | 25.8 | 55.5 | 1042.2 |
+| 0.25 x 2 (`mirror_n_bias`) | 58.9 | 35.6 | 431.1 | 29.0 | 90.3 | 101.1 | 2271.9 |
+
+No NMOS size reaches 10% at any hot corner, and only 0.15 x 10 reaches it at the two cold corners.
+
+- At `ff_hot` the quietest size on the grid still carries 567 pA with its gate on its source, so no NMOS output can carry less than about 1.9 times the reference.
+- Short devices leak least but gain 1.5 to 1.8 times from 0.15 V to 0.6 V of drain. Long devices gain only about 1.07 times, but they leak 3.1 nA at `ff_hot`.
+- With the output drain held at the reference's voltage, every size matches within 0.03% at every corner, `ff_hot` included. The leakage therefore does not unbalance the devices by itself. It drives the diode below a few kT/q, and the drain voltage difference does the rest.
+
+A 300 pA NMOS bias therefore needs its output drain held near the reference's voltage (a cascode, or the replica loop that the neuron's leak bias needs anyway), or the bias must be taken from PMOS. The stretch rows stay missed until the bias currents or the mirror sizes change.
