@@ -22,6 +22,10 @@ CELLS = {
 }
 
 
+# CELLS WHOSE DEVICES SIT IN A GUARD RING
+RINGED = {name for name, (kind, _) in CELLS.items() if kind in ("pair", "mirror", "guard_ring")}
+
+
 def build(name, kind=None, params=None, kit="ihp-sg13g2"):
     """The cell of that name from the catalogue, or one made from a kind and its parameters."""
     if kind is None:
