@@ -1,3 +1,3 @@
 from .catalogue import CELLS, build
 from .errors import DesignError
-from .primitives import GuardRing, Mirror, Pair
+from .primitives import CmimOverPair, CmimPlate, GuardRing, Mirror, Pair, StrapRow

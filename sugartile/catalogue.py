@@ -19,11 +19,19 @@ CELLS = {
                                         guarded=dict(w=2.0, l=0.13, fingers=2))),
     "guard_ring_p_wide": ("guard_ring", dict(flavour="pmos", width=1.98, height=1.98,
                                              guarded=dict(w=4.0, l=1.0, fingers=4))),
+    "cmim_plate_cfb": ("cmim_plate", dict(width=27.0, height=27.0)),
+    "cmim_plate_cmem": ("cmim_plate", dict(width=117.2, height=58.9, columns=2)),
+    "cmim_over_pair": ("cmim_over_pair", dict(pair=dict(flavour="nmos", w=4.0, l=0.5, fingers=4),
+                                              width=11.2, height=3.6, columns=2)),
+    "strap_row_n": ("strap_row", dict(flavour="nmos", length=2.0, served=dict(w=2.0, l=0.13, fingers=2))),
+    "strap_row_n_long": ("strap_row", dict(flavour="nmos", length=20.0, served=dict(w=4.0, l=1.0, fingers=4))),
+    "strap_row_p": ("strap_row", dict(flavour="pmos", length=2.0, served=dict(w=2.0, l=0.13, fingers=2))),
+    "strap_row_p_long": ("strap_row", dict(flavour="pmos", length=20.0, served=dict(w=4.0, l=1.0, fingers=4))),
 }
 
 
 # CELLS WHOSE DEVICES SIT IN A GUARD RING
-RINGED = {name for name, (kind, _) in CELLS.items() if kind in ("pair", "mirror", "guard_ring")}
+RINGED = {name for name, (kind, _) in CELLS.items() if kind in ("pair", "mirror", "guard_ring", "cmim_over_pair")}
 
 
 def build(name, kind=None, params=None, kit="ihp-sg13g2"):
