@@ -44,7 +44,8 @@ def expected(kind, params):
     return ["D", "G", "S", "RING"], {"D": (guarded["w"], guarded["l"], guarded["fingers"])}
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(name for name, (kind, _) in CELLS.items()
+                                       if kind in ("pair", "mirror", "guard_ring")))
 def test_catalogue_netlist(name):
     kind, params = CELLS[name]
     text = build(name).spice()

@@ -2,7 +2,7 @@
 
 `sugartile` is a Python library that designs silicon neurons and their synapse columns on IHP SG13G2 at 1.2 V. It uses three devices only (`sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim`) with the kit's `ptap1` and `ntap1` ties. Each cell is described once, and from that description the library writes its SPICE netlist and tiles its GDS. Device geometry comes from the kit's SG13_dev PCells, run inside `klayout -zz -r scripts/tile.py`. The tiler places them and draws the wiring, vias, wells, rings and port labels between them.
 
-Release 0.1 is five primitives and an Axon-Hillock LIF neuron. The primitives built so far are `pair`, `mirror` and `guard_ring`.
+Release 0.1 is five primitives and an Axon-Hillock LIF neuron. The five primitives (`pair`, `mirror`, `guard_ring`, `cmim_plate` and `strap_row`) are built, and the neuron is not yet.
 
 ## Use
 
@@ -24,8 +24,10 @@ Sizes are in um. `w` is the total width of one device and `fingers` its finger c
 | `Pair` | `flavour`, `w`, `l`, `fingers` | `DA DB GA GB S B` |
 | `Mirror` | `flavour`, `w`, `l`, `fingers` of the reference, `ratios` of the outputs | `IREF OUT [OUT2 ...] S B` |
 | `GuardRing` | `flavour`, `width`, `height` of the guarded region, optional `guarded` device (`w`, `l`, `fingers`) | `RING`, with `D G S` for a guarded device |
+| `CmimPlate` | `width`, `height` of the area on Metal5, `columns`, `rows` of equal plates | `TOP BOT` |
+| `StrapRow` | `flavour`, `length`, optional `served` device beside it (`w`, `l`, `fingers`) | `STRAP`, with `D G S` for a served device |
 
-The pair and the mirror take their body tie from a guard ring around them, so `B` is the ring.
+The pair and the mirror take their body tie from a guard ring around them, so `B` is the ring. The plates leave everything under Metal5 free, so devices and their wiring on Metal1 to Metal4 can sit below them (the sign-off cell `cmim_over_pair` is a pair under two plates). A plate is at most 8 pF, which at 1.5 fF/um2 binds before the kit's 5625 um2 plate area.
 
 ## Build and check
 
