@@ -3,11 +3,15 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := $(shell $(PYTHON) -c "from sugartile.catalogue import CELLS; print(' '.join(CELLS))")
-SOURCES := $(wildcard sugartile/*.py sugartile/*/*.py) scripts/tile.py
+SOURCES := $(wildcard sugartile/*.py sugartile/primitives/*.py) scripts/tile.py
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
+RINGED := $(shell $(PYTHON) -c "from sugartile.catalogue import RINGED; print(' '.join(sorted(RINGED)))")
+# The MIM plate cells draw no Activ, which the latch-up check refuses, so it reads only the cells
+# whose netlists hold a transistor.
+TRANSISTOR_CELLS := $(shell $(PYTHON) -c "from sugartile.catalogue import TRANSISTOR_CELLS; print(' '.join(sorted(TRANSISTOR_CELLS)))")
 
-.PHONY: all views signoff check test clean
+.PHONY: all views signoff check test layout-checks clean
 .DELETE_ON_ERROR:
 all: signoff
 
@@ -25,10 +29,21 @@ build/gds/%.gds: $(SOURCES)
 signoff: views
 	signoff run signoff/lif.toml
 
+# Each check prints one margin line per cell. All three run before the target fails.
+layout-checks: views
+	@status=0; \
+	echo "== guard rings"; \
+	$(PYTHON) -m sugartile.checks ring $(RINGED:%=build/gds/%.gds) || status=$$?; \
+	echo "== LU.b tie distance"; \
+	$(PYTHON) -m sugartile.checks latchup $(TRANSISTOR_CELLS:%=build/gds/%.gds) || status=$$?; \
+	echo "== wide-line spacing"; \
+	$(PYTHON) -m sugartile.checks spacing $(GDS) || status=$$?; \
+	exit $$status
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test signoff
+check: test layout-checks signoff
 
 clean:
 	rm -rf build spec

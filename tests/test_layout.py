@@ -9,7 +9,7 @@ from sugartile import CELLS, DesignError, build
 from sugartile import kit as kits
 from sugartile.cell import TILE_SCRIPT
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 
 def labels(layout, top, kit):
