@@ -34,7 +34,7 @@ The figures below were printed by `make layout-checks` on the cells built from t
 | `strap_row_p` | strap, no ring | no N+ | | none within 2 times the rule | |
 | `strap_row_p_long` | strap, no ring | no N+ | | 0.220 (Metal1) | 0.000 |
 
-The spacing margins of zero are intended. The rings and straps keep their Metal1 back to their inner contacts, and the tiler places the devices' wiring exactly M1_e (0.22 um) from that wide Metal1, which is the least that the rule allows. The kit's own DRC deck, run by sign-off, passes the same places. The 0.23 um gaps on the p+ rings come from the 5 nm grid.
+The spacing margins of zero are intended. The rings and straps keep their Metal1 back to their inner contacts, and the tiler places the devices' wiring exactly M1_e (0.22 um) from that wide Metal1, which is the least that the rule allows. The kit's own DRC deck, run by sign-off, passes the same places. The ring sides are lengthened where needed so that the tap PCells keep their contact spacing at the corners, which leaves the n-channel cells 0.23 um.
 
 The latch-up check does not read the two plate cells, because they draw no Activ, and it refuses a cell without that layer. The ring check reads only the ringed cells (`RINGED` in the catalogue). A strap row serves its device from one side, as the neuron's edge strap will, so it is not ringed.
 
