@@ -112,6 +112,26 @@ def enclose(tiler, flavour, label, least=None):
     return Ring(tiler, flavour, inner).draw(label=label)
 
 
+def lone_device(cell, spec, what):
+    """Width, length and fingers of the one device that a ring or strap cell holds."""
+    if not isinstance(spec, dict) or set(spec) - {"w", "l", "fingers"}:
+        raise DesignError(f"{what} must give w, l and fingers of one device, not {spec!r}")
+    fingers = count(spec.get("fingers", 2), f"fingers of the {what} device", even=True, least=2)
+    width, length = cell.mos_size(cell.flavour, spec.get("w"), spec.get("l"), fingers)
+    return width, length, fingers
+
+
+def draw_lone_device(tiler, flavour, width, length, fingers):
+    """Draws that device as one row at the origin, with its D, G and S labelled."""
+    sequence = arrange({"M": fingers // 2})
+    row = Row(tiler, flavour, width / fingers, length, sequence, {"M": "G"},
+              strip_nets(sequence, "S", {"M": "D"}), top_gates=["G"]).draw(0, 0, ["S", "D"])
+    tiler.pin("G", "Metal1", row.gate_buses["G"])
+    for net in ("D", "S"):
+        tiler.pin(net, "Metal3", row.buses[net])
+    return row
+
+
 class GuardRing(Cell):
     """A closed substrate (nmos) or well (pmos) tie ring, around one guarded device when one is given."""
 
@@ -137,16 +157,13 @@ class GuardRing(Cell):
         self.guarded = params.get("guarded")
         self.ports = ("RING",)
         if self.guarded is not None:
-            if not isinstance(self.guarded, dict) or set(self.guarded) - {"w", "l", "fingers"}:
-                raise DesignError(f"guarded must give w, l and fingers of one device, not {self.guarded!r}")
-            self.fingers = count(self.guarded.get("fingers", 2), "fingers of the guarded device", even=True, least=2)
-            self.w, self.l = self.mos_size(self.flavour, self.guarded.get("w"), self.guarded.get("l"), self.fingers)
+            self.device = lone_device(self, self.guarded, "guarded")
             self.ports = ("D", "G", "S", "RING")
 
     def subckts(self):
         top = spice.Subckt(self.name, self.ports)
         if self.guarded is not None:
-            top.mos("M1", self.flavour, "D", "G", "S", "RING", self.w, self.l, self.fingers)
+            top.mos("M1", self.flavour, "D", "G", "S", "RING", *self.device)
         return [top]
 
     def draw(self, tiler):
@@ -154,10 +171,5 @@ class GuardRing(Cell):
         if self.guarded is None:
             Ring(tiler, self.flavour, least).draw(label="RING")
             return
-        sequence = arrange({"M": self.fingers // 2})
-        row = Row(tiler, self.flavour, self.w / self.fingers, self.l, sequence, {"M": "G"},
-                  strip_nets(sequence, "S", {"M": "D"}), top_gates=["G"]).draw(0, 0, ["S", "D"])
-        tiler.pin("G", "Metal1", row.gate_buses["G"])
-        for net in ("D", "S"):
-            tiler.pin(net, "Metal3", row.buses[net])
+        draw_lone_device(tiler, self.flavour, *self.device)
         enclose(tiler, self.flavour, "RING", least)

@@ -1,9 +1,8 @@
 from .. import spice
-from ..cell import Cell, count, size
+from ..cell import Cell, size
 from ..errors import DesignError
 from ..tiler import Box
-from .guard_ring import TAPS, metal_inset, ring_clearance, tap_width
-from .row import Row, arrange, strip_nets
+from .guard_ring import TAPS, draw_lone_device, lone_device, metal_inset, ring_clearance, tap_width
 
 
 class StrapRow(Cell):
@@ -26,16 +25,13 @@ class StrapRow(Cell):
         self.served = params.get("served")
         self.ports = ("STRAP",)
         if self.served is not None:
-            if not isinstance(self.served, dict) or set(self.served) - {"w", "l", "fingers"}:
-                raise DesignError(f"served must give w, l and fingers of one device, not {self.served!r}")
-            self.fingers = count(self.served.get("fingers", 2), "fingers of the served device", even=True, least=2)
-            self.w, self.l = self.mos_size(self.flavour, self.served.get("w"), self.served.get("l"), self.fingers)
+            self.device = lone_device(self, self.served, "served")
             self.ports = ("D", "G", "S", "STRAP")
 
     def subckts(self):
         top = spice.Subckt(self.name, self.ports)
         if self.served is not None:
-            top.mos("M1", self.flavour, "D", "G", "S", "STRAP", self.w, self.l, self.fingers)
+            top.mos("M1", self.flavour, "D", "G", "S", "STRAP", *self.device)
         return [top]
 
     def draw(self, tiler):
@@ -44,12 +40,7 @@ class StrapRow(Cell):
         length = round(self.length * 1000)
         top, left = 0, 0
         if self.served is not None:
-            sequence = arrange({"M": self.fingers // 2})
-            row = Row(tiler, self.flavour, self.w / self.fingers, self.l, sequence, {"M": "G"},
-                      strip_nets(sequence, "S", {"M": "D"}), top_gates=["G"]).draw(0, 0, ["S", "D"])
-            tiler.pin("G", "Metal1", row.gate_buses["G"])
-            for net in ("D", "S"):
-                tiler.pin(net, "Metal3", row.buses[net])
+            draw_lone_device(tiler, self.flavour, *self.device)
             top = min(tiler.extent([layer]).bottom - room
                       for layer, room in ring_clearance(kit, self.flavour).items())
             content = tiler.extent()
