@@ -3,8 +3,9 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := $(shell $(PYTHON) -c "from sugartile.catalogue import CELLS; print(' '.join(CELLS))")
-SOURCES := $(wildcard sugartile/*.py sugartile/primitives/*.py) scripts/tile.py
-SPICE := $(CELLS:%=build/spice/%.spice)
+SCHEMATIC_ONLY := $(shell $(PYTHON) -c "from sugartile.catalogue import SCHEMATIC_ONLY; print(' '.join(SCHEMATIC_ONLY))")
+SOURCES := $(wildcard sugartile/*.py sugartile/primitives/*.py sugartile/neuron/*) scripts/tile.py
+SPICE := $(CELLS:%=build/spice/%.spice) $(SCHEMATIC_ONLY:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 RINGED := $(shell $(PYTHON) -c "from sugartile.catalogue import RINGED; print(' '.join(sorted(RINGED)))")
 # The MIM plate cells draw no Activ, which the latch-up check refuses, so it reads only the cells

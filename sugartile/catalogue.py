@@ -1,3 +1,4 @@
+from .neuron import Lif
 from .primitives import KINDS
 
 # SIGN-OFF CELLS
@@ -30,6 +31,10 @@ CELLS = {
 }
 
 
+# CELLS HELD ON THE SCHEMATIC
+# Their netlists are built and simulated, and their layouts are not drawn yet.
+SCHEMATIC_ONLY = {"lif": ("lif", {})}
+
 # CELLS WITH TRANSISTORS
 TRANSISTOR_CELLS = {name for name, (kind, _) in CELLS.items() if kind != "cmim_plate"}
 
@@ -39,10 +44,11 @@ RINGED = {name for name, (kind, _) in CELLS.items() if kind in ("pair", "mirror"
 
 def build(name, kind=None, params=None, kit="ihp-sg13g2"):
     """The cell of that name from the catalogue, or one made from a kind and its parameters."""
+    kinds = dict(KINDS, lif=Lif)
     if kind is None:
-        if name not in CELLS:
+        if name not in CELLS and name not in SCHEMATIC_ONLY:
             raise KeyError(f"no cell named {name} in the catalogue")
-        kind, params = CELLS[name]
-    if kind not in KINDS:
+        kind, params = CELLS.get(name) or SCHEMATIC_ONLY[name]
+    if kind not in kinds:
         raise KeyError(f"no cell kind {kind}")
-    return KINDS[kind](name, kit=kit, **params)
+    return kinds[kind](name, kit=kit, **params)

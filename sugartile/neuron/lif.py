@@ -1,0 +1,107 @@
+import json
+import math
+import os
+
+from .. import spice
+from ..cell import Cell, count, size
+from ..errors import DesignError
+from ..primitives.cmim_plate import least_side, plate_capacitance
+
+PARAMETERS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "lif.json")
+
+# CONNECTIONS
+# Every NMOS that touches the membrane or the first inverter returns to VREST, so that its gate
+# sits below its source when it is off.
+TOPOLOGY = {
+    "leak": ("IIN", "VBLEAK", "VREST", "VSS"),
+    "inv1_n": ("fire_n", "IIN", "VREST", "VSS"),
+    "inv1_p": ("fire_n", "IIN", "VDD", "VDD"),
+    "inv2_n": ("SPIKE", "fire_n", "VSS", "VSS"),
+    "inv2_p": ("SPIKE", "fire_n", "VDD", "VDD"),
+    "reset": ("IIN", "refractory", "VREST", "VSS"),
+    "rfr_charge": ("refractory", "fire_n", "SPIKE", "VDD"),
+    "rfr_discharge": ("refractory", "VRFR", "VSS", "VSS"),
+    "adp_pump": ("adaptation", "fire_n", "SPIKE", "VDD"),
+    "adp_leak": ("adaptation", "VADP", "VSS", "VSS"),
+    "adp_sink": ("IIN", "adaptation", "VREST", "VSS"),
+}
+PORTS = ("VDD", "VSS", "VREST", "VBLEAK", "VRFR", "VADP", "IIN", "SPIKE")
+
+
+def read_parameters(path=PARAMETERS):
+    """The neuron's shared parameters, from its JSON file."""
+    try:
+        with open(path) as handle:
+            values = json.load(handle)
+    except OSError as error:
+        raise DesignError(f"cannot read the neuron parameters: {error}") from error
+    except json.JSONDecodeError as error:
+        raise DesignError(f"{path} is not valid JSON: {error}") from error
+    if not isinstance(values, dict):
+        raise DesignError(f"{path} must hold one JSON object")
+    return values
+
+
+def plate_side(kit, capacitance):
+    """Side in um, on the 10 nm grid, of a square cap_cmim plate of that capacitance in F."""
+    area = float(kit.device_params["cmim_caspec"].rstrip("m")) * 1e-3 * 1e-12
+    perimeter = float(kit.device_params["cmim_cpspec"].rstrip("p")) * 1e-12 * 1e-6
+    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * capacitance)) / (2 * area)
+    return round(side * 100) / 100
+
+
+class Lif(Cell):
+    """Axon-Hillock leaky integrate-and-fire neuron with refractory hold and spike-frequency adaptation."""
+
+    kind = "lif"
+    ports = PORTS
+
+    def check(self):
+        values = read_parameters(self.params.get("parameters", PARAMETERS))
+        unknown = set(self.params) - {"parameters"}
+        if unknown:
+            raise DesignError(f"lif takes a parameters file, not {sorted(unknown)}")
+        for key in ("vdd", "cmem_pf", "cmem_plates", "cfb_pf", "devices", "bias"):
+            if key not in values:
+                raise DesignError(f"neuron parameters lack {key}")
+        self.vdd = size(values["vdd"], "vdd")
+        self.cmem = size(values["cmem_pf"], "cmem_pf") * 1e-12
+        self.cfb = size(values["cfb_pf"], "cfb_pf") * 1e-12
+        self.cmem_plates = count(values["cmem_plates"], "cmem_plates")
+        devices = values["devices"]
+        if not isinstance(devices, dict) or set(devices) != set(TOPOLOGY):
+            raise DesignError(f"neuron parameters must size exactly the devices {sorted(TOPOLOGY)}")
+        self.devices = {}
+        for name, spec in devices.items():
+            if not isinstance(spec, dict) or set(spec) != {"flavour", "w", "l", "ng"}:
+                raise DesignError(f"device {name} needs flavour, w, l and ng")
+            fingers = count(spec["ng"], f"{name} fingers")
+            width, length = self.mos_size(spec["flavour"], spec["w"], spec["l"], fingers)
+            self.devices[name] = (spec["flavour"], width, length, fingers)
+        self.bias = values["bias"]
+        self.cmem_side = plate_side(self.kit, self.cmem / self.cmem_plates)
+        self.cfb_side = plate_side(self.kit, self.cfb)
+        least = least_side(self.kit)
+        if min(self.cmem_side, self.cfb_side) < least:
+            raise DesignError(f"a plate under {least:g} um on a side cannot be drawn")
+        most = float(self.kit.device_params["cmim_maxC"].rstrip("p")) * 1e-12
+        if self.cmem / self.cmem_plates > most:
+            raise DesignError(f"Cmem plates of {self.cmem / self.cmem_plates * 1e12:g} pF are over the kit's "
+                              f"{most * 1e12:g} pF: use more plates")
+
+    def plate_capacitances(self):
+        """Drawn Cmem and Cfb in F, from the kit's area and perimeter figures."""
+        cmem = self.cmem_plates * plate_capacitance(self.kit, self.cmem_side, self.cmem_side)
+        return cmem, plate_capacitance(self.kit, self.cfb_side, self.cfb_side)
+
+    def subckts(self):
+        top = spice.Subckt(self.name, self.ports)
+        for name, (flavour, width, length, fingers) in self.devices.items():
+            top.mos(name, flavour, *TOPOLOGY[name], width, length, fingers)
+        for index in range(self.cmem_plates):
+            top.cmim(f"cmem{index + 1}", "IIN", "VSS", self.cmem_side, self.cmem_side)
+        top.cmim("cfb", "IIN", "SPIKE", self.cfb_side, self.cfb_side)
+        return [top]
+
+    def draw(self, tiler):
+        raise DesignError("the lif layout is not built yet")
