@@ -27,6 +27,12 @@ build/gds/%.gds: $(SOURCES)
 	@mkdir -p $(@D) build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r scripts/tile.py -rd cell=$* -rd out=$@
 
+.PHONY: sizing
+sizing: build/sizing/lif.json
+
+build/sizing/lif.json: $(SOURCES) $(wildcard sugartile/sizing/*.py) signoff/lif.limits.toml
+	$(PYTHON) -m sugartile.sizing lif --out $@
+
 signoff: views
 	signoff run signoff/lif.toml
 
@@ -44,7 +50,7 @@ layout-checks: views
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test layout-checks signoff
+check: test sizing layout-checks signoff
 
 clean:
 	rm -rf build spec

@@ -11,7 +11,8 @@ PARAMETERS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "lif.json"
 
 # CONNECTIONS
 # Every NMOS that touches the membrane or the first inverter returns to VREST, so that its gate
-# sits below its source when it is off.
+# sits below its source when it is off. The refractory and adaptation nodes are charged through
+# NMOS diodes from SPIKE: a PMOS charger's well junction would leak them up from VDD at rest.
 TOPOLOGY = {
     "leak": ("IIN", "VBLEAK", "VREST", "VSS"),
     "inv1_n": ("fire_n", "IIN", "VREST", "VSS"),
@@ -19,9 +20,9 @@ TOPOLOGY = {
     "inv2_n": ("SPIKE", "fire_n", "VSS", "VSS"),
     "inv2_p": ("SPIKE", "fire_n", "VDD", "VDD"),
     "reset": ("IIN", "refractory", "VREST", "VSS"),
-    "rfr_charge": ("refractory", "fire_n", "SPIKE", "VDD"),
+    "rfr_charge": ("SPIKE", "SPIKE", "refractory", "VSS"),
     "rfr_discharge": ("refractory", "VRFR", "VSS", "VSS"),
-    "adp_pump": ("adaptation", "fire_n", "SPIKE", "VDD"),
+    "adp_pump": ("SPIKE", "SPIKE", "adaptation", "VSS"),
     "adp_leak": ("adaptation", "VADP", "VSS", "VSS"),
     "adp_sink": ("IIN", "adaptation", "VREST", "VSS"),
 }

@@ -1,0 +1,72 @@
+rheobase: least DC input current that fires the neuron at the default leak bias
+
+* SUPPLIES AND BIASES
+Vdd vdd 0 {vdd}
+Vrest vrest 0 0.2
+Vbleak vbleak 0 0
+Vrfr vrfr 0 0
+Vadp vadp 0 0
+
+* INPUT
+* The pulse is zero at the start of each transient, so every transient starts from rest.
+Iin 0 iin dc 0 pulse(0 0 1u 1u 1u 1 2)
+xdut vdd 0 vrest vbleak vrfr vadp iin spike lif
+
+* LEAK BIAS REPLICA
+* The replica is the bench's own device and has its own rails, so a fault that resizes the cell's
+* leak leaves it alone and its current is not drawn from the neuron's VREST.
+Vreplica_drain replica_drain 0 0.5
+Vreplica_gate replica_gate 0 0
+Vreplica_rest replica_rest 0 0.2
+xreplica replica_drain replica_gate replica_rest 0 sg13_lv_nmos w=0.5u l=2u ng=1
+
+.option method=gear
+
+.control
+* DEFAULT BIAS
+* VBLEAK is read from a gate sweep of the replica at 300 pA. A feedback loop to the same point
+* found a false operating point with the gate tens of volts below VSS.
+dc vreplica_gate -0.4 0.8 2m
+let replica_pa = -i(vreplica_drain)*1e12
+meas dc vbleak_v find v(replica_gate) when replica_pa=300
+alter vbleak dc = vbleak_v
+
+* DC SWEEP
+let threshold = v(vdd)[0]/10
+set threshold = $&threshold
+dc iin 0 20n 5p
+meas dc swept_a when v(spike)=$threshold rise=1
+let below_a = 0.9*swept_a
+let above_a = 1.1*swept_a
+let swept_pa = swept_a*1e12
+set below = $&below_a
+set above = $&above_a
+set swept = $&swept_pa
+
+* CONFIRMATION BELOW
+let half = v(vdd)[0]/2
+set half = $&half
+alter @iin[pulse] = [ 0 $below 1u 1u 1u 1 2 ]
+tran 250u 250m 0 250u
+let peak = vecmax(v(spike))
+set peak_below = $&peak
+
+* CONFIRMATION ABOVE
+* The run stops at the first spike.
+alter @iin[pulse] = [ 0 $above 1u 1u 1u 1 2 ]
+stop when v(spike) > $half
+tran 250u 250m 0 250u
+let peak = vecmax(v(spike))
+set peak_above = $&peak
+
+if ($peak_below lt $half) and ($peak_above gt $half)
+  let current_pa = $swept
+  let first_spike_ms = time[length(time) - 1]*1000
+  print current_pa first_spike_ms
+else
+  echo "rheobase not confirmed: swept $swept pA, SPIKE peaks $peak_below V at 0.9 times and $peak_above V at 1.1 times over 250 ms"
+  quit 1
+end
+.endc
+
+.end

@@ -1,0 +1,338 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+
+from ..cell import ROOT
+from ..errors import DesignError
+from ..neuron.lif import PARAMETERS, TOPOLOGY, Lif
+from ..spice import MOS_MODELS, number
+
+LIMITS = os.path.join(ROOT, "signoff", "lif.limits.toml")
+OUT = os.path.join(ROOT, "build", "sizing", "lif.json")
+
+# REST CORNER
+SECTION = "mos_ff"
+TEMPERATURE = 85
+
+# LEAK BIAS REPLICA
+# The replica keeps its own size, so a widened leak in the parameters does not widen it.
+REPLICA_W = 0.5
+REPLICA_L = 2.0
+REPLICA_DRAIN = 0.5  # V, the membrane's working level
+SWEEP_SPAN = 0.5  # V either side of VREST
+SWEEP_STEPS = 1000
+REPLICA_TOLERANCE = 0.01
+
+AGREEMENT = 0.01  # nominal against drawn hand values
+
+_ROW = re.compile(r"^ROW\s+(\S+)\s*(.*)$")
+
+
+class SizingError(Exception):
+    """A figure that could not be obtained: a missing tool, a failed run or output that does not parse."""
+
+
+@dataclass
+class Sizing:
+    cell: Lif
+    parameters: str
+    hand: dict
+    rest: dict
+    limits: dict
+    failures: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.failures
+
+
+# PARAMETERS
+def level(value, what, low, high):
+    """A voltage or current from the bias block: a finite number between low and high."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"bias {what} must be a number, not {value!r}")
+    if not low <= value <= high:
+        raise DesignError(f"bias {what} of {value:g} is outside {low:g} to {high:g}")
+    return float(value)
+
+
+def rest_nets(cell):
+    """Every net's voltage at rest, except VBLEAK, and the leak's reference current in A."""
+    bias = cell.bias
+    if not isinstance(bias, dict):
+        raise DesignError("neuron parameters must give bias as a JSON object")
+    for key in ("VREST_v", "VBLEAK_pa", "VRFR_v", "VADP_v"):
+        if key not in bias:
+            raise DesignError(f"neuron bias lacks {key}")
+    vrest = level(bias["VREST_v"], "VREST_v", 0, cell.vdd)
+    reference = level(bias["VBLEAK_pa"], "VBLEAK_pa", 0, 1e6) * 1e-12
+    if reference <= 0:
+        raise DesignError("bias VBLEAK_pa must be a positive current")
+    nets = {
+        "VDD": cell.vdd,
+        "VSS": 0.0,
+        "VREST": vrest,
+        "IIN": vrest,
+        "fire_n": cell.vdd,
+        "SPIKE": 0.0,
+        "refractory": 0.0,
+        "adaptation": 0.0,
+        "VRFR": level(bias["VRFR_v"], "VRFR_v", 0, cell.vdd),
+        "VADP": level(bias["VADP_v"], "VADP_v", 0, cell.vdd),
+    }
+    for name, terminals in TOPOLOGY.items():
+        for net in terminals:
+            if net != "VBLEAK" and net not in nets:
+                raise DesignError(f"{name} sits on net {net}, which has no rest level")
+    return nets, reference
+
+
+def read_limits(path=LIMITS):
+    """The kick and rest current rows of the locked limits file."""
+    try:
+        with open(path, "rb") as handle:
+            rows = {row.get("name"): row for row in tomllib.load(handle).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the limits in {path}: {error}") from error
+    try:
+        return {"kick_mv": (float(rows["kick"]["min"]), float(rows["kick"]["max"])),
+                "rest_na": float(rows["rest_current"]["max"])}
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path} lacks a usable kick or rest_current row: {error}") from error
+
+
+# HAND VALUES
+def hand_values(cell):
+    """Kick in mV and stored energy in pJ, from the nominal and from the drawn capacitances."""
+    drawn_cmem, drawn_cfb = cell.plate_capacitances()
+    values = {}
+    for source, cmem, cfb in (("nominal", cell.cmem, cell.cfb), ("drawn", drawn_cmem, drawn_cfb)):
+        values[source] = {
+            "cmem_pf": cmem * 1e12,
+            "cfb_pf": cfb * 1e12,
+            "kick_mv": cell.vdd * cfb / (cmem + cfb) * 1e3,
+            "energy_pj": 0.5 * cmem * cell.vdd ** 2 * 1e12,
+        }
+    return values
+
+
+def judge_hand(hand, limits):
+    failures = []
+    for figure, unit in (("kick_mv", "mV"), ("energy_pj", "pJ")):
+        nominal, drawn = hand["nominal"][figure], hand["drawn"][figure]
+        if abs(drawn / nominal - 1) > AGREEMENT:
+            failures.append(f"{figure}: drawn {drawn:.3f} {unit} and nominal {nominal:.3f} {unit} differ by more "
+                            f"than {AGREEMENT * 100:g}%")
+    low, high = limits["kick_mv"]
+    for source in ("nominal", "drawn"):
+        kick = hand[source]["kick_mv"]
+        if not low <= kick <= high:
+            failures.append(f"kick_mv: {source} kick {kick:.2f} mV is outside the kick row, {low:g} mV to {high:g} mV")
+    return failures
+
+
+# REST DECK
+def rest_deck(cell, nets, reference):
+    vrest = nets["VREST"]
+    low, high = vrest - SWEEP_SPAN, vrest + SWEEP_SPAN
+    lines = [
+        f"sizing {cell.name}: device currents at rest, ff 85 C",
+        f".lib cornerMOSlv.lib {SECTION}",
+        f".temp {TEMPERATURE}",
+        "",
+        "* LEAK BIAS REPLICA",
+        f"Vreplica_d replica_d 0 {REPLICA_DRAIN:g}",
+        "Vreplica_g replica_g 0 0",
+        f"Vreplica_s replica_s 0 {vrest:g}",
+        f"Xreplica replica_d replica_g replica_s 0 {MOS_MODELS['nmos']} w={number(REPLICA_W)} "
+        f"l={number(REPLICA_L)} ng=1",
+        "",
+        "* DEVICES AT REST",
+        "* Each device has its own source on every terminal, so its currents are read apart from the others.",
+    ]
+    on_bias = ["vreplica_g"]
+    for name, (flavour, width, length, fingers) in cell.devices.items():
+        for terminal, net in zip("dgsb", TOPOLOGY[name]):
+            lines.append(f"V{terminal}_{name} {terminal}_{name} 0 {0 if net == 'VBLEAK' else nets[net]:g}")
+            if net == "VBLEAK":
+                on_bias.append(f"v{terminal}_{name}")
+        lines.append(f"X{name} d_{name} g_{name} s_{name} b_{name} {MOS_MODELS[flavour]} "
+                     f"w={number(width)} l={number(length)} ng={fingers}")
+
+    lines += [
+        "",
+        ".control",
+        "* VBLEAK FROM THE REPLICA",
+        f"dc vreplica_g {low:.4f} {high:.4f} {(high - low) / SWEEP_STEPS:.6f}",
+        f"meas dc vbleak when i(vreplica_d)={-reference:.6e} cross=1",
+        "echo ROW vbleak $&vbleak",
+        *[f"alter {source} dc = vbleak" for source in on_bias],
+        "",
+        "* OPERATING POINT",
+        "op",
+        "echo ROW replica $&i(vreplica_d)",
+        *[f"echo ROW {name} $&i(vd_{name}) $&i(vg_{name}) $&i(vs_{name}) $&i(vb_{name})" for name in cell.devices],
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# NGSPICE RUN
+def run_ngspice(cell, deck, folder):
+    """Runs the deck with ngspice -b in its own folder and returns the output and the log's path."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SizingError("ngspice is not on PATH, so the rest currents cannot be simulated")
+    init = os.path.join(cell.kit.root, "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(init):
+        raise SizingError(f"kit file missing: {init}")
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(init, os.path.join(folder, ".spiceinit"))
+    with open(os.path.join(folder, "rest.sp"), "w") as handle:
+        handle.write(deck)
+
+    environment = dict(os.environ, PDK_ROOT=os.path.dirname(cell.kit.root), PDK=os.path.basename(cell.kit.root),
+                       OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([program, "-b", "rest.sp"], cwd=folder, env=environment, capture_output=True,
+                                text=True)
+    except OSError as error:
+        raise SizingError(f"cannot run {program}: {error}") from error
+    log = os.path.join(folder, "rest.log")
+    with open(log, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SizingError(f"ngspice exited with {result.returncode}, see {log}")
+    return result.stdout + result.stderr, log
+
+
+def parse_rows(text, devices, log="the ngspice log"):
+    """The ROW lines of the log: VBLEAK in V, the replica current and each device's four source currents in A."""
+    for line in text.splitlines():
+        if re.match(r"\s*error\b", line, re.IGNORECASE):
+            raise SizingError(f"ngspice reported '{line.strip()}', see {log}")
+    expected = {"vbleak": 1, "replica": 1, **{name: 4 for name in devices}}
+    rows = {}
+    for line in text.splitlines():
+        match = _ROW.match(line.strip())
+        if not match:
+            continue
+        name, fields = match.group(1), match.group(2).split()
+        if name not in expected or name in rows:
+            raise SizingError(f"unexpected line '{line.strip()}' in {log}")
+        if len(fields) != expected[name]:
+            raise SizingError(f"line '{line.strip()}' in {log} should hold {expected[name]} values")
+        try:
+            values = [float(word) for word in fields]
+        except ValueError:
+            raise SizingError(f"cannot read the numbers of '{line.strip()}' in {log}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SizingError(f"line '{line.strip()}' in {log} holds a value that is not finite")
+        rows[name] = values
+    missing = sorted(set(expected) - set(rows))
+    if missing:
+        raise SizingError(f"no ROW line for {', '.join(missing)} in {log}")
+    return rows
+
+
+def device_currents(raw):
+    """Drain, gate and total current in A of one device, from its d, g, s, b source currents.
+
+    The total is what the sources deliver, so that a current entering at one terminal and leaving at
+    another counts once. The drain figure is the total less the gate current (channel and junction)."""
+    delivered = [-value for value in raw]
+    total = sum(value for value in delivered if value > 0)
+    gate = abs(delivered[1])
+    drain = total - gate
+    if drain < -1e-4 * total:
+        raise SizingError(f"source currents {raw} do not add up")
+    return max(drain, 0.0), gate, total
+
+
+def rest_currents(cell, folder):
+    nets, reference = rest_nets(cell)
+    deck = rest_deck(cell, nets, reference)
+    text, log = run_ngspice(cell, deck, folder)
+    rows = parse_rows(text, cell.devices, log)
+
+    replica = -rows["replica"][0]
+    if abs(replica / reference - 1) > REPLICA_TOLERANCE:
+        raise SizingError(f"the replica carries {replica * 1e12:.1f} pA at VBLEAK, not {reference * 1e12:g} pA, "
+                          f"see {log}")
+    devices = {}
+    for name in cell.devices:
+        drain, gate, total = device_currents(rows[name])
+        devices[name] = {"drain_pa": drain * 1e12, "gate_pa": gate * 1e12, "total_pa": total * 1e12}
+    return {
+        "corner": "ff",
+        "temp_c": TEMPERATURE,
+        "vbleak_v": rows["vbleak"][0],
+        "reference_pa": reference * 1e12,
+        "nets_v": nets,
+        "devices": devices,
+        "total_na": sum(device["total_pa"] for device in devices.values()) * 1e-3,
+        "log": log,
+    }
+
+
+# SIZING
+def size_lif(parameters=PARAMETERS, folder=None, limits_path=LIMITS):
+    """Builds the neuron from its parameters, works out its hand values and rest currents, and judges them."""
+    cell = Lif("lif", parameters=parameters)
+    limits = read_limits(limits_path)
+    hand = hand_values(cell)
+    rest = rest_currents(cell, folder or os.path.join(os.path.dirname(OUT), "run", cell.name))
+    sizing = Sizing(cell, os.path.abspath(parameters), hand, rest, limits)
+    sizing.failures += judge_hand(hand, limits)
+    if rest["total_na"] > limits["rest_na"]:
+        sizing.failures.append(f"rest_na: the devices draw {rest['total_na']:.3f} nA at ff 85 C, over the "
+                               f"{limits['rest_na']:g} nA of the rest current row")
+    return sizing
+
+
+def record(sizing):
+    cell = sizing.cell
+    devices = {}
+    for name, (flavour, width, length, fingers) in cell.devices.items():
+        devices[name] = {"flavour": flavour, "w_um": width, "l_um": length, "ng": fingers,
+                         "terminals": dict(zip(("d", "g", "s", "b"), TOPOLOGY[name])),
+                         "rest": sizing.rest["devices"][name]}
+    rest = {key: value for key, value in sizing.rest.items() if key not in ("devices", "log")}
+    rest["limit_na"] = sizing.limits["rest_na"]
+    return {
+        "cell": cell.name,
+        "parameters": sizing.parameters,
+        "vdd_v": cell.vdd,
+        "cmem_plates": cell.cmem_plates,
+        "cmem_side_um": cell.cmem_side,
+        "cfb_side_um": cell.cfb_side,
+        "devices": devices,
+        "hand": sizing.hand,
+        "kick_row_mv": list(sizing.limits["kick_mv"]),
+        "rest": rest,
+    }
+
+
+def rounded(value):
+    """The record's numbers to 6 significant digits, which is all that ngspice prints."""
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item) for item in value]
+    if isinstance(value, float):
+        return float(f"{value:.6g}")
+    return value
+
+
+def write_record(sizing, path):
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    with open(path, "w") as handle:
+        json.dump(rounded(record(sizing)), handle, indent=2)
+        handle.write("\n")
+    return path
