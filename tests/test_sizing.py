@@ -2,6 +2,7 @@ import json
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -13,8 +14,12 @@ from sugartile.sizing import __main__ as command
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def parameters(tmp_path, change=None):
-    with open(PARAMETERS) as handle:
+# A frozen parameter set, so that the rest limit cases do not move with the design.
+REST_BASE = Path(__file__).parent / "cases" / "lif_rest_base.json"
+
+
+def parameters(tmp_path, change=None, base=PARAMETERS):
+    with open(base) as handle:
         values = json.load(handle)
     if change:
         change(values)
@@ -95,9 +100,9 @@ def test_rest_figures(default_record):
     assert devices["inv1_n"]["rest"]["drain_pa"] > 100
 
 
-@pytest.mark.parametrize("width, passed", [(2.6, True), (2.7, False)])
+@pytest.mark.parametrize("width, passed", [(3.7, True), (3.75, False)])
 def test_rest_limit(tmp_path, capsys, width, passed):
-    code, record = run(tmp_path, parameters(tmp_path, widen_inv1_n(width)))
+    code, record = run(tmp_path, parameters(tmp_path, widen_inv1_n(width), base=REST_BASE))
     assert code == (0 if passed else 1)
     if passed:
         assert 4.5 < record["rest"]["total_na"] <= 5
