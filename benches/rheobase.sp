@@ -32,10 +32,18 @@ meas dc vbleak_v find v(replica_gate) when replica_pa=300
 alter vbleak dc = vbleak_v
 
 * DC SWEEP
+* The sweep also stops where the gain from IIN to SPIKE reaches (Cmem + Cfb)/Cfb = 11, because the
+* kick through Cfb then outruns the membrane and the DC state is unstable. Beyond that point at 85 C
+* the reset holds the DC state up, as the refractory node follows the partial SPIKE through its
+* charger, and at ff SPIKE passes 0.1*VDD only near 1 nA.
 let threshold = v(vdd)[0]/10
 set threshold = $&threshold
 dc iin 0 20n 5p
-meas dc swept_a when v(spike)=$threshold rise=1
+* larger of both, 1 at either limit
+let gain_part = deriv(v(spike))/deriv(v(iin))/11
+let spike_part = v(spike)/$threshold
+let onset = gain_part + (spike_part - gain_part)*(spike_part gt gain_part)
+meas dc swept_a when onset=1 rise=1
 let below_a = 0.9*swept_a
 let above_a = 1.1*swept_a
 let swept_pa = swept_a*1e12
@@ -43,21 +51,30 @@ set below = $&below_a
 set above = $&above_a
 set swept = $&swept_pa
 
-* CONFIRMATION BELOW
+* CONFIRMATIONS
+* Both runs stop at the first spike. Steps of 20 us resolve the regeneration: at 250 us Gear
+* integration damps it, and the run settles on the unstable DC state without firing.
 let half = v(vdd)[0]/2
 set half = $&half
+stop when v(spike) > $half
+
 alter @iin[pulse] = [ 0 $below 1u 1u 1u 1 2 ]
-tran 250u 250m 0 250u
+tran 20u 250m 0 20u
 let peak = vecmax(v(spike))
 set peak_below = $&peak
+let end_ms = time[length(time) - 1]*1000
+set below_ms = $&end_ms
 
-* CONFIRMATION ABOVE
-* The run stops at the first spike.
 alter @iin[pulse] = [ 0 $above 1u 1u 1u 1 2 ]
-stop when v(spike) > $half
-tran 250u 250m 0 250u
+tran 20u 250m 0 20u
 let peak = vecmax(v(spike))
 set peak_above = $&peak
+
+* A run that ends early without a spike has aborted and is not a quiet run.
+if ($below_ms lt 249.9) and ($peak_below lt $half)
+  echo "rheobase not confirmed: the run at 0.9 times $swept pA ended at $below_ms ms"
+  quit 1
+end
 
 if ($peak_below lt $half) and ($peak_above gt $half)
   let current_pa = $swept

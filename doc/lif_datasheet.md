@@ -67,17 +67,17 @@ The simulated kick is about 7% under the hand value, because the gate capacitanc
 
 ## Binding rows on the schematic
 
-From `taskset -c 0,1 signoff run signoff/lif.toml` on the schematic.
+From `taskset -c 0,1 signoff run signoff/lif.toml` on the schematic, with the rheobase bench that confirms its figure by transients at 0.9 and 1.1 times. At ff and 85 °C the reset carries 50 pA to 100 pA near the trip level, which lifts the rheobase there by about 80 pA.
 
-| corner | trip level (mV) | kick (mV) | rest current (nA) |
-|---|---|---|---|
-| typical | 591.7 | 101.5 | 0.052 |
-| tt_cold | 609.4 | 101.3 | 0.025 |
-| tt_hot | 551.6 | 101.9 | 0.534 |
-| ss_cold | 641.2 | 102.0 | 0.007 |
-| ss_hot | 589.4 | 102.5 | 0.087 |
-| ff_cold | 578.6 | 100.8 | 0.092 |
-| ff_hot | 518.2 | 101.5 | 2.507 |
-| limit | 450 to 750 | 90 to 130 | at most 5 |
+| corner | trip level (mV) | kick (mV) | rheobase (pA) | VBLEAK (mV) | rest current (nA) |
+|---|---|---|---|---|---|
+| typical | 591.7 | 101.5 | 325.2 | 272.2 | 0.052 |
+| tt_cold | 609.4 | 101.3 | 329.2 | 307.7 | 0.025 |
+| tt_hot | 551.6 | 101.9 | 334.1 | 191.8 | 0.534 |
+| ss_cold | 641.2 | 102.0 | 337.4 | 361.3 | 0.007 |
+| ss_hot | 589.4 | 102.5 | 328.0 | 245.7 | 0.087 |
+| ff_cold | 578.6 | 100.8 | 320.6 | 256.6 | 0.092 |
+| ff_hot | 518.2 | 101.5 | 406.3 | 140.6 | 2.507 |
+| limit | 450 to 750 | 90 to 130 | 100 to 2000 | | at most 5 |
 
 The trip level's sigma over 40 fixed-seed mismatch samples at typical is 8.7 mV (limit 15 mV). The rest bench adds the magnitudes of the currents in every supply and rail, so current that flows from `VDD` into `VREST` is counted twice. The figure therefore errs high, and the sizing script's 1.55 nA at ff and 85 °C is the current that the supplies deliver.
