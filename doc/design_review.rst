@@ -40,8 +40,8 @@ Findings of the plan's design review
        meets it, and the locked list is narrowed at each review.
      - ``signoff/pending`` holds one row per open specification row and per
        fault, with no wildcard. The branch test (kick met and its row removed,
-       ``Cfb`` at 0.8 pF, must end ``SIGNOFF FAIL``) comes with the kick bench
-       (release 0.1).
+       ``Cfb`` at 0.8 pF, must end ``SIGNOFF FAIL``) needs the kick row met on
+       the extracted neuron and comes with its layout.
    * - DR-2 hold nodes charged from ``VDD`` clamp the membrane when hot
      - At ff and 85 °C with no input, a PMOS charger from ``VDD`` (W 0.15 um,
        L 1 um) lets the refractory node settle at 0.77 V. The reset then sinks
@@ -55,10 +55,12 @@ Findings of the plan's design review
        device). The reset length (its width stays 2 um) and the sink gate set
        the node capacitance, and gate tunnelling is counted in the budget. The
        rest and rheobase benches do not force either node.
-     - Comes with the lif neuron and its rest bench (release 0.1). The rest
-       bench prints both node voltages, which must stay less than 0.1 V above
-       their rest level at ``tt_hot`` and ``ff_hot``, and a 1 nA step must give
-       two spikes within 15 ms.
+     - The neuron charges both nodes through NMOS diodes from ``SPIKE``. A
+       PMOS charger from ``SPIKE`` was tried first and its n-well junction to
+       ``VDD`` still lifted the nodes to 0.38 V and 0.43 V at ``ss_cold``. The
+       rest bench prints both node voltages on the schematic (under 0.2 mV
+       above rest at ``tt_hot`` and ``ff_hot``). The 1 nA two-spike test comes
+       with the refractory bench.
    * - DR-3 rheobase bench measures the reset current
      - With ``VMEM`` held at the trip level (``SPIKE`` at VDD/2) the bench reads
        1.0 uA, because the inverter chain is at mid-rail and the reset is on.
@@ -68,8 +70,12 @@ Findings of the plan's design review
        sweep from its rest level to the point where ``SPIKE`` first exceeds
        0.1·VDD. Transients at 0.9 times that current (no spike) and 1.1 times
        (a spike within 250 ms) confirm it.
-     - Comes with the rheobase bench (release 0.1). It must print 0.2 nA to
-       0.35 nA at typical, and more than 2 nA with the ``leak_widened`` fault.
+     - The rheobase bench follows this method. Its sweep also stops where the
+       gain from ``IIN`` to ``SPIKE`` reaches (Cmem + Cfb)/Cfb, because past
+       that point the reset holds up the DC sweep at the hot corners. It
+       prints 325 pA at typical on the schematic, and 5.6 nA with the leak
+       widened to 5 um (the ``leak_widened`` fault is planted with the
+       neuron's layout).
    * - DR-4 long channels and large gates raise the rest current
      - Inverters of W 0.5 um and L 2 um draw 6.75 nA at ff and 85 °C, over the
        5 nA row. In this kit an off NMOS leaks more as it gets longer (W 0.5 um,
@@ -81,9 +87,11 @@ Findings of the plan's design review
        be long, and every gate at ``VDD`` at rest gets the least area that
        works. The sizing script adds the off current and tunnelling of every
        device at ff and 85 °C and compares the sum with 5 nA.
-     - Comes with the sizing script and the rest bench (release 0.1). The rest
-       bench on the extracted cell at ``ff_hot`` is compared with the sizing
-       script's sum.
+     - ``python3 -m sugartile.sizing lif`` sums 1.55 nA at ``ff_hot`` against
+       5 nA, and the whole schematic at rest draws within 1% of that. The rest
+       bench on the schematic prints 2.51 nA there (it adds the magnitudes of
+       every supply's current). The comparison on the extracted cell comes
+       with the layout.
    * - DR-5 energy hand check cannot pass and the energy row is out of reach
      - At 1 nA and typical the reduced cell spends 104 pJ per spike (41 pJ to
        342 pJ over the corners), nearly all of it crowbar current in the first
@@ -97,9 +105,10 @@ Findings of the plan's design review
        plus rest current over the interval). Both comparisons run after
        ``signoff run`` and read its ``report.json``. If three attempts miss,
        the energy row is recorded as unmet with its analysis.
-     - Comes with the sizing script and the energy bench (release 0.1). Both
-       comparisons run on a full sign-off run, and a patch that doubles
-       ``Cmem`` must fail the ½·C·VDD² comparison.
+     - The sizing script computes 7.2 pJ from the parameters and from the
+       drawn plates. The comparisons with the extracted netlist and the energy
+       bench come with the layout and the energy bench (release 0.1), with a
+       patch that doubles ``Cmem`` and must fail the ½·C·VDD² comparison.
    * - DR-6 ABBA end dummies sit on drain diffusion
      - With one finger per device (A B B A) and a dummy at each end, ``DA`` lies
        next to both dummies. A dummy tied to a rail is then an off NMOS from
