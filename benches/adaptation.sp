@@ -1,0 +1,49 @@
+adaptation: last over first interspike interval at 500 pA for 500 ms
+
+* SUPPLIES AND BIASES
+Vdd vdd 0 {vdd}
+Vrest vrest 0 0.2
+Vbleak vbleak 0 0
+Vrfr vrfr 0 0
+Vadp vadp 0 0
+
+* INPUT
+Iin 0 iin dc 0 pwl(0 0 1m 0 1.001m 500p)
+xdut vdd 0 vrest vbleak vrfr vadp iin spike lif
+
+* LEAK BIAS REPLICA
+* The replica is the bench's own device and has its own rails, so a fault that resizes the cell's
+* leak leaves it alone and its current is not drawn from the neuron's VREST.
+Vreplica_drain replica_drain 0 0.5
+Vreplica_gate replica_gate 0 0
+Vreplica_rest replica_rest 0 0.2
+xreplica replica_drain replica_gate replica_rest 0 sg13_lv_nmos w=0.5u l=2u ng=1
+
+.option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-5
+
+.control
+* DEFAULT BIAS
+dc vreplica_gate -0.4 0.8 2m
+let replica_pa = -i(vreplica_drain)*1e12
+meas dc vbleak_v find v(replica_gate) when replica_pa=300
+alter vbleak dc = vbleak_v
+
+* 500 MS AT 500 PA
+tran 50u 501m 0 50u
+
+* FIRST AND LAST INTERVALS
+let half = v(vdd)[0]/2
+set half = $&half
+meas tran first_s when v(spike)=$half rise=1
+meas tran second_s when v(spike)=$half rise=2
+meas tran last_s when v(spike)=$half rise=last
+let before_end_s = last_s - 10u
+meas tran before_s when v(spike)=$half rise=last to=before_end_s
+meas tran peak_adaptation_v max v(xdut.adaptation) from=1m to=501m
+let first_ms = (second_s - first_s)*1000
+let last_ms = (last_s - before_s)*1000
+let ratio = last_ms/first_ms
+print ratio first_ms last_ms peak_adaptation_v
+.endc
+
+.end

@@ -1,0 +1,61 @@
+refractory: hold of the reset after a spike, from two spikes under a strong input step
+
+* SUPPLIES AND BIASES
+Vdd vdd 0 {vdd}
+Vrest vrest 0 0.2
+Vbleak vbleak 0 0
+Vrfr vrfr 0 0
+Vadp vadp 0 0
+
+* INPUT
+Iin 0 iin dc 0 pwl(0 0 100u 0 101u 10n)
+xdut vdd 0 vrest vbleak vrfr vadp iin spike lif
+
+* LEAK BIAS REPLICA
+* The replica is the bench's own device and has its own rails, so a fault that resizes the cell's
+* leak leaves it alone and its current is not drawn from the neuron's VREST.
+Vreplica_drain replica_drain 0 0.5
+Vreplica_gate replica_gate 0 0
+Vreplica_rest replica_rest 0 0.2
+xreplica replica_drain replica_gate replica_rest 0 sg13_lv_nmos w=0.5u l=2u ng=1
+
+.option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-5
+
+.control
+* DEFAULT BIAS
+dc vreplica_gate -0.4 0.8 2m
+let replica_pa = -i(vreplica_drain)*1e12
+meas dc vbleak_v find v(replica_gate) when replica_pa=300
+alter vbleak dc = vbleak_v
+
+* TWO SPIKES AT 10 NA
+* The run is paused at the onset of each spike and ended at the second, because every spike edge
+* risks a step failure in the kit's models and the figure needs only two.
+let half = v(vdd)[0]/2
+let low = v(vdd)[0]/10
+set half = $&half
+set low = $&low
+stop when v(spike) > $half
+tran 2u 8m 0 2u
+print time[length(time)-1]
+delete all
+stop when v(spike) < $low
+resume
+print time[length(time)-1]
+delete all
+stop when v(spike) > $half
+resume
+
+* HOLD
+* The second spike comes one hold plus one charge from rest after the first. The charge is taken
+* as the latency of the first spike, which starts from the same membrane level.
+meas tran first_s when v(spike)=$half rise=1
+meas tran second_s when v(spike)=$half rise=2
+meas tran peak_refractory_v max v(xdut.refractory) from=first_s to=second_s
+let latency_ms = (first_s - 101u)*1000
+let interval_ms = (second_s - first_s)*1000
+let time_ms = interval_ms - latency_ms
+print time_ms interval_ms latency_ms peak_refractory_v
+.endc
+
+.end
