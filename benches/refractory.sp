@@ -19,7 +19,7 @@ Vreplica_gate replica_gate 0 0
 Vreplica_rest replica_rest 0 0.2
 xreplica replica_drain replica_gate replica_rest 0 sg13_lv_nmos w=0.5u l=2u ng=1
 
-.option method=gear reltol=1e-3 abstol=1e-13 vntol=1e-5
+.option method=gear
 
 .control
 * DEFAULT BIAS
@@ -29,33 +29,49 @@ meas dc vbleak_v find v(replica_gate) when replica_pa=300
 alter vbleak dc = vbleak_v
 
 * TWO SPIKES AT 10 NA
-* The run is paused at the onset of each spike and ended at the second, because every spike edge
-* risks a step failure in the kit's models and the figure needs only two.
+* The run pauses at the onset of each spike and ends at the second, because every spike edge can
+* end a run with a time step too small in the kit's models. Steps of 2 us moved a 2 ms hold at ss
+* and 0 C by up to 30%, and steps of 1 us agree with 0.5 us within 6%.
 let half = v(vdd)[0]/2
 let low = v(vdd)[0]/10
 set half = $&half
 set low = $&low
 stop when v(spike) > $half
-tran 2u 8m 0 2u
-print time[length(time)-1]
+tran 1u 8m 0 1u
 delete all
 stop when v(spike) < $low
 resume
-print time[length(time)-1]
 delete all
 stop when v(spike) > $half
 resume
 
 * HOLD
 * The second spike comes one hold plus one charge from rest after the first. The charge is taken
-* as the latency of the first spike, which starts from the same membrane level.
+* as the latency of the first spike, which starts from the same membrane level. A run without a
+* second spike ends at 8 ms and prints its hold as a lower bound.
 meas tran first_s when v(spike)=$half rise=1
-meas tran second_s when v(spike)=$half rise=2
+let second_s = time[length(time) - 1]
 meas tran peak_refractory_v max v(xdut.refractory) from=first_s to=second_s
 let latency_ms = (first_s - 101u)*1000
 let interval_ms = (second_s - first_s)*1000
 let time_ms = interval_ms - latency_ms
 print time_ms interval_ms latency_ms peak_refractory_v
+
+* TWO SPIKES AT 1 NA
+* The same cell must fire twice at the input of its typical use. The run ends at the second spike
+* or at 30 ms.
+delete all
+alter @iin[pwl] = [ 0 0 100u 0 101u 1n ]
+stop when v(spike) > $half
+tran 5u 30m 0 5u
+delete all
+stop when v(spike) < $low
+resume
+delete all
+stop when v(spike) > $half
+resume
+let second_at_1na_ms = (time[length(time) - 1] - 101u)*1000
+print second_at_1na_ms
 .endc
 
 .end

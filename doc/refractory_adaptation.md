@@ -1,44 +1,140 @@
-# Refractory time and adaptation, attempt 1
+# Refractory time and adaptation
 
-Both rows are stretch rows. This note records the first of the three attempts that the plan allows before a row is recorded as out of reach. Every figure is from the schematic, made by `taskset -c 0,1 signoff sim signoff/lif.toml BENCH --schematic --corner NAME` with the benches `benches/refractory.sp` and `benches/adaptation.sp`, on the circuit and `lif.json` of the commit that added this note (`VRFR` = `VADP` = 0 V).
+After a spike the refractory node holds the reset (W 2 um) on, and the adaptation node holds the adaptation sink on. Each node is charged during the spike through an NMOS diode from `SPIKE` (`rfr_charge`, `adp_pump`, drain and gate on `SPIKE`). Between spikes each node is discharged by an NMOS to `VSS` on its bias (`rfr_discharge` on `VRFR`, `adp_leak` on `VADP`), by the gate current of the device that it drives, and by its own charging diode, which conducts backwards once `SPIKE` is back at 0 V. Both rows are stretch rows, and this note records attempt 1 of the three that the plan allows for each. Every figure is from the schematic.
 
-## Circuit
+The circuit as committed is the one of commit 15ee9bd (its `lif.py` and `lif.json` are those of 25adbde), with `VRFR` = `VADP` = 0 V.
 
-After a spike the refractory node holds the reset (W 2 um, L 1 um) on, and the adaptation node holds the adaptation sink on. Each node is charged through an NMOS diode (W 0.15 um, L 2 um, drain and gate on `SPIKE`) during the spike, to about 0.82 V to 0.88 V. Each is discharged by an NMOS on its bias (`VRFR`, `VADP`), by the gate tunnelling of the device it drives, and by the charging diode itself, which conducts backwards in subthreshold once `SPIKE` has returned to 0 V.
+## Testbenches
 
-## Benches
+Both benches set `VBLEAK` from the bench's own replica at 300 pA, as the binding benches do, and neither forces the refractory or adaptation node. Both use Gear integration with a fixed largest step.
 
-- `refractory`: a 10 nA step from rest fires the neuron twice. The interval between the spikes is one hold plus one charge from rest, and the charge is taken as the latency of the first spike. The figure `time_ms` is the interval less that latency.
-- `adaptation`: 500 pA for 500 ms. The figure `ratio` is the last interspike interval over the first.
-- Both set `VBLEAK` with the bench's own replica at 300 pA, as the binding benches do, and neither forces a node. Both use Gear integration with `reltol=1e-3`, because with the default options the kit's models ended the adaptation run with a time step too small at a spike edge.
+- `benches/refractory.sp` steps the input from 0 to 10 nA at 100 us. The second spike then comes one hold plus one charge from rest after the first, and the charge is taken as the latency of the first spike. `time_ms` is the interval between the spikes less that latency. The run pauses at the onset of each spike and ends at the second, or at 8 ms, in which case the figure is a lower bound. A second run at 1 nA prints the time of the second spike (`second_at_1na_ms`, at most 30 ms), which is the two-spike test of DR-2.
+- `benches/adaptation.sp` holds 500 pA for 500 ms and prints `ratio`, the last interspike interval over the first.
 
-## Results
+| bench | printed figure | meaning |
+|---|---|---|
+| refractory | `time_ms` | hold in ms, the row's figure |
+| | `interval_ms`, `latency_ms` | interval between the two spikes, latency of the first |
+| | `peak_refractory_v` | highest refractory node voltage between the two spikes |
+| | `second_at_1na_ms` | second spike at 1 nA, from the input step |
+| adaptation | `ratio` | last over first interspike interval, the row's figure |
+| | `first_ms`, `last_ms` | first and last interspike interval |
+| | `peak_adaptation_v` | highest adaptation node voltage |
 
-| corner | hold (ms) | peak refractory node (V) | ratio | first interval (ms) | last interval (ms) |
-|---|---|---|---|---|---|
-| typical | 0.126 | 0.867 | 1.000 | 18.19 | 18.19 |
-| tt_cold | 0.427 | 0.858 | no value | | |
-| tt_hot | 0.015 | 0.879 | 1.000 | 16.03 | 16.03 |
-| ss_cold | 4.577 | 0.826 | 1.000 | 28.33 | 28.32 |
-| ss_hot | 0.097 | 0.858 | 0.999 | 20.08 | 20.06 |
-| ff_cold | 0.038 | 0.879 | 1.000 | 15.38 | 15.38 |
-| ff_hot | -0.026 | 0.870 | 0.036 | 454.4 | 16.15 |
-| row | 1.4 to 2.6 | | at least 1.5 | | |
+An input of 10 nA is ten times the input of the cell's typical use, so the charge from rest takes 0.31 ms to 0.54 ms. A stronger input would end the hold earlier, because the reset lets go once it sinks less than the input.
 
-Both rows are missed at every corner.
+Every figure below was made with ngspice-45 from the project's root by
 
-- At tt_cold the adaptation run stopped at 99 ms with a time step too small at a spike edge, so the row has no value there.
-- The negative hold at ff_hot means the second spike came sooner than the first one's latency. The membrane does not return all the way to `VREST` after a short hold, so the bench's subtraction of the latency overstates the charge time there.
-- The first interval of 454 ms at ff_hot has not been explained yet.
+```
+taskset -c 6,7 benches/lif_corners.sh benches/BENCH.sp RUN_FOLDER
+```
 
-## Analysis
+which writes the netlist with `python3 -m sugartile netlist lif`, puts the kit's `.spiceinit` (with `set num_threads=1` added) and one deck per corner in the run folder, and runs the seven corners one after the other with `mos_tt`, `mos_ss` or `mos_ff` and `cap_typ`, `cap_wcs` or `cap_bcs`. The variants were run the same way in a copy of the project with their patch applied (`git apply doc/refractory_adaptation/NAME.patch`). At typical and ff_hot, `signoff sim signoff/lif.toml refractory adaptation --schematic` printed the same figures to the last digit. One corner takes 0.7 s to 2.1 s of CPU time for the refractory bench and 13 s to 22 s for the adaptation bench.
 
-The hold is set by leakage, not by a reference. The refractory node holds the reset gate, about 17 fF. For a hold of 2 ms from 0.86 V down to where the reset lets go (about 0.35 V), the node may lose only about 17 fF × 0.5 V / 2 ms ≈ 4 pA. The measured holds imply 2 pA at ss_cold and about 0.6 nA at tt_hot, a spread of about 300 times over the corners, against the ±30% that the row allows. The terms are the reset's gate tunnelling, the discharger's off current at `VRFR` = 0 V and the charging diode's backward subthreshold current, and all three grow steeply with temperature.
+## Circuit as committed
 
-Adaptation does not accumulate. The adaptation node is pumped to 0.92 V to 1.06 V at every spike, but it falls back to near 0 V within the interspike interval of 15 ms to 28 ms through the same paths, so every interval starts from the same state and the ratio stays at 1.
+| corner | hold (ms) | peak refractory node (V) | second spike at 1 nA (ms) | ratio | first interval (ms) | last interval (ms) |
+|---|---|---|---|---|---|---|
+| typical | 0.106 | 0.800 | 11.5 | 1.000 | 18.23 | 18.23 |
+| tt_cold | 0.416 | 0.843 | 12.5 | 1.000 | 19.73 | 19.72 |
+| tt_hot | 0.014 | 0.880 | 10.2 | 1.000 | 16.06 | 16.06 |
+| ss_cold | 4.569 | 0.825 | 19.0 | 1.000 | 28.36 | 28.37 |
+| ss_hot | 0.097 | 0.861 | 12.6 | 1.000 | 20.10 | 20.10 |
+| ff_cold | 0.040 | 0.880 | 9.9 | 1.000 | 15.41 | 15.41 |
+| ff_hot | 0.005 | 0.881 | 8.5 | 1.000 | 13.34 | 13.34 |
+| row | 1.4 to 2.6 | | at most 15 (DR-2) | at least 1.5 | | |
+
+Both rows are missed at every corner. The two-spike test of DR-2 is missed at ss_cold, where the first spike at 1 nA comes after 7.2 ms, so two charges from rest alone take 14.5 ms.
+
+The first version of this note gave a first interval of 454 ms at ff_hot and no value at tt_cold. Those runs took steps of 50 us, which damp the regeneration at ff_hot (see Simulation notes), and the run at tt_cold ended with a time step too small.
+
+## Attempt 1
+
+We kept the topology and its 11 transistors, and both nodes are still charged from `SPIKE` only. The levers were the reset's length, the charger's length, a current-referenced `VRFR` and `VADP`, and the sizes of the pump, the sink and the adaptation leak.
+
+| parameter | committed | attempt 1 |
+|---|---|---|
+| `reset` | W 2 um, L 1 um | W 2 um, L 10 um (the kit's longest) |
+| `rfr_charge` | W 0.15 um, L 2 um | W 0.15 um, L 0.13 um |
+| `VRFR` | 0 V | 10 pA in a W 0.15 um, L 0.13 um replica of the discharger with its drain at 0.4 V, left at 0 V where that replica carries more at 0 V |
+| `VRFR` per corner (mV) | 0 | 58.9, 108.3, 0, 221.8, 65.7, 15.7, 0 (typical, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot) |
+| pump, sink, adaptation leak, `VADP` | as committed | as committed |
+
+The parameters and the bench lines that set `VRFR` are in `doc/refractory_adaptation/attempt1_variant.patch`. The sizing script still reads `VRFR` as 0 V, which is its value at ff_hot.
+
+| corner | hold (ms) | peak refractory node (V) | second spike at 1 nA (ms) | ratio | first interval (ms) | last interval (ms) |
+|---|---|---|---|---|---|---|
+| typical | **1.913** | 0.728 | 13.4 | 1.000 | 20.11 | 20.11 |
+| tt_cold | **2.018** | 0.718 | 14.2 | 1.000 | 21.42 | 21.42 |
+| tt_hot | 0.533 | 0.749 | 10.6 | 1.000 | 16.23 | 16.23 |
+| ss_cold | **2.118** | 0.680 | 16.7 | 0.999 | 25.92 | 25.91 |
+| ss_hot | **2.501** | 0.712 | 15.1 | 1.000 | 22.56 | 22.56 |
+| ff_cold | 1.116 | 0.744 | 11.0 | 1.000 | 16.56 | 16.56 |
+| ff_hot | 0.082 | 0.772 | 8.1 | 1.000 | 12.31 | 12.31 |
+
+Holds in bold meet the row. The refractory row is met at four corners and missed at tt_hot, ff_cold and ff_hot. The adaptation row is missed at every corner. The longer hold at 1 nA now also takes the two-spike test of DR-2 past 15 ms at ss_hot (15.1 ms), besides ss_cold (16.7 ms). The rest of the cell keeps its rows, from `benches/rest.sp` and `benches/rheobase.sp` with the same patch:
+
+| corner | rest current (nA) | refractory node at rest (V) | adaptation node at rest (V) | rheobase (pA) |
+|---|---|---|---|---|
+| typical | 0.052 | 9.4e-5 | 1.4e-6 | 322.4 |
+| tt_cold | 0.025 | 7.2e-5 | 4.0e-6 | 325.9 |
+| tt_hot | 0.535 | 4.9e-5 | 8.1e-7 | 318.7 |
+| ss_cold | 0.007 | 1.5e-5 | 1.5e-5 | 333.8 |
+| ss_hot | 0.087 | 4.9e-5 | 6.1e-7 | 325.2 |
+| ff_cold | 0.092 | 2.3e-4 | 1.2e-6 | 319.6 |
+| ff_hot | 2.516 | 3.7e-5 | 2.4e-6 | 321.9 |
+
+Against the committed cell the rest current rises by 9 pA at ff_hot (2.507 nA before), and both nodes stay within 0.3 mV of `VSS` at rest. The rheobase at ff_hot falls from 406.3 pA to 321.9 pA. The sizing script's rest sum at ff_hot stays at 1.551 nA, and the unit tests of `tests/test_lif.py` and `tests/test_sizing.py` pass with the patch.
+
+On the way to these values we tried the reset at L 1 um, 4 um and 10 um, the charger at L 2 um and 0.13 um, and `VRFR` at 0 pA to 40 pA. The longer reset and the shorter charger each lengthen the hold at every corner, and a larger `VRFR` current shortens it and narrows the spread between the cold corners. None of them moves ff_hot past 0.1 ms. For adaptation we tried the sink from W 0.15 um, L 0.13 um up to W 20 um, L 10 um, the pump at L 0.13 um, 2 um, 5 um and 10 um, and `VADP` at 0 pA, 2 pA and 10 pA (same replica form as `VRFR`). Every one of these 28 runs at typical gave a ratio of 0.998 to 1.000.
+
+## Why the rows are missed
+
+The refractory node holds almost nothing. The reset's gate (W 2 um, L 1 um) holds 20 fF at 0.6 V, but only 5.1 fF at 0.3 V, where the channel is depleted rather than inverted. At L 10 um the same figures are 208 fF and 34 fF. These are from a 1 V/ms ramp on the gate at typical, less the gate current. To hold 2 ms while the node falls by 0.5 V, a 17 fF node may lose about 4 pA, and the 200 fF node of attempt 1 about 50 pA.
+
+The paths that empty the node, at 0.4 V on the node (gate current at 0.6 V on the gate, source and drain at 0.2 V):
+
+| corner | charger L 2 um, backwards (pA) | charger or discharger L 0.13 um at 0 V (pA) | reset gate, L 1 um (pA) | reset gate, L 10 um (pA) |
+|---|---|---|---|---|
+| typical | 41.6 | 2.02 | 3.4 | 31.6 |
+| tt_cold | 9.84 | 0.40 | 2.7 | 24.8 |
+| tt_hot | 492 | 36.9 | 5.4 | 51.5 |
+| ss_cold | 0.54 | 0.0086 | 0.55 | 5.6 |
+| ss_hot | 54.0 | 2.04 | 1.1 | 11.4 |
+| ff_cold | 166 | 6.36 | 12.1 | 107 |
+| ff_hot | 4030 | 314 | 24.5 | 228 |
+
+- In the committed cell the charger alone leaks ten times the budget at typical and a thousand times at ff_hot. That is why the hold spans 0.005 ms to 4.6 ms. At ss_cold every path is under a picoamp, and the hold is long.
+- At minimum length the charger and the discharger together leak 4 pA at typical and 628 pA at ff_hot. No bias can lower that, because `VRFR` cannot go below `VSS`. With the largest node the topology allows (L 10 um, about 200 fF), the hold at ff_hot is therefore about 0.1 ms, whatever `VRFR` is.
+- The 10 pA reference of attempt 1 is above the floor at five corners, so there the hold depends on the reference and on the gate's capacitance rather than on leakage, and four of them land in the row. At ff_cold the tunnelling through the 20 um² gate (107 pA at 0.6 V) still sets the hold.
+
+Adaptation fails for a different reason. The pump raises the adaptation node to 0.91 V to 1.07 V at every spike, whatever the node held before, so each spike leaves the same state behind it. The node then falls back to within a few millivolts of `VSS` long before the next spike, through the pump's backward current and the leak. With a W 20 um, L 10 um sink and an L 10 um pump, for example, the node stood at 0.34 V to 0.41 V after each spike and at about 1 mV 7 ms later. Every interval starts from the same state, so the ratio stays at 1.000. To carry charge from one 20 ms interval to the next the node would need both a pump that adds a small fixed charge per spike and a loss well under a picoamp per 100 fF, and the diode's backward current (0.5 pA to 4 nA at L 2 um) rules out the second at every corner but ss_cold.
+
+## Simulation notes
+
+- At 500 pA the membrane crosses the trip level slowly, and Gear integration damps the regeneration if the step is long. Steps of 50 us lengthened the intervals at tt_hot by 26% and gave no spike at all at ff_hot. Steps of 20 us and 5 us agree within 0.1% at typical and tt_hot. At ff_hot single intervals still came out between 13.3 ms and 18.6 ms for steps of 2.5 us to 20 us, which is the slow passage past the trip level at 1.2 times the rheobase. The bench takes 5 us, at which the first and the last interval at ff_hot are both 13.34 ms.
+- In the refractory bench, steps of 2 us moved the hold at ss_cold by up to 30% with `VRFR` at 8 pA or 12 pA. For attempt 1, steps of 1 us and 0.5 us agree within 6% at typical, ss_cold, ss_hot and ff_cold. The committed cell's hold at typical reads 0.106 ms or 0.126 ms depending on the step, because its spike leaves the node at 0.80 V or 0.87 V.
+- A run can end with a time step too small at a spike edge, which voids it in sign-off. Of the 42 runs of the two benches in this note (committed, attempt 1 and the plate of attempt 2, seven corners each), one ended that way (adaptation with the plate at tt_hot, at 35.9 ms). On the earlier PMOS-charger circuit about one run in ten ended that way whatever options we set (`abstol`, `reltol`, `vntol`, `trtol`, `maxord`, `gmin`, `cshunt`, `rshunt`, KLU, trapezoidal). In a local copy of the kit's model card with either the gate current or the impact ionisation of the PSP model switched off, none of the same 42 decks failed. The solution in a failed run is NaN in every device, so we take it to be a NaN from the model's evaluation at an overshooting Newton step. The refractory bench ends at its second spike to keep the number of spike edges per run low.
+- ngspice evaluates the models on every core that its process may use unless `num_threads` is set. Two plain runs sharing cores 6 and 7 each took 320 s of CPU time where one alone took about 2 s. Sign-off sets `num_threads=1` itself, and `benches/lif_corners.sh` adds it.
 
 ## Attempts 2 and 3
 
-- Make the discharge current-referenced and dominant: drive `VRFR` (and `VADP`) from a replica at a reference current well above the leakage at the hot corners (tens of picoamps), and raise the node capacitance to match (a longer reset, within the rest budget, or part of `Cfb`'s spare area as MIM) so that 2 ms needs that current.
-- Stop the backward conduction of the charging diodes once `SPIKE` falls. One candidate is a PMOS charger whose own n-well sits on `SPIKE` and whose gate is on the first inverter's output. At rest its gate is then 1.2 V above its source and its well has no junction to `VDD`, which was what lifted the nodes with the first PMOS charger.
-- For adaptation, pump a fixed charge per spike onto a node that leaks over hundreds of milliseconds, with the sink's gate area sized for that time constant.
+Both rows need a change to the topology, which is described here and not applied.
+
+For the refractory row, attempt 2 would put a 2 pF `cap_cmim` plate (36.5 um square) from the refractory node to `VSS`, keep the reset at L 1 um, use the charger at L 0.13 um, and raise `VRFR` to 250 pA in the same replica form. The plate gives the node a capacitance that neither depletes nor tunnels, and the reference is then above the floor at every corner but ff_hot. `doc/refractory_adaptation/hold_plate.patch` holds the change, and it gives:
+
+| corner | hold (ms) | peak refractory node (V) | second spike at 1 nA (ms) | `VRFR` (mV) | rheobase (pA) | rest current (nA) |
+|---|---|---|---|---|---|---|
+| typical | **2.032** | 0.584 | 13.9 | 175.4 | 321.6 | 0.052 |
+| tt_cold | **1.698** | 0.574 | 14.2 | 214.4 | 325.6 | 0.025 |
+| tt_hot | **2.046** | 0.534 | 12.9 | 83.7 | 324.6 | 0.534 |
+| ss_cold | **1.537** | 0.588 | 16.4 | 318.6 | 334.2 | 0.007 |
+| ss_hot | **2.384** | 0.573 | 15.5 | 195.2 | 325.8 | 0.087 |
+| ff_cold | **1.847** | 0.577 | 10.9 | 125.6 | 318.4 | 0.092 |
+| ff_hot | 1.020 | 0.547 | 9.3 | 0 | 369.3 | 2.507 |
+
+Six corners meet the row. At ff_hot the charger and the discharger leak 628 pA with `VRFR` at 0 V, against about 250 pA elsewhere, and the hold is half as long. The plate adds about 1,330 um² to the 7,320 um² of MIM, the spike charges it to about 0.57 V from `SPIKE` (about 1.4 pJ per spike), and the bias cell must deliver 250 pA for each neuron. The next step is a larger plate with a larger reference, chosen so that the reference is at least the ff_hot floor.
+
+For the adaptation row, the same kind of plate is not enough by itself. We added a 5 pF plate (`cap_cmim`, 57.7 um square) from the adaptation node to `VSS` by hand to the netlist of attempt 1 and ran the adaptation bench with the same command. It gave ratios of 1.36 at typical, 2.19 at tt_cold and 0.997 to 1.04 at the other five corners. At the hot corners the pump's backward current still empties the node between spikes, and why it does not accumulate at ss_cold and ff_cold has not been looked at yet. Attempt 2 for this row would pump a fixed charge per spike through a small plate from `SPIKE` and leak it through a current-referenced device whose reference is above the hot-corner floor, with the main plate sized for a time constant of some hundreds of milliseconds at that current.
+
+Attempt 3 would be kept for whichever of the two rows still misses, with the figures of attempt 2 to size it. If both attempts leave ff_hot short, the row stays open with its best figures and this analysis.
