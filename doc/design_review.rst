@@ -59,8 +59,9 @@ Findings of the plan's design review
        PMOS charger from ``SPIKE`` was tried first and its n-well junction to
        ``VDD`` still lifted the nodes to 0.38 V and 0.43 V at ``ss_cold``. The
        rest bench prints both node voltages on the schematic (under 0.2 mV
-       above rest at ``tt_hot`` and ``ff_hot``). The 1 nA two-spike test comes
-       with the refractory bench.
+       above rest at ``tt_hot`` and ``ff_hot``). The refractory bench prints the
+       1 nA two-spike test (``second_at_1na_ms``), which misses at ``ss_cold``
+       (19.0 ms against 15 ms) and has no row of its own yet.
    * - DR-3 rheobase bench measures the reset current
      - With ``VMEM`` held at the trip level (``SPIKE`` at VDD/2) the bench reads
        1.0 uA, because the inverter chain is at mid-rail and the reset is on.
