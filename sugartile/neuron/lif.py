@@ -5,7 +5,7 @@ import os
 from .. import spice
 from ..cell import Cell, count, size
 from ..errors import DesignError
-from ..primitives.cmim_plate import least_side, plate_capacitance
+from ..primitives.cmim_plate import cmim_specs, least_side, plate_capacitance
 
 PARAMETERS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "lif.json")
 
@@ -45,8 +45,7 @@ def read_parameters(path=PARAMETERS):
 
 def plate_side(kit, capacitance):
     """Side in um, on the 10 nm grid, of a square cap_cmim plate of that capacitance in F."""
-    area = float(kit.device_params["cmim_caspec"].rstrip("m")) * 1e-3 * 1e-12
-    perimeter = float(kit.device_params["cmim_cpspec"].rstrip("p")) * 1e-12 * 1e-6
+    area, perimeter = cmim_specs(kit)
     side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * capacitance)) / (2 * area)
     return round(side * 100) / 100
 

@@ -10,11 +10,17 @@ from .pair import Pair
 PCELL_VIA_SPACE = 0.84
 
 
+def cmim_specs(kit):
+    """cap_cmim capacitance per um2 and per um of perimeter in F, from the kit's F/m2 and F/m figures."""
+    area = float(kit.device_params["cmim_caspec"].rstrip("m")) * 1e-3 * 1e-12
+    perimeter = float(kit.device_params["cmim_cpspec"].rstrip("p")) * 1e-12 * 1e-6
+    return area, perimeter
+
+
 def plate_capacitance(kit, width, length):
-    """cap_cmim capacitance in F of a plate in um, from the kit's F/m2 and F/m figures."""
-    area = float(kit.device_params["cmim_caspec"].rstrip("m")) * 1e-3
-    perimeter = float(kit.device_params["cmim_cpspec"].rstrip("p")) * 1e-12
-    return area * width * length * 1e-12 + perimeter * 2 * (width + length) * 1e-6
+    """cap_cmim capacitance in F of a plate in um."""
+    area, perimeter = cmim_specs(kit)
+    return area * width * length + perimeter * 2 * (width + length)
 
 
 def least_side(kit):

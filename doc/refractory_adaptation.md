@@ -135,6 +135,6 @@ For the refractory row, attempt 2 would put a 2 pF `cap_cmim` plate (36.5 um squ
 
 Six corners meet the row. At ff_hot the charger and the discharger leak 628 pA with `VRFR` at 0 V, against about 250 pA elsewhere, and the hold is half as long. The plate adds about 1,330 um² to the 7,320 um² of MIM, the spike charges it to about 0.57 V from `SPIKE` (about 1.4 pJ per spike), and the bias cell must deliver 250 pA for each neuron. The next step is a larger plate with a larger reference, chosen so that the reference is at least the ff_hot floor.
 
-For the adaptation row, the same kind of plate is not enough by itself. We added a 5 pF plate (`cap_cmim`, 57.7 um square) from the adaptation node to `VSS` by hand to the netlist of attempt 1 and ran the adaptation bench with the same command. It gave ratios of 1.36 at typical, 2.19 at tt_cold and 0.997 to 1.04 at the other five corners. At the hot corners the pump's backward current still empties the node between spikes, and why it does not accumulate at ss_cold and ff_cold has not been looked at yet. Attempt 2 for this row would pump a fixed charge per spike through a small plate from `SPIKE` and leak it through a current-referenced device whose reference is above the hot-corner floor, with the main plate sized for a time constant of some hundreds of milliseconds at that current.
+For the adaptation row, the same kind of plate is not enough by itself. A 5 pF plate (`cap_cmim`, 57.7 um square) from the adaptation node to `VSS` was added to the netlist of attempt 1 (that netlist is not committed) and the adaptation bench was run the adaptation bench with the same command. It gave ratios of 1.36 at typical, 2.19 at tt_cold and 0.997 to 1.04 at the other five corners. At the hot corners the pump's backward current still empties the node between spikes, and why it does not accumulate at ss_cold and ff_cold has not been looked at yet. Attempt 2 for this row would pump a fixed charge per spike through a small plate from `SPIKE` and leak it through a current-referenced device whose reference is above the hot-corner floor, with the main plate sized for a time constant of some hundreds of milliseconds at that current.
 
 Attempt 3 would be kept for whichever of the two rows still misses, with the figures of attempt 2 to size it. If both attempts leave ff_hot short, the row stays open with its best figures and this analysis.
