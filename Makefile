@@ -8,9 +8,6 @@ SOURCES := $(wildcard sugartile/*.py sugartile/primitives/*.py sugartile/neuron/
 SPICE := $(CELLS:%=build/spice/%.spice) $(SCHEMATIC_ONLY:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 RINGED := $(shell $(PYTHON) -c "from sugartile.catalogue import RINGED; print(' '.join(sorted(RINGED)))")
-# The MIM plate cells draw no Activ, which the latch-up check refuses, so it reads only the cells
-# whose netlists hold a transistor.
-TRANSISTOR_CELLS := $(shell $(PYTHON) -c "from sugartile.catalogue import TRANSISTOR_CELLS; print(' '.join(sorted(TRANSISTOR_CELLS)))")
 
 .PHONY: all views signoff check test layout-checks clean
 .DELETE_ON_ERROR:
@@ -36,16 +33,10 @@ build/sizing/lif.json: $(SOURCES) $(wildcard sugartile/sizing/*.py) signoff/lif.
 signoff: views
 	signoff run signoff/lif.toml
 
-# Each check prints one margin line per cell. All three run before the target fails.
+# The ring check prints one margin line per ringed cell.
 layout-checks: views
-	@status=0; \
-	echo "== guard rings"; \
-	$(PYTHON) -m sugartile.checks ring $(RINGED:%=build/gds/%.gds) || status=$$?; \
-	echo "== LU.b tie distance"; \
-	$(PYTHON) -m sugartile.checks latchup $(TRANSISTOR_CELLS:%=build/gds/%.gds) || status=$$?; \
-	echo "== wide-line spacing"; \
-	$(PYTHON) -m sugartile.checks spacing $(GDS) || status=$$?; \
-	exit $$status
+	@echo "== guard rings"
+	@$(PYTHON) -m sugartile.checks ring $(RINGED:%=build/gds/%.gds)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -35,9 +35,6 @@ CELLS = {
 # Their netlists are built and simulated, and their layouts are not drawn yet.
 SCHEMATIC_ONLY = {"lif": ("lif", {})}
 
-# CELLS WITH TRANSISTORS
-TRANSISTOR_CELLS = {name for name, (kind, _) in CELLS.items() if kind != "cmim_plate"}
-
 # CELLS WHOSE DEVICES SIT IN A GUARD RING
 RINGED = {name for name, (kind, _) in CELLS.items() if kind in ("pair", "mirror", "guard_ring", "cmim_over_pair")}
 

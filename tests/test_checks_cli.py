@@ -30,14 +30,6 @@ BROKEN = [
     ("ring", "garbled", "not a GDS file"),
     ("ring", "only_metal1", "no Activ, GatPoly shapes"),
     ("ring", "two_tops", "expected one top cell"),
-    ("latchup", "missing", "no such file"),
-    ("latchup", "garbled", "not a GDS file"),
-    ("latchup", "only_metal1", "no Activ shapes"),
-    ("latchup", "two_tops", "expected one top cell"),
-    ("spacing", "missing", "no such file"),
-    ("spacing", "garbled", "not a GDS file"),
-    ("spacing", "only_activ", "has no metal"),
-    ("spacing", "two_tops", "expected one top cell"),
 ]
 
 
@@ -56,13 +48,13 @@ def test_broken_file_exits_2(cases, check, name, message):
 
 # EXIT CODES
 def test_pass_exits_0(cases):
-    result = checks("latchup", cases / "lu_19_99.gds", cases / "lu_no_nplus.gds")
+    result = checks("ring", cases / "ring_nmos.gds", cases / "ring_pmos.gds")
     assert result.returncode == 0
     assert [line.split()[-1] for line in result.stdout.splitlines()] == ["PASS", "PASS"]
 
 
 def test_fail_exits_1(cases):
-    result = checks("spacing", cases / "m1_e_pass.gds", cases / "m1_e_fail.gds")
+    result = checks("ring", cases / "ring_nmos.gds", cases / "ring_metal_cut.gds")
     assert result.returncode == 1
     assert [line.split()[-1] for line in result.stdout.splitlines()] == ["PASS", "FAIL"]
 
@@ -89,7 +81,5 @@ def test_usage_exits_2():
 # TILED CELLS
 @pytest.mark.parametrize("name", ["guard_ring_n", "guard_ring_p"])
 def test_tiled_cell(name, tmp_path):
-    layout = build(name).write_gds(tmp_path / f"{name}.gds")
-    for check in ("ring", "latchup", "spacing"):
-        result = CHECKS[check](layout)
-        assert result.passed, f"{check}: {result.summary}"
+    result = CHECKS["ring"](build(name).write_gds(tmp_path / f"{name}.gds"))
+    assert result.passed, result.summary

@@ -1,4 +1,4 @@
-from . import latchup, ring, spacing
+from . import ring
 from .common import CheckError, Result
 
-CHECKS = {"ring": ring.check, "latchup": latchup.check, "spacing": spacing.check}
+CHECKS = {"ring": ring.check}

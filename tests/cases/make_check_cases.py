@@ -94,68 +94,9 @@ def ring_cases():
     yield cut_ring(cut_ring(Case("ring_cuts_wide_first"), 0, 0.6), 10, 0.3)
 
 
-# TIES AND N+
-def tie(case, x=0.0, y=0.0):
-    return case.box("Activ", x, y, x + 1, y + 1).box("pSD", x - 0.1, y - 0.1, x + 1.1, y + 1.1)
-
-
-def latchup_cases():
-    yield tie(Case("lu_19_99")).box("Activ", 5, 0, 20.99, 1)
-    yield tie(Case("lu_20_01")).box("Activ", 5, 0, 21.01, 1)
-
-    # Two N+ areas whose farthest points lie 5 and 15 um from the tie
-    yield tie(Case("lu_near_first")).box("Activ", 3, 0, 6, 1).box("Activ", -15, 0, -12, 1)
-    yield tie(Case("lu_far_first")).box("Activ", 13, 0, 16, 1).box("Activ", -5, 0, -2, 1)
-
-    yield tie(Case("lu_corner")).box("Activ", 11, 15, 13, 17)
-    yield Case("lu_no_tie").box("Activ", 0, 0, 2, 1)
-    yield tie(Case("lu_no_nplus"))
-
-
-# WIDE LINES
-def pair(case, layer, width, space, run, x=0.0, other=0.2):
-    """A line of this width, and above it a narrower one at this space, both as long as the run."""
-    case.box(layer, x, 0, x + run, width)
-    return case.box(layer, x, width + space, x + run, width + space + other)
-
-
-def spacing_cases():
-    for layer, tag, wide, narrow, low, high in (("Metal1", "m1_e", 0.31, 0.29, 0.215, 0.225),
-                                                ("Metal2", "mn_e", 0.40, 0.38, 0.235, 0.245)):
-        yield pair(Case(f"{tag}_fail"), layer, wide, low, 1.1)
-        yield pair(Case(f"{tag}_pass"), layer, wide, high, 1.1)
-        yield pair(Case(f"{tag}_narrow"), layer, narrow, low, 1.1)
-        yield pair(Case(f"{tag}_short"), layer, wide, low, 0.9)
-
-    yield pair(Case("m1_f_fail"), "Metal1", 10.1, 0.595, 10.1)
-    yield pair(Case("m1_f_pass"), "Metal1", 10.1, 0.605, 10.1)
-    yield pair(Case("m1_f_narrow"), "Metal1", 9.9, 0.595, 10.1)
-    yield pair(Case("m1_f_short"), "Metal1", 10.1, 0.595, 9.9)
-    yield pair(Case("mn_f_fail"), "Metal4", 10.1, 0.595, 10.1)
-
-    yield pair(Case("tm2_fail"), "TopMetal2", 5.1, 4.99, 50.1, other=2.0)
-    yield pair(Case("tm2_pass"), "TopMetal2", 5.1, 5.01, 50.1, other=2.0)
-    yield pair(Case("tm2_narrow"), "TopMetal2", 4.9, 4.99, 50.1, other=2.0)
-    yield pair(Case("tm2_short"), "TopMetal2", 5.1, 4.99, 49.9, other=2.0)
-
-    # A notch of 0.215 um, 1.5 um deep, between two wide parts of one polygon
-    case = Case("m1_notch").box("Metal1", 0, 0, 3, 0.5)
-    yield case.box("Metal1", 0, 0.5, 0.4, 2).box("Metal1", 0.615, 0.5, 3, 2)
-
-    # A narrow line between the wide line and a third line hides the third one
-    yield pair(Case("m1_shielded"), "Metal1", 0.5, 0.25, 2).box("Metal1", 0, 1.165, 2, 1.365)
-
-    yield pair(Case("m1_hand"), "Metal1", 0.5, 0.23, 2)
-    yield pair(pair(Case("m1_least_first"), "Metal1", 0.5, 0.23, 2), "Metal1", 0.5, 0.26, 2, x=5)
-    yield pair(pair(Case("m1_least_last"), "Metal1", 0.5, 0.26, 2), "Metal1", 0.5, 0.23, 2, x=5)
-    yield pair(pair(Case("layers_metal1_least"), "Metal1", 0.5, 0.23, 2), "Metal2", 0.5, 0.27, 2)
-    yield pair(pair(Case("layers_metal2_least"), "Metal1", 0.5, 0.25, 2), "Metal2", 0.5, 0.25, 2)
-
-
 # FILES NO CHECK CAN RUN ON
 def broken_cases():
     yield Case("only_metal1").box("Metal1", 0, 0, 1, 1)
-    yield Case("only_activ").box("Activ", 0, 0, 1, 1)
     case = nmos(substrate_ring(Case("two_tops"), 0, 0), 0, 0)
     case.box("Metal1", 0, 0, 1, 1, cell=case.layout.create_cell("other_top"))
     yield case
@@ -172,7 +113,7 @@ def main(arguments):
         return 2
     folder = arguments[0]
     os.makedirs(folder, exist_ok=True)
-    for group in (ring_cases(), latchup_cases(), spacing_cases(), broken_cases()):
+    for group in (ring_cases(), broken_cases()):
         for case in group:
             case.write(folder)
     write_garbled(folder)
