@@ -34,6 +34,11 @@ alter vbleak dc = vbleak_v
 * no spike at all at ff and 85 C. Steps of 20 us and 5 us agree within 0.1% at typical and at tt
 * and 85 C, and the run takes 5 us for the slower crossing at ff and 85 C.
 tran 5u 501m 0 5u
+let end_ms = time[length(time) - 1]*1000
+if end_ms lt 500.9999
+  echo "adaptation: the run ended at $&end_ms ms, before its 501 ms"
+  quit 1
+end
 
 * FIRST AND LAST INTERVALS
 let half = v(vdd)[0]/2

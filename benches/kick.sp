@@ -1,47 +1,97 @@
-kick: membrane step coupled through Cfb across one output edge
+kick: membrane step across the output edge while the neuron fires freely at 1 nA
 
 * SUPPLIES AND BIASES
-* VRFR and VADP sit at VDD so that both dischargers hold their nodes near VSS, which keeps the
-* reset and the adaptation sink off through the edge. The leak gate is below VREST, so it is off.
 Vdd vdd 0 {vdd}
 Vrest vrest 0 0.2
 Vbleak vbleak 0 0
-Vrfr vrfr 0 {vdd}
-Vadp vadp 0 {vdd}
+Vrfr vrfr 0 0
+Vadp vadp 0 0
 
 * INPUT
-Iin 0 iin 10n
+Iin 0 iin dc 0 pwl(0 0 10u 0 11u 1n)
 xdut vdd 0 vrest vbleak vrfr vadp iin spike lif
-.ic v(iin)=0.2
 
-* Trapezoidal integration rings on SPIKE after the edge.
-.option method=gear
+* LEAK BIAS REPLICA
+* The replica is the bench's own device and has its own rails, so a fault that resizes the cell's
+* leak leaves it alone and its current is not drawn from the neuron's VREST.
+Vreplica_drain replica_drain 0 0.5
+Vreplica_gate replica_gate 0 0
+Vreplica_rest replica_rest 0 0.2
+xreplica replica_drain replica_gate replica_rest 0 sg13_lv_nmos w=0.5u l=2u ng=1
+
+* With the default tolerances an edge is taken in a few steps, or in one, and the membrane's peak
+* reads up to 6 mV low. At trtol 0.5 and reltol 1e-4 every edge holds 20 points or more, and the
+* kick agrees with trtol 0.1 within 0.5 mV.
+.option method=gear trtol=0.5 reltol=1e-4
 
 .control
-tran 1u 1m 0 1u
+* DEFAULT BIAS
+dc vreplica_gate -0.4 0.8 2m
+let replica_pa = -i(vreplica_drain)*1e12
+meas dc vbleak_v find v(replica_gate) when replica_pa=300
+alter vbleak dc = vbleak_v
 
-* EDGE TIMES
-let low = v(vdd)[0]*0.01
+* FREE FIRING
+* Every edge of a fixed 60 ms run is read. A rise that does not happen leaves its crossing at -1.
 let half = v(vdd)[0]/2
-meas tran edge_start_s when v(spike)=$&low rise=1
-meas tran edge_mid_s when v(spike)=$&half rise=1
-let ramp_start_s = edge_start_s - 20u
-let settled_s = edge_mid_s + 2u
+set half = $&half
+tran 0.2u 60m 0 0.2u
+let end_ms = time[length(time) - 1]*1000
+if end_ms lt 59.999
+  echo "kick: the run ended at $&end_ms ms, before its 60 ms"
+  quit 1
+end
+let spikes = 0
+let k = 1
+while k le 20
+  let crossing_s = -1
+  meas tran crossing_s when v(spike)=$half rise=$&k
+  if crossing_s gt 0
+    let spikes = k
+  end
+  let k = k + 1
+end
+if spikes lt 3
+  echo "kick: only $&spikes spikes in 60 ms, too few edges to read"
+  quit 1
+end
 
-* MEMBRANE ACROSS THE EDGE
-* The input ramp over the window is taken out with the slope measured just before it.
-meas tran ramp_start_v find v(iin) at=ramp_start_s
-meas tran edge_start_v find v(iin) at=edge_start_s
-meas tran settled_v find v(iin) at=settled_s
-let slope = (edge_start_v - ramp_start_v)/(edge_start_s - ramp_start_s)
-let kick_mv = (settled_v - edge_start_v - slope*(settled_s - edge_start_s))*1000
+* EACH EDGE
+* The edge starts where SPIKE last leaves 1% of VDD before it crosses half. The membrane's ramp
+* from the input is taken out with its slope 100 us to 200 us before that point, up to the half
+* crossing. The step ends at the membrane's peak within 1 us of the half crossing.
+let low = v(vdd)[0]/100
+let lower = v(vdd)[0]/10
+let upper = v(vdd)[0]*0.9
+set low = $&low
+let inside = (v(spike) gt lower)*(v(spike) lt upper)
+let k = 1
+while k le spikes
+  meas tran half_s when v(spike)=$half rise=$&k
+  meas tran start_s when v(spike)=$low rise=last to=half_s
+  let before_s = start_s - 200u
+  let late_s = start_s - 100u
+  let peak_end_s = half_s + 1u
+  meas tran before_v find v(iin) at=before_s
+  meas tran late_v find v(iin) at=late_s
+  meas tran start_v find v(iin) at=start_s
+  meas tran peak_v max v(iin) from=start_s to=peak_end_s
+  meas tran spike_high_v max v(spike) from=start_s to=peak_end_s
+  let slope = (late_v - before_v)/(late_s - before_s)
+  let kick_mv = (peak_v - start_v - slope*(half_s - start_s))*1000
 
-* HOLD CHECK
-meas tran spike_high_v find v(spike) at=settled_s
-meas tran refractory_v find v(xdut.refractory) at=settled_s
-meas tran adaptation_v find v(xdut.adaptation) at=settled_s
-
-print kick_mv
+  * A rising edge that holds fewer than four time points between 10% and 90% of the swing leaves
+  * the peak unresolved, and the run fails.
+  meas tran top_s when v(spike)=$&upper rise=1 from=start_s
+  let window = inside*(time gt start_s)*(time lt top_s)
+  let edge_points = mean(window)*length(window)
+  print kick_mv spike_high_v edge_points
+  if edge_points lt 4
+    echo "kick: edge $&k holds only $&edge_points time points between 10% and 90% of VDD"
+    quit 1
+  end
+  let k = k + 1
+end
 .endc
 
 .end

@@ -45,6 +45,14 @@ delete all
 stop when v(spike) > $half
 resume
 
+* A run that stops neither at its second spike nor at 8 ms has aborted.
+let last_ms = time[length(time) - 1]*1000
+let last_v = v(spike)[length(time) - 1]
+if (last_ms lt 7.9999) and (last_v lt $half)
+  echo "refractory: the run ended at $&last_ms ms, before its second spike or its 8 ms"
+  quit 1
+end
+
 * HOLD
 * The second spike comes one hold plus one charge from rest after the first. The charge is taken
 * as the latency of the first spike, which starts from the same membrane level. A run without a
@@ -56,22 +64,6 @@ let latency_ms = (first_s - 101u)*1000
 let interval_ms = (second_s - first_s)*1000
 let time_ms = interval_ms - latency_ms
 print time_ms interval_ms latency_ms peak_refractory_v
-
-* TWO SPIKES AT 1 NA
-* The same cell must fire twice at the input of its typical use. The run ends at the second spike
-* or at 30 ms.
-delete all
-alter @iin[pwl] = [ 0 0 100u 0 101u 1n ]
-stop when v(spike) > $half
-tran 5u 30m 0 5u
-delete all
-stop when v(spike) < $low
-resume
-delete all
-stop when v(spike) > $half
-resume
-let second_at_1na_ms = (time[length(time) - 1] - 101u)*1000
-print second_at_1na_ms
 .endc
 
 .end

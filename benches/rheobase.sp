@@ -52,26 +52,27 @@ set above = $&above_a
 set swept = $&swept_pa
 
 * CONFIRMATIONS
-* Both runs stop at the first spike. Steps of 20 us resolve the regeneration: at 250 us Gear
-* integration damps it, and the run settles on the unstable DC state without firing.
+* Both runs stop at the first spike. Long steps let Gear integration damp the regeneration, so a
+* quiet run can be an artefact. On an earlier cell at ff_hot the first spike at 1.1 times came at
+* 21.4 ms with 20 us steps and at 17.69 ms with 5 us, 2 us, 1 us and 0.5 us steps.
 let half = v(vdd)[0]/2
 set half = $&half
 stop when v(spike) > $half
 
 alter @iin[pulse] = [ 0 $below 1u 1u 1u 1 2 ]
-tran 20u 250m 0 20u
+tran 2u 250m 0 2u
 let peak = vecmax(v(spike))
 set peak_below = $&peak
 let end_ms = time[length(time) - 1]*1000
 set below_ms = $&end_ms
 
 alter @iin[pulse] = [ 0 $above 1u 1u 1u 1 2 ]
-tran 20u 250m 0 20u
+tran 2u 250m 0 2u
 let peak = vecmax(v(spike))
 set peak_above = $&peak
 
-* A run that ends early without a spike has aborted and is not a quiet run.
-if ($below_ms lt 249.9) and ($peak_below lt $half)
+* A run that ends before its 250 ms without a spike has aborted and is not a quiet run.
+if ($below_ms lt 249.9999) and ($peak_below lt $half)
   echo "rheobase not confirmed: the run at 0.9 times $swept pA ended at $below_ms ms"
   quit 1
 end
