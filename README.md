@@ -2,7 +2,7 @@
 
 `sugartile` is a Python library that designs silicon neurons and their synapse columns on IHP SG13G2 at 1.2 V. It uses three devices only (`sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim`) with the kit's `ptap1` and `ntap1` ties. Each cell is described once, and from that description the library writes its SPICE netlist and tiles its GDS. Device geometry comes from the kit's SG13_dev PCells, run inside `klayout -zz -r scripts/tile.py`. The tiler places them and draws the wiring, vias, wells, rings and port labels between them.
 
-Release 0.1 is five primitives and an Axon-Hillock LIF neuron. The five primitives (`pair`, `mirror`, `guard_ring`, `cmim_plate` and `strap_row`) are built, and the neuron is not yet.
+Release 0.1 is five primitives and an Axon-Hillock LIF neuron. The five primitives (`pair`, `mirror`, `guard_ring`, `cmim_plate` and `strap_row`) are built. The neuron `lif` is held on its schematic with its benches in `benches/`, and its layout is not drawn yet.
 
 ## Use
 
@@ -46,3 +46,6 @@ The project needs KLayout, Magic, Netgen, ngspice and the machine's sign-off com
 
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
 - `doc/mirror_match.md`: the mirrors at 300 pA over the corners.
+- `doc/lif_datasheet.md`: the neuron's pins, default biases, sizes and figures at every corner.
+- `doc/bias_study.md` and `doc/refractory_adaptation.md`: the leak bias study and the attempts at the refractory and adaptation rows.
+- `doc/layout_margins.md`: the guard ring check and its margins.

@@ -2,13 +2,13 @@
 
 After a spike the refractory node holds the reset (W 2 um) on, and the adaptation node holds the adaptation sink on. Each node is charged during the spike through an NMOS diode from `SPIKE` (`rfr_charge`, `adp_pump`, drain and gate on `SPIKE`). Between spikes each node is discharged by an NMOS to `VSS` on its bias (`rfr_discharge` on `VRFR`, `adp_leak` on `VADP`), by the gate current of the device that it drives, and by its own charging diode, which conducts backwards once `SPIKE` is back at 0 V. Both rows are stretch rows, and this note records attempt 1 of the three that the plan allows for each. Every figure is from the schematic.
 
-The circuit as committed is the one of commit 15ee9bd (its `lif.py` and `lif.json` are those of 25adbde), with `VRFR` = `VADP` = 0 V.
+The figures under "Circuit as committed" and "Attempt 1" are those of the earlier cell of commit 15ee9bd (its `lif.py` and `lif.json` are those of 25adbde), with `VRFR` = `VADP` = 0 V. The kick repair since then lengthened the reset, the charger, the pump and the sink, and its figures are under "Cell after the kick repair". The patches in `doc/refractory_adaptation/` apply to the earlier cell.
 
 ## Testbenches
 
 Both benches set `VBLEAK` from the bench's own replica at 300 pA, as the binding benches do, and neither forces the refractory or adaptation node. Both use Gear integration with a fixed largest step.
 
-- `benches/refractory.sp` steps the input from 0 to 10 nA at 100 us. The second spike then comes one hold plus one charge from rest after the first, and the charge is taken as the latency of the first spike. `time_ms` is the interval between the spikes less that latency. The run pauses at the onset of each spike and ends at the second, or at 8 ms, in which case the figure is a lower bound. A second run at 1 nA prints the time of the second spike (`second_at_1na_ms`, at most 30 ms), which is the two-spike test of DR-2.
+- `benches/refractory.sp` steps the input from 0 to 10 nA at 100 us. The second spike then comes one hold plus one charge from rest after the first, and the charge is taken as the latency of the first spike. `time_ms` is the interval between the spikes less that latency. The run pauses at the onset of each spike and ends at the second, or at 8 ms, in which case the figure is a lower bound. The earlier bench also ran a two-spike test at 1 nA (`second_at_1na_ms`, at most 15 ms), the first wording of the DR-2 test. The `firing` bench now counts spikes within 100 ms of a 1 nA step in its place, and the refractory bench fails a run that stops neither at its second spike nor at 8 ms.
 - `benches/adaptation.sp` holds 500 pA for 500 ms and prints `ratio`, the last interspike interval over the first.
 
 | bench | printed figure | meaning |
@@ -16,7 +16,6 @@ Both benches set `VBLEAK` from the bench's own replica at 300 pA, as the binding
 | refractory | `time_ms` | hold in ms, the row's figure |
 | | `interval_ms`, `latency_ms` | interval between the two spikes, latency of the first |
 | | `peak_refractory_v` | highest refractory node voltage between the two spikes |
-| | `second_at_1na_ms` | second spike at 1 nA, from the input step |
 | adaptation | `ratio` | last over first interspike interval, the row's figure |
 | | `first_ms`, `last_ms` | first and last interspike interval |
 | | `peak_adaptation_v` | highest adaptation node voltage |
@@ -87,6 +86,22 @@ Holds in bold meet the row. The refractory row is met at four corners and missed
 Against the committed cell the rest current rises by 9 pA at ff_hot (2.507 nA before), and both nodes stay within 0.3 mV of `VSS` at rest. The rheobase at ff_hot falls from 406.3 pA to 321.9 pA. The sizing script's rest sum at ff_hot stays at 1.551 nA, and the unit tests of `tests/test_lif.py` and `tests/test_sizing.py` pass with the patch.
 
 On the way to these values we tried the reset at L 1 um, 4 um and 10 um, the charger at L 2 um and 0.13 um, and `VRFR` at 0 pA to 40 pA. The longer reset and the shorter charger each lengthen the hold at every corner, and a larger `VRFR` current shortens it and narrows the spread between the cold corners. None of them moves ff_hot past 0.1 ms. For adaptation we tried the sink from W 0.15 um, L 0.13 um up to W 20 um, L 10 um, the pump at L 0.13 um, 2 um, 5 um and 10 um, and `VADP` at 0 pA, 2 pA and 10 pA (same replica form as `VRFR`). Every one of these 28 runs at typical gave a ratio of 0.998 to 1.000.
+
+## Cell after the kick repair
+
+The kick bench now reads the kick while the cell fires freely, and the earlier cell's reset and adaptation sink pulled the membrane down during the output edge. The repair lengthened the reset to L 2 um, the charger and the pump to L 10 um and the sink to L 10 um (see the datasheet). From `taskset -c 0,1 signoff run signoff/lif.toml` on that commit, with `VRFR` = `VADP` = 0 V:
+
+| corner | hold (ms) | peak refractory node (V) | ratio | first interval (ms) | last interval (ms) |
+|---|---|---|---|---|---|
+| typical | 0.317 | 0.806 | 1.000 | 18.42 | 18.42 |
+| tt_cold | 0.913 | 0.802 | 1.000 | 20.23 | 20.23 |
+| tt_hot | 0.039 | 0.820 | 1.000 | 16.01 | 16.01 |
+| ss_cold | 6.813 | 0.796 | 1.000 | 31.14 | 31.13 |
+| ss_hot | 0.246 | 0.815 | 1.000 | 20.21 | 20.21 |
+| ff_cold | 0.107 | 0.814 | 1.000 | 15.48 | 15.48 |
+| ff_hot | 0.010 | 0.816 | 1.000 | 13.06 | 13.06 |
+
+The longer reset doubles the gate area on the refractory node and the longer charger changes its backward leak, so every hold is 1.5 to 3 times longer than in the committed earlier cell, and the spread over the corners (0.010 ms to 6.8 ms) is as wide as before. Both rows are still missed at every corner. The ratio reads 0.9997 to 1.0003. At ss_cold the hold still leaves seven spikes within 100 ms at 1 nA. Attempt 1's levers are measured on the earlier cell, so attempts 2 and 3 start from these figures.
 
 ## Why the rows are missed
 
