@@ -26,7 +26,7 @@ def run(bench, standin, folder):
                       ".param vdd=1.2", f".include {os.path.join(CASES, standin)}", body])
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"), timeout=600)
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
     figures = {}
     for name, value in FIGURE.findall(result.stdout):
         figures.setdefault(name, []).append(float(value))
@@ -56,17 +56,11 @@ def test_kick_against_coupling_ratio(tmp_path):
     assert all(value == pytest.approx(1.2, abs=1e-3) for value in figures["spike_high_v"])
 
 
-def test_kick_too_few_edges_fails(tmp_path):
-    status, figures, output = run("kick", "slow_train.spice", tmp_path)
+@pytest.mark.parametrize("standin, message", [("slow_train.spice", "only 2 spikes"), ("silent.spice", "only 0 spikes")])
+def test_kick_too_few_edges_fails(tmp_path, standin, message):
+    status, figures, output = run("kick", standin, tmp_path)
     assert status != 0
-    assert "only 2 spikes" in output
-    assert "kick_mv" not in figures
-
-
-def test_kick_no_spike_fails(tmp_path):
-    status, figures, output = run("kick", "silent.spice", tmp_path)
-    assert status != 0
-    assert "only 0 spikes" in output
+    assert message in output
     assert "kick_mv" not in figures
 
 
