@@ -37,7 +37,7 @@ let half = v(vdd)[0]/2
 set half = $&half
 tran 0.2u 60m 0 0.2u
 let end_ms = time[length(time) - 1]*1000
-if end_ms lt 59.999
+if end_ms lt 59.9999
   echo "kick: the run ended at $&end_ms ms, before its 60 ms"
   quit 1
 end
