@@ -7,13 +7,15 @@ SCHEMATIC_ONLY := $(shell $(PYTHON) -c "from sugartile.catalogue import SCHEMATI
 SOURCES := $(wildcard sugartile/*.py sugartile/primitives/*.py sugartile/neuron/*) scripts/tile.py
 SPICE := $(CELLS:%=build/spice/%.spice) $(SCHEMATIC_ONLY:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
+LVS_VIEWS := $(CELLS:%=build/lvs/%.cdl)
+LVS_JOBS ?= 2
 RINGED := $(shell $(PYTHON) -c "from sugartile.catalogue import RINGED; print(' '.join(sorted(RINGED)))")
 
-.PHONY: all views signoff check test layout-checks clean
+.PHONY: all views signoff check test layout-checks klayout-lvs clean
 .DELETE_ON_ERROR:
 all: signoff
 
-views: $(SPICE) $(GDS)
+views: $(SPICE) $(GDS) $(LVS_VIEWS)
 
 build/spice/%.spice: $(SOURCES)
 	$(PYTHON) -m sugartile netlist $* $@
@@ -23,6 +25,17 @@ build/spice/%.spice: $(SOURCES)
 build/gds/%.gds: $(SOURCES)
 	@mkdir -p $(@D) build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r scripts/tile.py -rd cell=$* -rd out=$@
+
+# The tiler writes each tie's record beside the GDS; the LVS view takes the tie sizes from it.
+build/gds/%.ties.json: build/gds/%.gds ;
+
+build/lvs/%.cdl: build/gds/%.ties.json $(SOURCES)
+	$(PYTHON) -m sugartile lvs-view $* $< $@
+
+# The kit's KLayout LVS deck on every drawn cell, one run folder each, one line per cell.
+klayout-lvs: $(GDS) $(LVS_VIEWS)
+	@rm -rf build/klayout_lvs
+	$(PYTHON) -m sugartile klayout-lvs --jobs $(LVS_JOBS) $(CELLS)
 
 .PHONY: sizing
 sizing: build/sizing/lif.json
@@ -41,7 +54,7 @@ layout-checks: views
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test sizing layout-checks signoff
+check: test sizing layout-checks klayout-lvs signoff
 
 clean:
 	rm -rf build spec

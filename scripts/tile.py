@@ -29,3 +29,6 @@ missing = [port for port in design.ports if port not in tiler.pins]
 if missing:
     stop(f"{design.name}: ports not labelled: {' '.join(missing)}")
 tiler.write(arguments["out"])
+# The tie records go beside the GDS, for the LVS view of the kit's deck.
+with open(os.path.splitext(arguments["out"])[0] + ".ties.json", "w") as handle:
+    json.dump(tiler.ties, handle, indent=1)

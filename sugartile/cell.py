@@ -92,6 +92,19 @@ class Cell:
             handle.write(text)
         return path
 
+    def rows(self):
+        """The device rows that the tiler draws: (flavour, finger width, length, source net, body net).
+
+        Each row ends in a dummy finger at each side, on the row's source net, which the LVS view lists.
+        """
+        return []
+
+    def lvs_view(self, ties):
+        """The LVS view for the kit's KLayout deck: the simulated devices as M and C lines, each row's two
+        dummy fingers, and each tie from the tiler's records, with the MOS bulks on the net under the ties."""
+        from . import lvs
+        return lvs.view(self, ties)
+
     def draw(self, tiler):
         raise NotImplementedError
 

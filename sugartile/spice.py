@@ -4,6 +4,7 @@ from .errors import DesignError
 
 MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 CAP_MODEL = "cap_cmim"
+TIE_MODELS = ("ptap1", "ntap1")
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
@@ -20,6 +21,8 @@ class Subckt:
         self.ports = list(ports)
         self.lines = []
         self.names = set()
+        # The LVS view of the same devices, for the kit's KLayout deck, which reads M and C lines.
+        self.lvs_devices = []
 
     def _claim(self, name):
         if name in self.names:
@@ -30,10 +33,12 @@ class Subckt:
         self._claim(name)
         model = MOS_MODELS[flavour]
         self.lines.append(f"X{name} {drain} {gate} {source} {body} {model} w={number(w)} l={number(l)} ng={ng}")
+        self.lvs_devices.append(("M", name, [drain, gate, source, body], model, f"w={number(w)} l={number(l)}"))
 
     def cmim(self, name, top, bottom, w, l):
         self._claim(name)
         self.lines.append(f"X{name} {top} {bottom} {CAP_MODEL} w={number(w)} l={number(l)}")
+        self.lvs_devices.append(("C", name, [top, bottom], CAP_MODEL, f"w={number(w)} l={number(l)} m=1"))
 
     def instance(self, name, subckt, nets):
         """A subcircuit of our own; repeat the instance instead of giving it m=."""
@@ -41,6 +46,37 @@ class Subckt:
         if len(nets) != len(subckt.ports):
             raise DesignError(f"{name}: {subckt.name} has {len(subckt.ports)} ports, {len(nets)} nets given")
         self.lines.append(f"X{name} {' '.join(nets)} {subckt.name}")
+        self.lvs_devices.append(("X", name, list(nets), subckt.name, ""))
+
+    def dummy(self, name, flavour, net, body, w, l):
+        """A dummy finger with gate, source and drain on one net: drawn and in the LVS view, not simulated."""
+        self._claim(name)
+        self.lvs_devices.append(("M", name, [net, net, net, body], MOS_MODELS[flavour], f"w={number(w)} l={number(l)}"))
+
+    def tie(self, name, model, pin, body, area_nm2, perimeter_nm):
+        """A kit substrate or well tie, as the kit's LVS deck extracts it: from the tie's pin to the bulk net
+        under it, with the area and perimeter of its diffusion. Such devices appear in the LVS view only."""
+        if model not in TIE_MODELS:
+            raise DesignError(f"a tie is {' or '.join(TIE_MODELS)}, not {model!r}")
+        self._claim(name)
+        area = area_nm2 / 1e6
+        perimeter = perimeter_nm / 1e3
+        self.lvs_devices.append(("R", name, [pin, body], model, f"A={area:.6f}".rstrip("0").rstrip(".") + "p "
+                                 + f"P={perimeter:.3f}".rstrip("0").rstrip(".") + "u"))
+
+    def lvs_text(self, bodies=None):
+        """The LVS view: M, C and R lines, with each MOS bulk on the net under its tie.
+
+        bodies maps a tie's pin to that bulk net. A subcircuit of our own stays an X line.
+        """
+        bodies = bodies or {}
+        lines = []
+        for letter, name, nets, model, values in self.lvs_devices:
+            if letter == "M":
+                nets = nets[:3] + [bodies.get(nets[3], nets[3])]
+            lines.append(f"{letter}{name} {' '.join(nets)} {model} {values}".rstrip())
+        body = "\n".join(lines)
+        return f".subckt {self.name} {' '.join(self.ports)}\n{body}\n.ends {self.name}\n"
 
     def text(self):
         body = "\n".join(self.lines)

@@ -70,6 +70,8 @@ class Tiler:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
         self.pins = {}
+        # Each substrate or well tie drawn: its model, pin and drawn shape, for the LVS view.
+        self.ties = []
 
     # LAYERS
     def layer(self, name, purpose="drawing"):
@@ -151,6 +153,11 @@ class Tiler:
         text = self.pya.Text(name, self.pya.Trans(box.centre_x, box.centre_y))
         self.top.shapes(self.layout.layer(number, datatype)).insert(text)
         self.pins.setdefault(name, []).append((metal, box))
+
+    def tie(self, model, pin, shape, **sizes):
+        """Records one tie for the LVS view: a ring (inner width and height, thickness) or a strap
+        (length and thickness), in nm."""
+        self.ties.append(dict(model=model, pin=pin, shape=shape, **{key: int(value) for key, value in sizes.items()}))
 
     def write(self, path):
         self.layout.write(path)

@@ -151,9 +151,14 @@ class CmimOverPair(Cell):
 
     def subckts(self):
         top = spice.Subckt(self.name, self.ports)
-        top.lines += self.pair.subckts()[0].lines
+        pair = self.pair.subckts()[0]
+        top.lines += pair.lines
+        top.lvs_devices += pair.lvs_devices
         self.plates.add_to(top)
         return [top]
+
+    def rows(self):
+        return self.pair.rows()
 
     def draw(self, tiler):
         self.pair.draw(tiler)

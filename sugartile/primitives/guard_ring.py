@@ -78,8 +78,10 @@ class Ring:
             tiler.rect("Metal1", side)
         if self.flavour == "pmos":
             tiler.rect("NWell", outer.grown(tiler.kit.nm("NW_e")))
-        if label:
-            tiler.pin(label, "Metal1", Box(outer.left, outer.bottom, outer.right, inner.bottom - inset))
+        if not label:
+            raise DesignError("a ring needs the label of its pin")
+        tiler.pin(label, "Metal1", Box(outer.left, outer.bottom, outer.right, inner.bottom - inset))
+        tiler.tie(tap, label, "ring", width=inner.width, height=inner.height, thickness=t)
         return self
 
 
@@ -165,6 +167,12 @@ class GuardRing(Cell):
         if self.guarded is not None:
             top.mos("M1", self.flavour, "D", "G", "S", "RING", *self.device)
         return [top]
+
+    def rows(self):
+        if self.guarded is None:
+            return []
+        width, length, fingers = self.device
+        return [(self.flavour, width / fingers, length, "S", "RING")]
 
     def draw(self, tiler):
         least = Box(0, 0, round(self.width * 1000), round(self.height * 1000))

@@ -33,6 +33,9 @@ class Mirror(Cell):
                     self.w * ratio, self.l, self.fingers * ratio)
         return [top]
 
+    def rows(self):
+        return [(self.flavour, self.w / self.fingers, self.l, "S", "B")]
+
     def draw(self, tiler):
         units = {"REF": self.fingers // 2}
         drains = {"REF": "IREF"}

@@ -31,6 +31,9 @@ class Pair(Cell):
             top.mos(f"M{device}", self.flavour, drain, gate, "S", "B", self.w, self.l, self.fingers)
         return [top]
 
+    def rows(self):
+        return [(self.flavour, self.w / self.fingers, self.l, "S", "B")]
+
     def draw(self, tiler):
         sequence = arrange({"A": self.fingers // 2, "B": self.fingers // 2})
         nets = strip_nets(sequence, "S", {"A": "DA", "B": "DB"})

@@ -34,6 +34,12 @@ class StrapRow(Cell):
             top.mos("M1", self.flavour, "D", "G", "S", "STRAP", *self.device)
         return [top]
 
+    def rows(self):
+        if self.served is None:
+            return []
+        width, length, fingers = self.device
+        return [(self.flavour, width / fingers, length, "S", "STRAP")]
+
     def draw(self, tiler):
         kit = tiler.kit
         thickness = tap_width(self.flavour, kit)
@@ -56,3 +62,4 @@ class StrapRow(Cell):
             tiler.rect("NWell", tiler.extent(["Activ"]).grown(kit.nm("NW_e")).union(
                 tiler.extent(["Activ"]).grown(kit.nm("NW_c"))))
         tiler.pin("STRAP", "Metal1", metal)
+        tiler.tie(TAPS[self.flavour], "STRAP", "strap", length=strap.width, thickness=strap.height)
