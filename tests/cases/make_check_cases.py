@@ -94,6 +94,20 @@ def ring_cases():
     yield cut_ring(cut_ring(Case("ring_cuts_wide_first"), 0, 0.6), 10, 0.3)
 
 
+# FOOTPRINTS
+# Two plates of 50 um by 100 um (10000 um2 of MIM) in a box of 12490 or 12510 um2, wide and tall.
+def plates(name, width, height):
+    case = Case(name).box("MIM", 0, 0, 50, 100).box("MIM", 50.6, 0, 100.6, 100)
+    return case.box("Metal1", 0, 0, width, height)
+
+
+def footprint_cases():
+    for side, ratio in (("under", 1.249), ("over", 1.251)):
+        yield plates(f"footprint_{side}_wide", 10000 * ratio / 100, 100)
+        yield plates(f"footprint_{side}_tall", 100.6, 10000 * ratio / 100.6)
+    yield Case("footprint_no_mim").box("Metal1", 0, 0, 10, 10)
+
+
 # FILES NO CHECK CAN RUN ON
 def broken_cases():
     yield Case("only_metal1").box("Metal1", 0, 0, 1, 1)
@@ -113,7 +127,7 @@ def main(arguments):
         return 2
     folder = arguments[0]
     os.makedirs(folder, exist_ok=True)
-    for group in (ring_cases(), broken_cases()):
+    for group in (ring_cases(), footprint_cases(), broken_cases()):
         for case in group:
             case.write(folder)
     write_garbled(folder)

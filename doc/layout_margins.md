@@ -4,6 +4,10 @@ Sign-off's DRC run covers the kit's rules. Guard ring closure is checked by our 
 
 The planted fault `ring_side` deletes the right side of every ring. Extraction and LVS cannot see it, because the substrate and the well still connect the bodies, and the ring check fails every ringed cell (open by 1.39 um to 2.06 um).
 
+## Footprint
+
+`python3 -m sugartile.checks.footprint FILE.gds` prints the top cell's bounding box, its drawn MIM area and their ratio, which the specification holds to 1.25 for the neuron. It fails on a file with no MIM shape and on a missing or unreadable GDS. On `cmim_plate_cmem` it reads 6903.08 um² over 6658.58 um² (1.0367), the figure that the plate sides give by hand (117.2 um by 58.9 um over two plates of 57.7 um). It becomes the neuron's footprint bench once the neuron is drawn.
+
 ## Margins
 
 The figures below were printed by `make layout-checks` on the cells built from the commit that added this note. The ring margin is the narrowest ring width.
