@@ -45,10 +45,18 @@ The project needs KLayout, Magic, Netgen, ngspice and the machine's sign-off com
 
 Sign-off matches layouts with Magic and Netgen. The specification also names the kit's KLayout LVS deck, which sign-off does not run on our cells, so `make klayout-lvs` runs it (`run_lvs.py` under `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs`) on each drawn cell against `build/lvs/CELL.cdl`. That view is written from the same description as the simulation netlist, in the form that the deck reads: `M` lines with the total width, each row's two dummy fingers as devices with gate, source and drain on the row's source, each `ptap1` or `ntap1` tie as a device from its pin to the bulk net under it with the area and perimeter of its diffusion (from the tiler's record of the ring or strap), and `C` lines for the plates. The command fails on any mismatch and on a run that stops or gives no verdict. This stand-in keeps the `tool:` row `release-0.1:lvs:kit_deck` open in `signoff/pending`.
 
+## Measurements waiting for the neuron's layout
+
+Two measurements are built and tested on stand-in files, and they join `make check` when the neuron is drawn, because each needs the drawn or extracted neuron:
+
+- `python3 -m sugartile.checks.footprint build/gds/lif.gds` prints the bounding box, the drawn MIM area and their ratio (the footprint row).
+- `python3 -m sugartile.handvalues` compares the kick of the sizing script (109.1 mV) with the mean kick of the sign-off run at the typical corner, within 0.80 to 1.02 of it, and ½·C·VDD² (7.2 pJ) with C summed from the `cap_cmim` devices between the membrane (`IIN`) and `VSS` in the extracted netlist, within 0.90 to 1.10. Both bands catch a factor of 2.
+
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
 - `doc/mirror_match.md`: the mirrors at 300 pA over the corners.
 - `doc/lif_datasheet.md`: the neuron's pins, default biases, sizes and figures at every corner.
 - `doc/bias_study.md` and `doc/refractory_adaptation.md`: the leak bias study and the attempts at the refractory and adaptation rows.
-- `doc/layout_margins.md`: the guard ring check and its margins.
+- `doc/layout_margins.md`: the guard ring check and its margins, and the footprint measurement.
+- `doc/klayout_lvs.md`: the kit's KLayout LVS deck on our cells.
