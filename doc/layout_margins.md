@@ -2,7 +2,7 @@
 
 Sign-off's DRC run covers the kit's rules. Guard ring closure is checked by our own code in `sugartile/checks`, run by `make layout-checks` (part of `make check`). Every NMOS must sit inside a closed p+ ring and every PMOS inside a closed n+ ring, each a single loop of tie diffusion with Metal1 over it all the way round. LU.b and the wide-line spacing rules are in the kit's DRC deck, which sign-off runs on every cell, so we keep no check of our own for them.
 
-The planted fault `ring_side` deletes the right side of every ring. Extraction and LVS cannot see it, because the substrate and the well still connect the bodies, and the ring check fails every ringed cell (open by 1.39 um to 2.06 um).
+The planted fault `ring_side` deletes the right side of every ring. Sign-off's extraction and LVS cannot see it, because the substrate and the well still connect the bodies, and the ring check fails every ringed cell (open by 1.39 um to 2.06 um). Our run of the kit's KLayout LVS deck also fails the 13 ringed cells, because the tie's area and perimeter no longer match the ring in the LVS view.
 
 ## Footprint
 
