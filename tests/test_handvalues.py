@@ -13,7 +13,7 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-def rows(kick="kick.log", netlist="lif_extracted.spice", hand="hand.json"):
+def rows(kick="kick.out", netlist="lif_extracted.spice", hand="hand.json"):
     return {row[0]: row for row in handvalues.compare(case(hand), case(kick), case(netlist))}
 
 
@@ -30,7 +30,7 @@ def test_extracted_cell_within_both_bands():
 
 
 def test_cmem_doubled_fails_both():
-    result = rows(kick="kick_cmem_doubled.log", netlist="lif_cmem_doubled.spice")
+    result = rows(kick="kick_cmem_doubled.out", netlist="lif_cmem_doubled.spice")
     assert result["energy_pj"][3] == pytest.approx(2.0, rel=1e-3)
     assert not result["energy_pj"][-1]
     assert not result["kick_mv"][-1]
@@ -42,13 +42,13 @@ def test_cfb_to_spike_is_not_membrane_capacitance():
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (dict(kick="none.log"), "cannot read the kick run"),
+    (dict(kick="none.out"), "cannot read the kick run"),
     (dict(netlist="none.spice"), "cannot read the extracted netlist"),
     (dict(hand="none.json"), "cannot read the hand values"),
-    (dict(hand="kick.log"), "holds no nominal"),
-    (dict(kick="kick_none.log"), "holds no kick_mv line"),
-    (dict(kick="kick_nan.log"), "kick of nan"),
-    (dict(kick="kick_garbled.log"), "unparsed kick line"),
+    (dict(hand="kick.out"), "holds no nominal"),
+    (dict(kick="kick_none.out"), "holds no kick_mv line"),
+    (dict(kick="kick_nan.out"), "kick of nan"),
+    (dict(kick="kick_garbled.out"), "unparsed kick line"),
     (dict(netlist="lif_garbled.spice"), "unparsed cap_cmim parameter"),
     (dict(netlist="lif_no_cmem.spice"), "no cap_cmim from IIN to VSS"),
 ])
@@ -59,17 +59,17 @@ def test_missing_or_garbled_input_fails(arguments, message):
 
 def test_command_exit_codes(capsys):
     common = ["--hand", case("hand.json")]
-    assert handvalues.main(common + ["--kick", case("kick.log"), "--netlist", case("lif_extracted.spice")]) == 0
-    assert handvalues.main(common + ["--kick", case("kick_cmem_doubled.log"),
+    assert handvalues.main(common + ["--kick", case("kick.out"), "--netlist", case("lif_extracted.spice")]) == 0
+    assert handvalues.main(common + ["--kick", case("kick_cmem_doubled.out"),
                                      "--netlist", case("lif_cmem_doubled.spice")]) == 1
-    assert handvalues.main(common + ["--kick", case("kick.log"), "--netlist", case("none.spice")]) == 2
+    assert handvalues.main(common + ["--kick", case("kick.out"), "--netlist", case("none.spice")]) == 2
     assert "FAIL" in capsys.readouterr().out
 
 
 # JUST INSIDE AND JUST PAST THE KICK BAND OF 0.80 TO 1.02 OF 109.09 mV
 @pytest.mark.parametrize("kick, within", [("87.2", False), ("87.4", True), ("111.2", True), ("111.4", False)])
 def test_kick_band_edges(kick, within):
-    assert rows(kick=f"kick_{kick}.log")["kick_mv"][-1] is within
+    assert rows(kick=f"kick_{kick}.out")["kick_mv"][-1] is within
 
 
 # JUST INSIDE AND JUST PAST THE ENERGY BAND OF 0.90 TO 1.10 OF 7.2 pJ
