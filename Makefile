@@ -22,13 +22,11 @@ build/spice/%.spice: $(SOURCES)
 
 # The kit's PCell library writes preprocessed modules under fixed names in TMPDIR, so every
 # KLayout run gets a folder of its own to let the cells tile in parallel.
-build/gds/%.gds: $(SOURCES)
+build/gds/%.gds build/gds/%.ties.json: $(SOURCES)
 	@mkdir -p $(@D) build/tmp/$*
-	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r scripts/tile.py -rd cell=$* -rd out=$@
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r scripts/tile.py -rd cell=$* -rd out=build/gds/$*.gds
 
-# The tiler writes each tie's record beside the GDS; the LVS view takes the tie sizes from it.
-build/gds/%.ties.json: build/gds/%.gds ;
-
+# The tiler writes each tie's record beside the GDS, and the LVS view takes the tie sizes from it.
 build/lvs/%.cdl: build/gds/%.ties.json $(SOURCES)
 	$(PYTHON) -m sugartile lvs-view $* $< $@
 

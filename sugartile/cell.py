@@ -22,6 +22,17 @@ def size(value, what):
     return float(value)
 
 
+def read_json(path, what):
+    """The contents of a JSON file, or a DesignError that names what the file was to hold."""
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except OSError as error:
+        raise DesignError(f"cannot read the {what}: {error}") from error
+    except json.JSONDecodeError as error:
+        raise DesignError(f"{path} is not valid JSON: {error}") from error
+
+
 def on_grid(value, grid_nm, what):
     nm = value * 1000
     if abs(nm - round(nm / grid_nm) * grid_nm) > 1e-6:
@@ -98,12 +109,6 @@ class Cell:
         Each row ends in a dummy finger at each side, on the row's source net, which the LVS view lists.
         """
         return []
-
-    def lvs_view(self, ties):
-        """The LVS view for the kit's KLayout deck: the simulated devices as M and C lines, each row's two
-        dummy fingers, and each tie from the tiler's records, with the MOS bulks on the net under the ties."""
-        from . import lvs
-        return lvs.view(self, ties)
 
     def draw(self, tiler):
         raise NotImplementedError

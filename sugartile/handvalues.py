@@ -1,11 +1,11 @@
 """Hand values of the neuron against its extracted cell: the kick against the kick bench, and the
 stored energy against the cap_cmim capacitance on the membrane in the extracted netlist."""
 import argparse
-import json
 import math
 import re
 import sys
 
+from .cell import read_json
 from .errors import DesignError
 from .kit import load
 from .primitives.cmim_plate import plate_capacitance
@@ -20,12 +20,10 @@ SIZE = re.compile(r"^([lwm])=([0-9.eE+-]+)(u?)$", re.IGNORECASE)
 
 def read_hand(path):
     """Kick in mV and energy in pJ from the sizing script's output, for the nominal Cmem and Cfb."""
+    values = read_json(path, "hand values")
     try:
-        with open(path) as handle:
-            nominal = json.load(handle)["hand"]["nominal"]
+        nominal = values["hand"]["nominal"]
         return float(nominal["kick_mv"]), float(nominal["energy_pj"])
-    except OSError as error:
-        raise DesignError(f"cannot read the hand values: {error}") from error
     except (ValueError, KeyError, TypeError) as error:
         raise DesignError(f"{path} holds no nominal kick_mv and energy_pj: {error}") from error
 

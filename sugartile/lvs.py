@@ -5,12 +5,13 @@ device, and extracts each ptap1 or ntap1 tie as a device from the tie's pin to t
 it, whose area and perimeter it compares with the schematic's. The view therefore lists the
 dummies from the row arrangement and the ties from the tiler's record of each ring and strap.
 """
-import json
 import os
 import subprocess
 import sys
 
-from . import spice
+import klayout.db as db
+
+from .cell import read_json
 from .errors import DesignError
 
 BODY_SUFFIX = {"ptap1": "sub", "ntap1": "well"}
@@ -48,13 +49,7 @@ def tie_size(record):
 
 def read_ties(path):
     """The tiler's tie records for one cell."""
-    try:
-        with open(path) as handle:
-            records = json.load(handle)
-    except OSError as error:
-        raise DesignError(f"cannot read the tie records: {error}") from error
-    except json.JSONDecodeError as error:
-        raise DesignError(f"{path} is not valid JSON: {error}") from error
+    records = read_json(path, "tie records")
     if not isinstance(records, list) or not all(isinstance(record, dict) for record in records):
         raise DesignError(f"{path} must hold a list of tie records")
     return records
@@ -102,8 +97,6 @@ def deck(kit):
 
 def differences(report, most=4):
     """The first unmatched nets, devices and pins read from the deck's .lvsdb report."""
-    import klayout.db as db
-
     lvs = db.LayoutVsSchematic()
     try:
         lvs.read(report)
@@ -115,14 +108,13 @@ def differences(report, most=4):
     found = []
 
     def name(item):
-        return "-" if item is None else (getattr(item, "expanded_name", lambda: str(item))())
+        return "-" if item is None else item.expanded_name()
 
     for pair in xref.each_circuit_pair():
         for kind, each in (("net", xref.each_net_pair), ("device", xref.each_device_pair),
                            ("pin", xref.each_pin_pair)):
             for item in each(pair):
-                if item.status() not in (db.NetlistCrossReference.Match,
-                                         getattr(db.NetlistCrossReference, "MatchWithWarning", None)):
+                if item.status() not in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning):
                     found.append(f"{kind} {name(item.first())} / {name(item.second())}: {item.status()}")
     return found[:most] if found else ["the deck reports a mismatch but names no unmatched item"]
 

@@ -4,7 +4,6 @@ from .errors import DesignError
 
 MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 CAP_MODEL = "cap_cmim"
-TIE_MODELS = ("ptap1", "ntap1")
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
@@ -56,8 +55,6 @@ class Subckt:
     def tie(self, name, model, pin, body, area_nm2, perimeter_nm):
         """A kit substrate or well tie, as the kit's LVS deck extracts it: from the tie's pin to the bulk net
         under it, with the area and perimeter of its diffusion. Such devices appear in the LVS view only."""
-        if model not in TIE_MODELS:
-            raise DesignError(f"a tie is {' or '.join(TIE_MODELS)}, not {model!r}")
         self._claim(name)
         area = area_nm2 / 1e6
         perimeter = perimeter_nm / 1e3

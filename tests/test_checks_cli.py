@@ -9,14 +9,6 @@ from sugartile.checks import CHECKS, CheckError
 from sugartile.checks import __main__ as command
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases", "make_check_cases.py")
-
-
-@pytest.fixture(scope="module")
-def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cli_cases")
-    subprocess.run([sys.executable, CASES, str(folder)], check=True)
-    return folder
 
 
 def checks(*arguments):

@@ -1,9 +1,8 @@
-import json
 import math
 import os
 
 from .. import spice
-from ..cell import Cell, count, size
+from ..cell import Cell, count, read_json, size
 from ..errors import DesignError
 from ..primitives.cmim_plate import cmim_specs, least_side, plate_capacitance
 
@@ -31,13 +30,7 @@ PORTS = ("VDD", "VSS", "VREST", "VBLEAK", "VRFR", "VADP", "IIN", "SPIKE")
 
 def read_parameters(path=PARAMETERS):
     """The neuron's shared parameters, from its JSON file."""
-    try:
-        with open(path) as handle:
-            values = json.load(handle)
-    except OSError as error:
-        raise DesignError(f"cannot read the neuron parameters: {error}") from error
-    except json.JSONDecodeError as error:
-        raise DesignError(f"{path} is not valid JSON: {error}") from error
+    values = read_json(path, "neuron parameters")
     if not isinstance(values, dict):
         raise DesignError(f"{path} must hold one JSON object")
     return values

@@ -34,6 +34,6 @@ The deck's behaviour, from the cases in `tests/test_klayout_lvs.py` on `pair_n_w
 
 The two dummy fingers of a row are combined by the deck into one device of twice the finger width, so one line per finger matches. No option of the deck removes the need for the dummy or the tie line.
 
-The planted fault `plate_open` leaves the second column of `cmim_plate_cmem` and `cmim_over_pair` off the TopMetal1 joint. Sign-off runs it twice: against its own LVS, and as `plate_open_kit_deck` with `make klayout-lvs` as the command, which must print `cmim_plate_cmem  MISMATCH`. Run by hand on a patched copy, the deck reported both cells as mismatched and matched the other 17.
+The planted fault `plate_open` leaves the second column of `cmim_plate_cmem` and `cmim_over_pair` off the TopMetal1 joint. Sign-off runs it twice: against its own LVS, and as `plate_open_kit_deck` with `make klayout-lvs` as the command, which must print `cmim_plate_cmem  MISMATCH`. On a copy with the patch applied, `make klayout-lvs` reported both cells as mismatched and matched the other 17.
 
-The fault `ring_side` deletes the right side of every guard ring. Run by hand on a patched copy, the deck reported the 13 ringed cells as mismatched, on the bulk net and the tie pin, because the open ring's diffusion no longer has the area and perimeter of the closed ring in the view. The plate and strap cells matched. Sign-off runs this fault against the ring check only.
+The fault `ring_side` deletes the right side of every guard ring. On a copy with its patch applied, `make klayout-lvs` reported the 13 ringed cells as mismatched, on the bulk net and the tie pin, because the open ring's diffusion no longer has the area and perimeter of the closed ring in the view. The plate and strap cells matched. Sign-off runs this fault against the ring check only.
