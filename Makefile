@@ -11,7 +11,7 @@ LVS_VIEWS := $(CELLS:%=build/lvs/%.cdl)
 LVS_JOBS ?= 2
 RINGED := $(shell $(PYTHON) -c "from sugartile.catalogue import RINGED; print(' '.join(sorted(RINGED)))")
 
-.PHONY: all views signoff check test layout-checks klayout-lvs clean
+.PHONY: all views signoff check test layout-checks klayout-lvs handvalues picture clean
 .DELETE_ON_ERROR:
 all: signoff
 
@@ -52,7 +52,15 @@ layout-checks: views
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test sizing layout-checks klayout-lvs signoff
+# The kick and stored energy of the extracted neuron against their hand values, after sign-off.
+handvalues: sizing signoff
+	$(PYTHON) -m sugartile.handvalues
+
+check: test sizing layout-checks klayout-lvs signoff handvalues
+
+# The pictures draw the stored shapes and need no PCell library, so KLayout starts without the kit's macros.
+picture: build/gds/lif.gds
+	env -u KLAYOUT_PATH $(KLAYOUT) -zz -r scripts/layout_picture.py -rd gds=$< -rd out=doc/lif_layout.png -rd devices=doc/lif_devices.png
 
 clean:
 	rm -rf build spec

@@ -28,15 +28,16 @@ CELLS = {
     "strap_row_n_long": ("strap_row", dict(flavour="nmos", length=20.0, served=dict(w=4.0, l=1.0, fingers=4))),
     "strap_row_p": ("strap_row", dict(flavour="pmos", length=2.0, served=dict(w=2.0, l=0.13, fingers=2))),
     "strap_row_p_long": ("strap_row", dict(flavour="pmos", length=20.0, served=dict(w=4.0, l=1.0, fingers=4))),
+    "lif": ("lif", {}),
 }
 
 
 # CELLS HELD ON THE SCHEMATIC
 # Their netlists are built and simulated, and their layouts are not drawn yet.
-SCHEMATIC_ONLY = {"lif": ("lif", {})}
+SCHEMATIC_ONLY = {}
 
 # CELLS WHOSE DEVICES SIT IN A GUARD RING
-RINGED = {name for name, (kind, _) in CELLS.items() if kind in ("pair", "mirror", "guard_ring", "cmim_over_pair")}
+RINGED = {name for name, (kind, _) in CELLS.items() if kind in ("pair", "mirror", "guard_ring", "cmim_over_pair", "lif")}
 
 
 def build(name, kind=None, params=None, kit="ihp-sg13g2"):

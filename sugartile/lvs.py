@@ -6,6 +6,7 @@ it, whose area and perimeter it compares with the schematic's. The view therefor
 dummies from the row arrangement and the ties from the tiler's record of each ring and strap.
 """
 import os
+import shutil
 import subprocess
 import sys
 
@@ -127,7 +128,9 @@ def run(cell, gds, netlist, run_dir, kit):
     script = deck(kit)
     if not os.path.isfile(script):
         return False, f"the kit's LVS deck is missing: {script}"
-    os.makedirs(run_dir, exist_ok=True)
+    # The deck appends to its log, so a verdict left by an earlier run in the folder would be read again.
+    shutil.rmtree(run_dir, ignore_errors=True)
+    os.makedirs(run_dir)
     environment = dict(os.environ, KLAYOUT_PATH=kit.klayout_path, OMP_NUM_THREADS="1")
     command = [sys.executable, script, f"--layout={os.path.abspath(gds)}", f"--netlist={os.path.abspath(netlist)}",
                f"--run_dir={os.path.abspath(run_dir)}", f"--topcell={cell}"]

@@ -98,11 +98,13 @@ class Tiler:
                  for p in region.each()]
         return sorted(boxes, key=lambda b: (b.left, b.bottom))
 
-    def extent(self, layers=("Activ", "GatPoly", "Metal1", "Metal2", "Metal3")):
-        """Bounding box of the named layers over the whole cell."""
+    def extent(self, layers=("Activ", "GatPoly", "Metal1", "Metal2", "Metal3"), within=None):
+        """Bounding box of the named layers over the whole cell, or over what lies within a box."""
         region = self.pya.Region()
         for name in layers:
             region += self.pya.Region(self.top.begin_shapes_rec(self.layer(name)))
+        if within is not None:
+            region &= self.pya.Region(self.pya.Box(within.left, within.bottom, within.right, within.top))
         box = region.bbox()
         if box.empty():
             raise DesignError("nothing drawn yet")

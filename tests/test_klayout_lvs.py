@@ -177,6 +177,17 @@ def test_run_without_a_verdict_fails(pair, tmp_path, body, message):
     assert message in text
 
 
+def test_verdict_of_an_earlier_run_is_not_read(pair, tmp_path):
+    _, gds, view = pair
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    (run_dir / "pair_n_wide.log").write_text(lvs.MATCH + "\n")
+    body = "open(log, 'a').write('Starting SG13G2 LVS Comparison\\n')\n"
+    matched, text = lvs.run("pair_n_wide", gds, view, str(run_dir), stand_in_kit(tmp_path, body))
+    assert not matched
+    assert "gives no verdict" in text
+
+
 def test_deck_missing_fails(pair, tmp_path):
     _, gds, view = pair
     matched, text = lvs.run("pair_n_wide", gds, view, str(tmp_path / "run"),

@@ -46,12 +46,13 @@ def test_nodes_charged_only_from_spike():
 
 def test_plates_hand_calculation():
     # Two 5 pF plates: 1.5 fF/um2 x s^2 + 0.16 fF/um x s = 5000 fF gives s = 57.68 um, and
-    # 1.5 x 57.68^2 + 0.16 x 57.68 = 4990.5 + 9.2 = 4999.7 fF.
+    # 1.5 x 57.68^2 + 0.16 x 57.68 = 4990.5 + 9.2 = 4999.7 fF. Cfb is 11.49 um by 57.68 um:
+    # 1.5 x 11.49 x 57.68 + 0.08 x (11.49 + 57.68) = 994.1 + 5.5 = 999.6 fF.
     cell = build("lif")
     assert cell.cmem_side == pytest.approx(57.68)
     cmem, cfb = cell.plate_capacitances()
     assert cmem == pytest.approx(2 * 4999.7e-15, rel=1e-4)
-    assert cfb == pytest.approx(1.0003e-12, rel=1e-3)
+    assert cfb == pytest.approx(999.6e-15, rel=1e-4)
 
 
 def test_cmem_plate_over_eight_picofarad(tmp_path):
@@ -86,9 +87,3 @@ def test_garbled_and_missing_files(tmp_path):
     with pytest.raises(DesignError, match="one JSON object"):
         Lif("lif", parameters=write(tmp_path, "[1, 2]"))
 
-
-def test_no_layout_yet(tmp_path):
-    target = tmp_path / "lif.gds"
-    with pytest.raises(DesignError):
-        build("lif").write_gds(target)
-    assert not target.exists()

@@ -26,6 +26,9 @@ TOPOLOGY = {
     "adp_sink": ("IIN", "adaptation", "VREST", "VSS"),
 }
 PORTS = ("VDD", "VSS", "VREST", "VBLEAK", "VRFR", "VADP", "IIN", "SPIKE")
+# Hold plates (at most 3 pF in all, design review DR-13) go from an inner node to VSS.
+HOLD_NODES = ("refractory", "adaptation")
+HOLD_MOST_PF = 3.0
 
 
 def read_parameters(path=PARAMETERS):
@@ -41,6 +44,36 @@ def plate_side(kit, capacitance):
     area, perimeter = cmim_specs(kit)
     side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * capacitance)) / (2 * area)
     return round(side * 100) / 100
+
+
+def plate_width(kit, capacitance, length):
+    """Width in um, on the 10 nm grid, of a cap_cmim plate of that capacitance in F and that length in um.
+
+    C = a w l + 2 p (w + l), so w = (C - 2 p l) / (a l + 2 p).
+    """
+    area, perimeter = cmim_specs(kit)
+    width = (capacitance - 2 * perimeter * length) / (area * length + 2 * perimeter)
+    return round(width * 100) / 100
+
+
+def read_holds(values):
+    """Hold plates as (node, capacitance in F), from the parameters' optional list."""
+    holds = values.get("hold_plates", [])
+    if not isinstance(holds, list):
+        raise DesignError("hold_plates must be a list of plates")
+    plates = []
+    for plate in holds:
+        if not isinstance(plate, dict) or set(plate) != {"node", "pf"}:
+            raise DesignError(f"a hold plate gives its node and pf, not {plate!r}")
+        if plate["node"] not in HOLD_NODES:
+            raise DesignError(f"a hold plate sits on {' or '.join(HOLD_NODES)}, not {plate['node']!r}")
+        plates.append((plate["node"], size(plate["pf"], "hold plate pf") * 1e-12))
+    if len({node for node, _ in plates}) != len(plates):
+        raise DesignError("one hold plate per node")
+    total = sum(capacitance for _, capacitance in plates) * 1e12
+    if total > HOLD_MOST_PF + 1e-9:
+        raise DesignError(f"hold plates of {total:g} pF in all are over {HOLD_MOST_PF:g} pF (design review DR-13)")
+    return plates
 
 
 class Lif(Cell):
@@ -72,29 +105,42 @@ class Lif(Cell):
             width, length = self.mos_size(spec["flavour"], spec["w"], spec["l"], fingers)
             self.devices[name] = (spec["flavour"], width, length, fingers)
         self.bias = values["bias"]
-        self.cmem_side = plate_side(self.kit, self.cmem / self.cmem_plates)
-        self.cfb_side = plate_side(self.kit, self.cfb)
-        least = least_side(self.kit)
-        if min(self.cmem_side, self.cfb_side) < least:
-            raise DesignError(f"a plate under {least:g} um on a side cannot be drawn")
+        self.holds = read_holds(values)
         most = float(self.kit.device_params["cmim_maxC"].rstrip("p")) * 1e-12
         if self.cmem / self.cmem_plates > most:
             raise DesignError(f"Cmem plates of {self.cmem / self.cmem_plates * 1e12:g} pF are over the kit's "
                               f"{most * 1e12:g} pF: use more plates")
+        # PLATES
+        # The Cmem plates are square, and every other plate takes their length, so that the plates
+        # stand side by side in one row that fills a rectangle.
+        self.cmem_side = plate_side(self.kit, self.cmem / self.cmem_plates)
+        self.plates = [(f"cmem{index + 1}", "IIN", "VSS", self.cmem_side, self.cmem_side)
+                       for index in range(self.cmem_plates)]
+        for node, capacitance in self.holds:
+            self.plates.append((f"c{node}", node, "VSS", plate_width(self.kit, capacitance, self.cmem_side),
+                                self.cmem_side))
+        self.plates.append(("cfb", "IIN", "SPIKE", plate_width(self.kit, self.cfb, self.cmem_side), self.cmem_side))
+        least = least_side(self.kit)
+        for name, _, _, width, length in self.plates:
+            if min(width, length) < least:
+                raise DesignError(f"plate {name} of {width:g} x {length:g} um is under {least:g} um on a side")
+            if width * length > self.kit.rule("Mim_g") + 1e-9 or plate_capacitance(self.kit, width, length) > most:
+                raise DesignError(f"plate {name} of {width:g} x {length:g} um is over the kit's largest plate")
 
     def plate_capacitances(self):
         """Drawn Cmem and Cfb in F, from the kit's area and perimeter figures."""
-        cmem = self.cmem_plates * plate_capacitance(self.kit, self.cmem_side, self.cmem_side)
-        return cmem, plate_capacitance(self.kit, self.cfb_side, self.cfb_side)
+        drawn = {name: plate_capacitance(self.kit, width, length) for name, _, _, width, length in self.plates}
+        cmem = sum(value for name, value in drawn.items() if name.startswith("cmem"))
+        return cmem, drawn["cfb"]
 
     def subckts(self):
         top = spice.Subckt(self.name, self.ports)
         for name, (flavour, width, length, fingers) in self.devices.items():
             top.mos(name, flavour, *TOPOLOGY[name], width, length, fingers)
-        for index in range(self.cmem_plates):
-            top.cmim(f"cmem{index + 1}", "IIN", "VSS", self.cmem_side, self.cmem_side)
-        top.cmim("cfb", "IIN", "SPIKE", self.cfb_side, self.cfb_side)
+        for name, plate_top, bottom, width, length in self.plates:
+            top.cmim(name, plate_top, bottom, width, length)
         return [top]
 
     def draw(self, tiler):
-        raise DesignError("the lif layout is not built yet")
+        from .floorplan import draw_lif
+        draw_lif(self, tiler)

@@ -99,15 +99,21 @@ def ring_clearance(kit, flavour):
     return room
 
 
-def enclose(tiler, flavour, label, least=None):
-    """Puts a body ring around everything drawn so far, at least as large as least, and labels it.
+def enclose(tiler, flavour, label, least=None, within=None, extra=0):
+    """Puts a body ring around everything drawn so far (or what of it lies within a box), at least
+    as large as least and extra nm clear of its own clearances, and labels it.
 
     Metal2 and Metal3 may run over the ring, so only the layers that meet it set its size.
     """
     inner = None
     for layer, room in ring_clearance(tiler.kit, flavour).items():
-        box = tiler.extent([layer]).grown(room)
+        try:
+            box = tiler.extent([layer], within).grown(room + extra)
+        except DesignError:
+            continue
         inner = box if inner is None else inner.union(box)
+    if inner is None:
+        raise DesignError("nothing to enclose in a ring")
     if least is not None:
         inner = inner.union(Box(inner.centre_x - least.width // 2, inner.centre_y - least.height // 2,
                                 inner.centre_x + least.width // 2, inner.centre_y + least.height // 2))

@@ -311,7 +311,7 @@ def record(sizing):
         "vdd_v": cell.vdd,
         "cmem_plates": cell.cmem_plates,
         "cmem_side_um": cell.cmem_side,
-        "cfb_side_um": cell.cfb_side,
+        "plates_um": {name: [width, length] for name, _, _, width, length in cell.plates},
         "devices": devices,
         "hand": sizing.hand,
         "kick_row_mv": list(sizing.limits["kick_mv"]),

@@ -4,7 +4,7 @@ The `lif` cell is an Axon-Hillock leaky integrate-and-fire neuron with 11 transi
 
 The leak, the first inverter's NMOS, the reset and the adaptation sink return to `VREST` (0.2 V). When they are off their gates sit at or below their sources, which cuts their off current at the hot corners. The refractory and adaptation nodes are charged only from `SPIKE`. A PMOS charger was tried first, and its n-well junction to `VDD` lifted both nodes to 0.38 V and 0.43 V at rest at ss and 0 °C.
 
-The layout is not drawn yet, so every figure below is from the schematic.
+The binding rows are judged on the extracted layout, with wire resistance and capacitance. The schematic's figures stand beside them.
 
 ## Pins
 
@@ -51,6 +51,27 @@ The sizes live in `sugartile/neuron/lif.json`, which the netlister and `python3 
 - `inv1_n` is 1 um wide to bring the trip level's mismatch sigma from 20.9 mV (at 0.15 um) to 8.7 mV. Its off current at ff and 85 °C (786 pA) is the largest term of the rest budget after the spike driver.
 - `inv2_p` is 1.5 um wide and 0.3 um long. At 0.3 um by 0.5 um it left `SPIKE` at 0.89 V to 1.0 V in the kick bench and the kick at 79 mV to 90 mV. At 0.5 um by 0.13 um it leaked 2.27 nA at rest at ff and 85 °C.
 - The refractory charger and the adaptation pump are 10 um long, the adaptation sink 10 um and the reset 2 um, so that neither the reset nor the sink starts before the kick has landed. With the earlier sizes (charger and pump 2 um, sink 0.13 um, reset 1 um) both nodes followed `SPIKE` within a few nanoseconds and the two devices pulled the membrane down during the 30 ns edge. Firing freely at 1 nA, that cell kicked 88.5 mV at ff_hot and 94.1 mV at tt_hot (see the kick table below).
+
+## Layout
+
+![The neuron's layout: two Cmem plates and Cfb in one row, the transistors at the lower right](lif_layout.png)
+
+The cell is 130.45 um by 60.06 um. The two `Cmem` plates (57.68 um square) and `Cfb` (11.49 um by 57.68 um, the same length, so the row fills a rectangle) stand in one row on Metal5 and TopMetal1, and every transistor sits under them. `Cmem`'s bottom plates share one Metal5 sheet on `VSS`, and `Cfb`'s bottom plate has a sheet of its own on `SPIKE`. The tops are joined on TopMetal1 as `IIN`, which comes down below the row through a TopVia1 on a Metal5 island.
+
+![The transistors in their guard rings, with the buses above and below](lif_devices.png)
+
+Each transistor is a single finger of the kit's PCell. The nine NMOS devices sit in one p+ ring on `VSS` and the two PMOS devices in an n+ ring on `VDD` in their N-well. Sources and drains go up on Metal2 to one Metal3 bus per net above the rings, and gates go down from contacts below the diffusion to a bus per net below them. A net with buses on both sides is joined on Metal4 left of the rings, and `IIN`, `SPIKE` and `VSS` drop on Metal4 to their plates. The hold nodes and the membrane lie between quiet buses. The neuron has no matched pair, so no row of fingers and no dummies are drawn. Most devices are 0.15 um wide and cannot be split into fingers, and the one match that sets a figure, the leak against its bias replica, lies between two cells. Hold plates (at most 3 pF in all, DR-13) are entries in `lif.json` that the same floorplan places in the row. With 2 pF on the refractory node and 1 pF on the adaptation node, the layout was clean in sign-off's DRC, LVS and extraction and in the kit's KLayout LVS deck, with a footprint ratio of 1.0836 (a run on a copy with those entries added).
+
+| area | um² | share |
+|---|---|---|
+| drawn MIM (`cap_cmim`) | 7316.71 | 93.4% |
+| plate spacing (0.6 um between the `Cmem` plates, 1.8 um between the two Metal5 sheets) | 138.43 | 1.8% |
+| Metal5 enclosure of the row (0.6 um on each side and at the top and bottom of the plates) | 225.76 | 2.9% |
+| islands below the row (Metal5 space, island and TopMetal1 over its via, 1.18 um high) | 153.93 | 2.0% |
+| transistors, rings, wiring and pins | 0 | under the plates |
+| bounding box | 7834.83 | 100% |
+
+The footprint is 1.0708 times the drawn MIM (our goal 1.10, limit 1.25). The footprint bench reads it from the GDS (`python3 -m sugartile.checks.footprint build/gds/lif.gds`), and a unit test holds it to the plate sides by hand: 0.6 + 57.68 + 0.6 + 57.68 + 1.8 + 11.49 + 0.6 = 130.45 um wide, 1.78 + 57.68 + 0.6 = 60.06 um high, over 2 x 57.68² + 11.49 x 57.68 = 7316.71 um². `make picture` draws both pictures from the GDS.
 
 ## Hand values
 
