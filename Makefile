@@ -13,6 +13,8 @@ RINGED := $(shell $(PYTHON) -c "from sugartile.catalogue import RINGED; print(' 
 
 .PHONY: all views signoff check test layout-checks klayout-lvs handvalues picture clean
 .DELETE_ON_ERROR:
+# Make would delete the tie records as intermediate files once the LVS views are written.
+.SECONDARY: $(CELLS:%=build/gds/%.ties.json)
 all: signoff
 
 views: $(SPICE) $(GDS) $(LVS_VIEWS)

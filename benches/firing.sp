@@ -29,7 +29,8 @@ meas dc vbleak_v find v(replica_gate) when replica_pa=300
 alter vbleak dc = vbleak_v
 
 * 100 MS AT 1 NA
-tran 0.5u 100.011m 0 0.5u
+* A 5 us step limit gives the same count at every corner as 0.5 us, in a tenth of the time.
+tran 0.5u 100.011m 0 5u
 let end_ms = time[length(time) - 1]*1000
 if end_ms lt 100.0109
   echo "firing: the run ended at $&end_ms ms, before its 100 ms"

@@ -21,7 +21,8 @@ xreplica replica_drain replica_gate replica_rest 0 sg13_lv_nmos w=0.5u l=2u ng=1
 
 * With the default tolerances an edge is taken in a few steps, or in one, and the membrane's peak
 * reads up to 6 mV low. At trtol 0.5 and reltol 1e-4 every edge holds 20 points or more, and the
-* kick agrees with trtol 0.1 within 0.5 mV.
+* kick agrees with trtol 0.1 within 0.5 mV. Between edges the step may grow to 5 us: on the extracted
+* neuron the kicks moved by under 0.02 mV and the spike times by under 0.002% against a 0.2 us limit.
 .option method=gear trtol=0.5 reltol=1e-4
 
 .control
@@ -35,7 +36,7 @@ alter vbleak dc = vbleak_v
 * Every edge of a fixed 60 ms run is read. A rise that does not happen leaves its crossing at -1.
 let half = v(vdd)[0]/2
 set half = $&half
-tran 0.2u 60m 0 0.2u
+tran 0.2u 60m 0 5u
 let end_ms = time[length(time) - 1]*1000
 if end_ms lt 59.9999
   echo "kick: the run ended at $&end_ms ms, before its 60 ms"

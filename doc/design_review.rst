@@ -11,10 +11,10 @@ yet, the last column names that part.
 
 The project builds five primitives of release 0.1 (``pair``, ``mirror``,
 ``guard_ring``, ``cmim_plate`` and ``strap_row``). Sign-off runs DRC, LVS and
-RC extraction on 19 cells made from them (``signoff run signoff/lif.toml``),
-and the ``mirror_match`` bench prints the extracted mirrors' errors as stretch
-rows that gate nothing. The neuron ``lif`` is held on its schematic with its
-benches, and its layout is not drawn yet.
+RC extraction on 19 cells made from them and on the neuron ``lif``
+(``signoff run signoff/lif.toml``). The ``mirror_match`` bench prints the
+extracted mirrors' errors as stretch rows that gate nothing, and the neuron's
+benches run on its extracted layout.
 
 A second review raised three cases against parts that are not built yet. They
 are listed after the findings, each with the rule that its part must keep.
@@ -64,7 +64,7 @@ Findings of the plan's design review
        above ``VSS`` at every corner). The ``firing`` bench counts the spikes
        within 100 ms of a 1 nA step for our own row ``keeps_firing`` (at least
        five), and the schematic gives 7 at ``ss_cold`` to 24 at ``ff_hot``.
-       The row is a stretch row until the layout lets sign-off judge it. The
+       The extracted layout gives 5 at ``ss_cold``, and the row is binding. The
        first wording (a second spike within 15 ms) missed a correct cell at
        ``ss_cold`` and is no longer run.
    * - DR-3 rheobase bench measures the reset current

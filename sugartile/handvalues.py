@@ -57,14 +57,14 @@ def net_base(net):
     return net.split("__")[0]
 
 
-def membrane_capacitance(path, kit, membrane="IIN", ground="VSS"):
-    """Sum in F of the cap_cmim devices from the membrane to ground in an extracted netlist."""
+def cmim_devices(path):
+    """(top net, bottom net, w, l, m) of every cap_cmim in a netlist, sizes in um."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise DesignError(f"cannot read the extracted netlist: {error}") from error
-    total, plates = 0.0, 0
+    devices = []
     for line in lines:
         words = line.split()
         if len(words) < 4 or not words[0].upper().startswith("X") or "cap_cmim" not in words:
@@ -80,8 +80,16 @@ def membrane_capacitance(path, kit, membrane="IIN", ground="VSS"):
             sizes[match.group(1).lower()] = float(match.group(2))
         if "w" not in sizes or "l" not in sizes:
             raise DesignError(f"{path}: cap_cmim line without w and l: {line!r}")
-        if {net_base(words[1]), net_base(words[2])} == {membrane, ground}:
-            total += sizes.get("m", 1) * plate_capacitance(kit, sizes["w"], sizes["l"])
+        devices.append((words[1], words[2], sizes["w"], sizes["l"], sizes.get("m", 1)))
+    return devices
+
+
+def membrane_capacitance(path, kit, membrane="IIN", ground="VSS"):
+    """Sum in F of the cap_cmim devices from the membrane to ground in an extracted netlist."""
+    total, plates = 0.0, 0
+    for top, bottom, width, length, multiple in cmim_devices(path):
+        if {net_base(top), net_base(bottom)} == {membrane, ground}:
+            total += multiple * plate_capacitance(kit, width, length)
             plates += 1
     if not plates:
         raise DesignError(f"{path} holds no cap_cmim from {membrane} to {ground}")

@@ -2,6 +2,8 @@ import os
 import subprocess
 import sys
 
+from pathlib import Path
+
 import pytest
 
 from sugartile import build
@@ -9,6 +11,7 @@ from sugartile.checks import CheckError
 from sugartile.checks.footprint import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NETLISTS = Path(ROOT) / "tests" / "cases" / "footprint"
 
 
 def footprint(path):
@@ -55,3 +58,34 @@ def test_plate_cell_against_its_sides(tmp_path):
     assert figures["bbox_um2"] == pytest.approx(117.2 * 58.9, rel=1e-6)
     assert figures["mim_um2"] == pytest.approx(2 * 57.7 * 57.7, rel=1e-6)
     assert figures["ratio"] == pytest.approx(1.0367, abs=1e-4)
+
+
+# AGAINST THE EXTRACTED NETLIST
+# Two plates of 57.7 um are 6658.58 um2, and one plate 0.2 um wider or narrower moves that by 0.17%.
+@pytest.fixture(scope="module")
+def plate_cell(tmp_path_factory):
+    return build("cmim_plate_cmem").write_gds(tmp_path_factory.mktemp("footprint") / "cmim_plate_cmem.gds")
+
+
+def test_netlist_agrees_with_the_drawn_plates(plate_cell):
+    result = subprocess.run([sys.executable, "-m", "sugartile.checks.footprint", plate_cell,
+                             "--netlist", str(NETLISTS / "cmem.spice")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result)
+    assert figures["netlist_mim_um2"] == pytest.approx(6658.58, abs=0.01)
+    assert figures["ratio"] == pytest.approx(1.0367, abs=1e-4)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("cmem_plate_wider", "differs from the drawn"),
+    ("cmem_plate_narrower", "differs from the drawn"),
+    ("no_cmim", "holds no cap_cmim"),
+    ("garbled", "unparsed cap_cmim parameter"),
+    ("missing", "cannot read"),
+])
+def test_netlist_that_disagrees_or_cannot_be_read_fails(plate_cell, name, message):
+    result = subprocess.run([sys.executable, "-m", "sugartile.checks.footprint", plate_cell,
+                             "--netlist", str(NETLISTS / f"{name}.spice")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert result.stdout == ""

@@ -11,12 +11,14 @@ with a TopVia1 below the plate row.
 import math
 
 from ..errors import DesignError
-from ..primitives.guard_ring import Ring, enclose, metal_inset, tap_width
+from ..primitives.guard_ring import enclose, tap_width
 from ..tiler import Box, snap_up
+from .lif import TOPOLOGY
 
-# Bus order, outward from the rings. Each hold node and the membrane lie between quiet rails.
-UPPER = ("VSS", "refractory", "VREST", "adaptation", "VDD", "IIN", "VBLEAK", "fire_n", "SPIKE")
-LOWER = ("VRFR", "refractory", "VBLEAK", "IIN", "VADP", "adaptation", "VREST", "fire_n", "SPIKE")
+# Bus order, outward from the rings. Each hold node and the membrane lie between quiet rails, and
+# the two switching nets go outermost.
+UPPER = ("refractory", "VSS", "adaptation", "VREST", "IIN", "VDD", "fire_n", "SPIKE")
+LOWER = ("refractory", "VRFR", "adaptation", "VADP", "IIN", "VBLEAK", "fire_n", "SPIKE")
 # Ports labelled on a bus; VSS and VDD are labelled on their rings.
 BUS_PORTS = ("VREST", "VBLEAK", "VRFR", "VADP", "IIN", "SPIKE")
 RING_GAP = 1000     # between the p+ ring and the n+ ring, in nm
@@ -31,8 +33,6 @@ class Rules:
 
     def __init__(self, kit):
         self.via1 = kit.nm("V1_a")
-        self.via = kit.nm("Vn_a")
-        self.cut = kit.nm("Cnt_a")
         self.m1_space = kit.nm("M1_b")
         self.m1_area = kit.rule("M1_d")
         self.metal = kit.nm("Mn_a")
@@ -144,10 +144,11 @@ class PlateRow:
     and a Metal5 island with a TopVia1 below the row for each top net. Coordinates are relative to the
     lower left corner of the row's bounding box until placed."""
 
-    def __init__(self, kit, rules, plates):
+    def __init__(self, rules, plates):
         self.rules = rules
         self.plates = []
         r = rules
+
         # Below the MIM: the sheet's margin, a Metal5 space, the island, and the TopMetal1 over the island's via.
         self.island = r.top_via + 2 * r.top_via_m5
         self.mim_bottom = r.mim_margin + r.wide_space + self.island + (r.top_via_tm1 - r.top_via_m5)
@@ -177,7 +178,6 @@ class PlateRow:
 
     def draw(self, tiler, ox, oy):
         r = self.rules
-        kit = tiler.kit
         for plate in self.plates:
             plate["box"] = plate["box"].moved(ox, oy)
             cell = tiler.device("cmim", w=plate["width"], l=plate["length"])
@@ -249,7 +249,6 @@ def draw_lif(cell, tiler):
     kit = tiler.kit
     rules = Rules(kit)
     groups = {"nmos": [], "pmos": []}
-    from .lif import TOPOLOGY
     for name, (flavour, width, length, fingers) in cell.devices.items():
         if fingers != 1:
             raise DesignError(f"the neuron's layout draws single-finger devices, and {name} has {fingers}")
@@ -294,7 +293,7 @@ def draw_lif(cell, tiler):
     joiner_x = {net: ring_n.outer.left - 600 - index * rules.pitch for index, net in enumerate(joined)}
 
     # PLATES: the row is placed so that the rings and buses sit inside it, at its right end and above its islands.
-    row = PlateRow(kit, rules, cell.plates)
+    row = PlateRow(rules, cell.plates)
     region = Box(min(joiner_x.values(), default=ring_n.outer.left) - rules.pitch, lower[lower_nets[-1]] - rules.pitch,
                  ring_p.outer.right + kit.nm("NW_e"), upper[upper_nets[-1]] + rules.pitch)
     last = row.plates[-1]["box"]

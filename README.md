@@ -2,7 +2,7 @@
 
 `sugartile` is a Python library that designs silicon neurons and their synapse columns on IHP SG13G2 at 1.2 V. It uses three devices only (`sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim`) with the kit's `ptap1` and `ntap1` ties. Each cell is described once, and from that description the library writes its SPICE netlist and tiles its GDS. Device geometry comes from the kit's SG13_dev PCells, run inside `klayout -zz -r scripts/tile.py`. The tiler places them and draws the wiring, vias, wells, rings and port labels between them.
 
-Release 0.1 is five primitives and an Axon-Hillock LIF neuron. The five primitives (`pair`, `mirror`, `guard_ring`, `cmim_plate` and `strap_row`) are built. The neuron `lif` is held on its schematic with its benches in `benches/`, and its layout is not drawn yet.
+Release 0.1 is five primitives and an Axon-Hillock LIF neuron. The five primitives (`pair`, `mirror`, `guard_ring`, `cmim_plate` and `strap_row`) are built. The neuron `lif` is drawn under its plates, and its benches in `benches/` run on the extracted layout at every corner. The leak-bias cell is not built yet, so the benches bias the neuron with sources and a replica of the leak.
 
 ## Use
 
@@ -45,18 +45,17 @@ The project needs KLayout, Magic, Netgen, ngspice and the machine's sign-off com
 
 Sign-off matches layouts with Magic and Netgen. The specification also names the kit's KLayout LVS deck, which sign-off does not run on our cells, so `make klayout-lvs` runs it (`run_lvs.py` under `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs`) on each drawn cell against `build/lvs/CELL.cdl`. That view is written from the same description as the simulation netlist, in the form that the deck reads: `M` lines with the total width, each row's two dummy fingers as devices with gate, source and drain on the row's source, each `ptap1` or `ntap1` tie as a device from its pin to the bulk net under it with the area and perimeter of its diffusion (from the tiler's record of the ring or strap), and `C` lines for the plates. The command fails on any mismatch and on a run that stops or gives no verdict. This stand-in keeps the `tool:` row `release-0.1:lvs:kit_deck` open in `signoff/pending`.
 
-## Measurements waiting for the neuron's layout
+## Measurements of the drawn neuron
 
-Two measurements are built and tested on stand-in files, and they join `make check` when the neuron is drawn, because each needs the drawn or extracted neuron:
-
-- `python3 -m sugartile.checks.footprint build/gds/lif.gds` prints the bounding box, the drawn MIM area and their ratio (the footprint row).
-- `python3 -m sugartile.handvalues` compares the kick of the sizing script (109.1 mV) with the mean kick of the sign-off run at the typical corner, within 0.80 to 1.02 of it, and ½·C·VDD² (7.2 pJ) with C summed from the `cap_cmim` devices between the membrane (`IIN`) and `VSS` in the extracted netlist, within 0.90 to 1.10. Both bands catch a factor of 2.
+- `python3 -m sugartile.checks.footprint build/gds/lif.gds` prints the bounding box, the drawn MIM area and their ratio. Sign-off runs it as the `footprint` bench.
+- `make handvalues` (part of `make check`, after sign-off) compares the kick of the sizing script (109.1 mV) with the mean kick of the sign-off run at the typical corner, within 0.80 to 1.02 of it, and ½·C·VDD² (7.2 pJ) with C summed from the `cap_cmim` devices between the membrane (`IIN`) and `VSS` in the extracted netlist, within 0.90 to 1.10. Both bands catch a factor of 2.
+- `make picture` draws the layout pictures of the datasheet from the GDS.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
 - `doc/mirror_match.md`: the mirrors at 300 pA over the corners.
-- `doc/lif_datasheet.md`: the neuron's pins, default biases, sizes and figures at every corner.
+- `doc/lif_datasheet.md`: the neuron's pins, default biases, sizes, layout and figures at every corner, after extraction and on the schematic.
 - `doc/bias_study.md` and `doc/refractory_adaptation.md`: the leak bias study and the attempts at the refractory and adaptation rows.
 - `doc/layout_margins.md`: the guard ring check and its margins, and the footprint measurement.
 - `doc/klayout_lvs.md`: the kit's KLayout LVS deck on our cells.

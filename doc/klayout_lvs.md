@@ -19,7 +19,7 @@ because its diffusion is a frame and the deck counts the inner edge too. For `pa
 
 ## Results
 
-On the commit that added the view, `taskset -c 0,1 make klayout-lvs` matched all 19 drawn cells in 36 s (two runs at a time). The neuron is not drawn yet, so it is not in the run.
+On the commit that added the view, `taskset -c 0,1 make klayout-lvs` matched all 19 drawn cells in 36 s (two runs at a time). With the neuron drawn, the same deck matched all 20 cells in 43 s (`python3 -m sugartile klayout-lvs --jobs 2` on the GDS and views of the neuron's first layout commit, under `taskset -c 6,7`). The neuron's view holds its eleven transistors with no dummies, its three plates, and one ring tie each for `VSS` and `VDD`. The run folder of a cell is emptied before each run, because the deck appends to its log and a verdict left there by an earlier run would otherwise be read again.
 
 The deck's behaviour, from the cases in `tests/test_klayout_lvs.py` on `pair_n_wide`:
 

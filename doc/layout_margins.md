@@ -6,7 +6,7 @@ The planted fault `ring_side` deletes the right side of every ring. Sign-off's e
 
 ## Footprint
 
-`python3 -m sugartile.checks.footprint FILE.gds` prints the top cell's bounding box, its drawn MIM area and their ratio, which the specification holds to 1.25 for the neuron. It fails on a file with no MIM shape and on a missing or unreadable GDS. On `cmim_plate_cmem` it reads 6903.08 um² over 6658.58 um² (1.0367), the same ratio as a hand calculation from the plate sides (117.2 um by 58.9 um over two plates of 57.7 um). It becomes the neuron's footprint bench once the neuron is drawn.
+`python3 -m sugartile.checks.footprint FILE.gds` prints the top cell's bounding box, its drawn MIM area and their ratio, which the specification holds to 1.25 for the neuron. It fails on a file with no MIM shape and on a missing or unreadable GDS. On `cmim_plate_cmem` it reads 6903.08 um² over 6658.58 um² (1.0367), the same ratio as a hand calculation from the plate sides (117.2 um by 58.9 um over two plates of 57.7 um). Sign-off runs it on the neuron as the `footprint` bench, where it reads 1.0708 (the datasheet gives the hand calculation).
 
 ## Margins
 
