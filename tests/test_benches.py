@@ -46,14 +46,24 @@ def test_rest_counts_each_current_once(tmp_path):
 
 # KICK
 def test_kick_against_coupling_ratio(tmp_path):
-    # A 1.2 V edge through 1 pF onto 10 pF, read from SPIKE at 12 mV: (1.2 - 0.012) / 11 = 108.0 mV
-    # at each of the six edges in 60 ms.
-    status, figures, output = run("kick", "spike_train.spice", tmp_path)
+    # A 1.2 V edge through 1 pF onto 10 pF at each of the six edges in 60 ms. Read from SPIKE at
+    # 12 mV it is (1.2 - 0.012) / 11 = 108.0 mV, and from SPIKE's base 1.2 / 11 = 109.1 mV. Where
+    # the step before the edge is long, the 12 mV crossing is interpolated back towards the base.
+    status, figures, output = run("kick", "spike_train_driven.spice", tmp_path)
     assert status == 0, output
     assert len(figures["kick_mv"]) == 6
     for kick in figures["kick_mv"]:
-        assert kick == pytest.approx(108.0, abs=0.3)
+        assert 107.9 <= kick <= 109.2
     assert all(value == pytest.approx(1.2, abs=1e-3) for value in figures["spike_high_v"])
+    assert all(points >= 4 for points in figures["edge_points"])
+
+
+def test_kick_unresolved_edge_fails(tmp_path):
+    # A linear 1.6 us edge gets a time point only at its ends and where the 5 us step limit falls,
+    # which leaves 3 points between 10% and 90%, one under the bench's least.
+    status, figures, output = run("kick", "spike_train.spice", tmp_path)
+    assert status != 0
+    assert "edge 1 holds only 3 time points" in output
 
 
 @pytest.mark.parametrize("standin, message", [("slow_train.spice", "only 2 spikes"), ("silent.spice", "only 0 spikes")])

@@ -1,13 +1,3 @@
-"""The neuron's layout: its transistors in two guard rings, wired on Metal1 to Metal4, under one row
-of cap_cmim plates whose Metal5 sheets and TopMetal1 tops carry VSS, SPIKE and the membrane.
-
-Each transistor is one finger of the kit's PCell. Its source and drain strips go up on Metal2 to
-a horizontal Metal3 bus of their net above the rings, and its gate is contacted below the
-diffusion and goes down on Metal2 to a bus of its net below the rings. A net with buses on both
-sides is joined by a Metal4 line left of the rings, and each plate net drops on Metal4 to its
-plate: a bottom plate through a Via4 in its sheet's margin, a top plate through a Metal5 island
-with a TopVia1 below the plate row.
-"""
 import math
 
 from ..errors import DesignError
@@ -246,6 +236,9 @@ def line(tiler, rules, metal, x, y0, y1):
 
 
 def draw_lif(cell, tiler):
+    """Single-finger devices in a p+ and an n+ ring, strips up and gates down on Metal2 to one Metal3
+    bus per net, nets with buses on both sides joined on Metal4, and the plate nets dropped on Metal4
+    to the plate row drawn over it all."""
     kit = tiler.kit
     rules = Rules(kit)
     groups = {"nmos": [], "pmos": []}

@@ -41,7 +41,7 @@ make klayout-lvs   # the kit's KLayout LVS deck on every drawn cell, one line pe
 
 ## Tools
 
-The project needs KLayout, Magic, Netgen, ngspice and the machine's sign-off command `signoff`. `signoff run signoff/lif.toml` runs the kit's DRC deck, LVS, RC extraction and our benches at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows of `signoff/pending` stay open, the last line is `SIGNOFF OPEN`.
+The project needs KLayout, Magic, Netgen, ngspice and the machine's sign-off command `signoff`. `signoff run signoff/lif.toml` runs the kit's DRC deck, LVS, RC extraction and our benches at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. A row of `signoff/pending` under `lif` that is still open turns the last line into `SIGNOFF OPEN`. The rows under `release-0.1` and later list parts of a release that are not built yet (the bias cell, the f-I and energy benches, the behavioural model), which `signoff run signoff/lif.toml` does not judge, and no release is cut while any of them stays.
 
 Sign-off matches layouts with Magic and Netgen. The specification also names the kit's KLayout LVS deck, which sign-off does not run on our cells, so `make klayout-lvs` runs it (`run_lvs.py` under `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs`) on each drawn cell against `build/lvs/CELL.cdl`. That view is written from the same description as the simulation netlist, in the form that the deck reads: `M` lines with the total width, each row's two dummy fingers as devices with gate, source and drain on the row's source, each `ptap1` or `ntap1` tie as a device from its pin to the bulk net under it with the area and perimeter of its diffusion (from the tiler's record of the ring or strap), and `C` lines for the plates. The command fails on any mismatch and on a run that stops or gives no verdict. This stand-in keeps the `tool:` row `release-0.1:lvs:kit_deck` open in `signoff/pending`.
 

@@ -1,4 +1,4 @@
-# LIF neuron datasheet (draft)
+# LIF neuron datasheet
 
 The `lif` cell is an Axon-Hillock leaky integrate-and-fire neuron with 11 transistors (`sg13_lv_nmos`, `sg13_lv_pmos`), a 10 pF membrane capacitor `Cmem` in two equal `cap_cmim` plates and a 1 pF feedback capacitor `Cfb`. Input current charges the membrane (`IIN`) until the first inverter trips. The second inverter drives `SPIKE` high, and `Cfb` kicks the membrane up by about 100 mV, which latches the spike. An NMOS diode from `SPIKE` charges the refractory node, whose reset device then pulls the membrane back to `VREST`. A second NMOS diode pumps the adaptation node at each spike, and that node's sink device draws current from the membrane.
 
@@ -87,26 +87,29 @@ The footprint is 1.0708 times the drawn MIM (our goal 1.10, limit 1.25). The foo
 
 The kick bench reads the membrane's step at every output edge while the cell fires freely at 1 nA. `SPIKE` swings to 1.195 V to 1.198 V, and with the coupling ratio of 0.0909 that would give 108.7 mV to 108.9 mV. The simulated kick is 2.3 mV to 5.5 mV below it, because the gate and junction capacitance on the membrane adds to `Cmem` and the reset and the sink still take a little charge before the peak at the fast corners. With the reset and the sink disconnected, the earlier cell's membrane rose by about 107 mV at ff_hot across the same edge.
 
-## Binding rows on the schematic
+## Binding rows after extraction
 
-Every figure in this section is from `taskset -c 0,1 signoff run signoff/lif.toml` on this commit, which holds the neuron on its schematic (the per-corner logs under `build/signoff/lif/spec`). The rheobase bench sets `VBLEAK` from its own replica at 300 pA and `VREST` is an ideal 0.2 V source, until the bias cell is built.
+Every figure in this section comes from two runs of commit cf4e58a. The extracted figures are from `taskset -c 0,1 make signoff`, which extracts the layout with wire resistance and capacitance (the per-corner logs under `build/signoff/lif/spec`). The schematic figures, in brackets with the change from schematic to extraction, are from `signoff sim signoff/lif.toml BENCH --schematic` on the same commit. The rheobase bench sets `VBLEAK` from its own replica at 300 pA and `VREST` is an ideal 0.2 V source, until the bias cell is built. A change over 5% is marked with an asterisk and explained below.
 
-| corner | trip level (mV) | kick, least and greatest over the edges (mV) | `SPIKE` high (V) | rheobase (pA) | VBLEAK (mV) | rest current (nA) | sunk by `VREST` (nA) | spikes within 100 ms at 1 nA |
-|---|---|---|---|---|---|---|---|---|
-| typical | 591.7 | 105.1, 105.1 | 1.197 | 325.2 | 272.2 | 0.032 | 0.020 | 16 |
-| tt_cold | 609.4 | 105.4, 105.4 | 1.197 | 329.1 | 307.7 | 0.014 | 0.011 | 14 |
-| tt_hot | 551.6 | 104.4, 104.5 | 1.196 | 330.6 | 191.8 | 0.362 | 0.173 | 19 |
-| ss_cold | 641.2 | 106.4, 106.4 | 1.198 | 337.5 | 361.3 | 0.004 | 0.003 | 7 |
-| ss_hot | 589.4 | 105.5, 105.5 | 1.197 | 327.5 | 245.7 | 0.070 | 0.017 | 15 |
-| ff_cold | 578.6 | 104.3, 104.4 | 1.196 | 320.5 | 256.6 | 0.055 | 0.036 | 19 |
-| ff_hot | 518.2 | 103.3, 103.3 | 1.195 | 381.1 | 140.6 | 1.623 | 0.884 | 24 |
-| limit | 450 to 750 | 90 to 130 | | 100 to 2000 | | at most 5 | | at least 5 |
+| corner | trip level (mV) | kick, least (mV) | rheobase (pA) | rest current (nA) | spikes within 100 ms at 1 nA |
+|---|---|---|---|---|---|
+| typical | 591.7 (591.7, 0.0%) | 104.1 (105.1, -0.9%) | 325.2 (325.2, 0.0%) | 0.0313 (0.0323, -3.0%) | 16 (16, 0.0%) |
+| tt_cold | 609.4 (609.4, 0.0%) | 104.6 (105.4, -0.7%) | 329.0 (329.1, 0.0%) | 0.0137 (0.0145, -5.1%) * | 13 (14, -7.1%) * |
+| tt_hot | 551.6 (551.6, 0.0%) | 103.1 (104.4, -1.3%) | 330.6 (330.6, 0.0%) | 0.3600 (0.3619, -0.5%) | 19 (19, 0.0%) |
+| ss_cold | 641.2 (641.2, 0.0%) | 105.5 (106.3, -0.8%) | 345.9 (337.5, +2.5%) | 0.0213 (0.0041, +420%) * | 9 (7, +28.6%) * |
+| ss_hot | 589.4 (589.4, 0.0%) | 104.3 (105.4, -1.1%) | 327.6 (327.5, 0.0%) | 0.0695 (0.0700, -0.8%) | 15 (15, 0.0%) |
+| ff_cold | 578.6 (578.6, 0.0%) | 103.4 (104.3, -0.8%) | 320.9 (320.5, +0.1%) | 0.0524 (0.0551, -4.9%) | 19 (19, 0.0%) |
+| ff_hot | 518.2 (518.2, 0.0%) | 101.5 (103.3, -1.7%) | 381.1 (381.1, 0.0%) | 1.6132 (1.6232, -0.6%) | 24 (24, 0.0%) |
+| limit | 450 to 750 | 90 to 130 | 100 to 2000 | at most 5 | at least 5 |
 
-The trip level's sigma over 40 fixed-seed mismatch samples at typical is 8.7 mV (limit 15 mV). The kick was read at 3 to 11 edges per corner (65 in all), each edge with 25 or more time points between 10% and 90% of the swing. The membrane rests within 3.7 mV of `VREST`, and the refractory and adaptation nodes within 0.2 mV of `VSS`.
+The trip level's sigma over 40 fixed-seed mismatch samples at typical is 7.00 mV extracted and 8.74 mV on the schematic (limit 15 mV). The kick was read at 6 to 14 edges per corner (68 in all), and its greatest reading is within 0.1 mV of its least at every corner. The footprint bench reads 1.0708 (limit 1.25), and `make handvalues` finds the typical mean kick at 0.955 of the hand value of 109.1 mV and ½·C·VDD² from the extracted plates at 1.000 of 7.2 pJ.
 
-- The rest current is what the supplies and rails deliver, each current counted once. At ff_hot `VDD` delivers 1.623 nA, of which `VREST` sinks 0.884 nA and `VSS` 0.739 nA. The sizing script's sum of device currents is 1.552 nA there, 4.4% below the bench, because it evaluates each device at the nominal rest voltages and not at the solved operating point.
-- The rheobase is the DC sweep's figure, and two transients at 0.9 and 1.1 times it confirm it. Those now take 2 us steps, because long steps let Gear integration damp the regeneration. On the earlier cell at ff_hot the first spike at 1.1 times came at 21.4 ms with 20 us steps and at 17.69 ms with 5 us, 2 us, 1 us and 0.5 us steps (the same bench with the step edited, on the previous commit's netlist). On the present cell `benches/lif_corners.sh` gives 20.690 ms with 20 us steps and 20.687 ms with 1 us steps at ff_hot, against 20.69 ms in sign-off, so halving the 2 us step moves the figure by well under 1%. A run that ends before its 250 ms without a spike fails the bench.
-- The keeps-firing test of DR-2 asks for at least five spikes within 100 ms of a 1 nA step. The fifth spike comes at 20.5 ms (ff_hot) to 65.2 ms (ss_cold), and the first at 4.1 ms to 7.2 ms. The row `keeps_firing` is our own and stays a stretch row until the layout lets sign-off judge the cell.
+- Trip level and rheobase do not move, because they are set by DC currents that wiring does not carry. The kick falls by 0.7% to 1.7%, and the 54 fF of wiring on `IIN` is a likely cause that we did not test.
+- Trip sigma. The same seed draws different mismatch in the two netlists, because the devices are listed in a different order (the correlation of the 40 pairs was +0.06). Over seeds 1 to 200 the sigma was 8.81 mV on the schematic and 8.29 mV on the extracted netlist of the neuron's first layout commit, and blocks of 40 seeds ranged from 7.0 mV to 10.2 mV, so the drop to 7.00 mV is the draw and not the layout.
+- Rest current at tt_cold. Magic writes the extracted transistors with `pre_layout=0`, which shortens the model's gate overlap. Adding that flag to the schematic gave the extracted current within 0.03% at typical, tt_cold and ff_cold on the first layout's netlist. The change is 0.7 pA.
+- Rest current at ss_cold. The operating point of the extracted cell converges only through ngspice's transient fallback (gmin and source stepping fail), and the sources' currents then do not balance (19.5 pA from `VDD`, 1.1 pA from `VREST` and 0.7 pA through `VBLEAK`, while `VSS` takes 0.8 pA). The 21 pA is therefore good to some tens of picoamps only, which is still 230 times under the limit.
+- Spikes within 100 ms. At the cold corners the refractory node holds only gate and wiring capacitance and drains through off current, so the hold, and with it the spike count, follows every femtofarad on that node. With the buses in their first order (the hold nodes beside `fire_n`) the count at ss_cold was 5, and removing the wiring capacitors from that netlist gave back the schematic's 7. The present order puts quiet rails beside the hold nodes and leaves 11.9 fF of wiring on the refractory node, and the count at ss_cold is 9. The count at ss_cold should be read as a margin of a few spikes either way, and the hold plates of the refractory row will change it.
+- The kick, firing and rheobase benches now let the step grow to 5 us between spikes. Against the earlier limits (0.2 us, 0.5 us and 2 us) the kicks moved by under 0.02 mV, the spike counts did not change at any corner, and the rheobase confirmations' first spikes moved by under 0.03%, on the extracted neuron. Sign-off's spec check took 183 s instead of 540 s.
 
 ### Earlier figures
 
