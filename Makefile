@@ -4,7 +4,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := $(shell $(PYTHON) -c "from sugartile.catalogue import CELLS; print(' '.join(CELLS))")
 SCHEMATIC_ONLY := $(shell $(PYTHON) -c "from sugartile.catalogue import SCHEMATIC_ONLY; print(' '.join(SCHEMATIC_ONLY))")
-SOURCES := $(wildcard sugartile/*.py sugartile/primitives/*.py sugartile/neuron/*) scripts/tile.py
+SOURCES := $(wildcard sugartile/*.py sugartile/primitives/*.py sugartile/neuron/* sugartile/bias/*) scripts/tile.py
 SPICE := $(CELLS:%=build/spice/%.spice) $(SCHEMATIC_ONLY:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LVS_VIEWS := $(CELLS:%=build/lvs/%.cdl)

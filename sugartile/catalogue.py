@@ -1,3 +1,4 @@
+from .bias import LeakBias
 from .neuron import Lif
 from .primitives import KINDS
 
@@ -42,7 +43,7 @@ RINGED = {name for name, (kind, _) in CELLS.items() if kind in ("pair", "mirror"
 
 def build(name, kind=None, params=None, kit="ihp-sg13g2"):
     """The cell of that name from the catalogue, or one made from a kind and its parameters."""
-    kinds = dict(KINDS, lif=Lif)
+    kinds = dict(KINDS, lif=Lif, leak_bias=LeakBias)
     if kind is None:
         if name not in CELLS and name not in SCHEMATIC_ONLY:
             raise KeyError(f"no cell named {name} in the catalogue")

@@ -1,0 +1,1 @@
+from .leak_bias import LeakBias
