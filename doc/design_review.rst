@@ -64,7 +64,7 @@ Findings of the plan's design review
        above ``VSS`` at every corner). The ``firing`` bench counts the spikes
        within 100 ms of a 1 nA step for our own row ``keeps_firing`` (at least
        five), and the schematic gives 7 at ``ss_cold`` to 24 at ``ff_hot``.
-       The extracted layout gives 5 at ``ss_cold``, and the row is binding. The
+       The extracted layout gives 9 at ``ss_cold``, and the row is binding. The
        first wording (a second spike within 15 ms) missed a correct cell at
        ``ss_cold`` and is no longer run.
    * - DR-3 rheobase bench measures the reset current
