@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+# Reruns every figure of report.md into run/ and writes figures.txt
+set -euo pipefail
+cd "$(dirname "$0")"
+
+python3 - <<'PY' > figures.txt
+import re
+import statistics
+import runpar
+
+CORNERS = runpar.CORNERS
+
+# SWEEPS AND ATTEMPTS
+corner_decks = ["explore/core_sweep.sp", "explore/core_sweep2.sp", "explore/copy_ratio.sp",
+                "explore/a4/bench_dc_a4.sp", "bench_dc.sp", "bench_startup_1us.sp",
+                "bench_startup_10ms.sp", "bench_step.sp"]
+jobs = [(deck, corner) for deck in corner_decks for corner in CORNERS]
+jobs += [("bench_mismatch.sp", "typical", seed) for seed in range(1, 41)]
+jobs += [("explore/a4/bench_mismatch_a4.sp", "typical", seed) for seed in range(1, 41)]
+runpar.run(jobs)
+
+# CORNER FIGURES
+for deck in corner_decks:
+    for corner in CORNERS:
+        print("==", deck, corner)
+        for line in runpar.log(deck, corner).splitlines():
+            if re.match(r"^(v\d |ratio |core_na|nodes |startup |step )", line):
+                print(line)
+
+# MISMATCH STATISTICS
+for deck in ("bench_mismatch.sp", "explore/a4/bench_mismatch_a4.sp"):
+    rows = []
+    for seed in range(1, 41):
+        match = re.search(r"^mc (.*)$", runpar.log(deck, "typical", seed), re.M)
+        fields = match.group(1).split()
+        rows.append({fields[i]: float(fields[i + 1]) for i in range(0, len(fields), 2)})
+    print("==", deck, "typical, 40 seeds")
+    for key in rows[0]:
+        values = [row[key] for row in rows]
+        print(f"{key} mean {statistics.mean(values):.4g} sigma {statistics.stdev(values):.4g} "
+              f"min {min(values):.4g} max {max(values):.4g}")
+PY
+echo "figures in figures.txt"
