@@ -59,3 +59,4 @@ Sign-off matches layouts with Magic and Netgen. The specification also names the
 - `doc/bias_study.md` and `doc/refractory_adaptation.md`: the leak bias study and the attempts at the refractory and adaptation rows.
 - `doc/layout_margins.md`: the guard ring check and its margins, and the footprint measurement.
 - `doc/klayout_lvs.md`: the kit's KLayout LVS deck on our cells.
+- `doc/leak_bias.md`: the study of the bias cell on the schematic, with the decks of each attempt in `doc/leak_bias/`.
