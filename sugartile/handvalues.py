@@ -9,13 +9,13 @@ from .cell import read_json
 from .errors import DesignError
 from .kit import load
 from .primitives.cmim_plate import plate_capacitance
+from .spice import read_plates
 
 # The extracted kick sits a few percent under VDD·Cfb/(Cmem+Cfb), because wiring adds to Cmem. Both
 # bands catch a factor of 2 either way.
 KICK_BAND = (0.80, 1.02)
 ENERGY_BAND = (0.90, 1.10)
 KICK = re.compile(r"^\s*kick_mv\s*=\s*(\S+)\s*$")
-SIZE = re.compile(r"^([lwm])=([0-9.eE+-]+)(u?)$", re.IGNORECASE)
 
 
 def read_hand(path):
@@ -57,37 +57,10 @@ def net_base(net):
     return net.split("__")[0]
 
 
-def cmim_devices(path):
-    """(top net, bottom net, w, l, m) of every cap_cmim in a netlist, sizes in um."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DesignError(f"cannot read the extracted netlist: {error}") from error
-    devices = []
-    for line in lines:
-        words = line.split()
-        if len(words) < 4 or not words[0].upper().startswith("X") or "cap_cmim" not in words:
-            continue
-        model = words.index("cap_cmim")
-        if model != 3:
-            raise DesignError(f"{path}: cap_cmim line with {model - 1} nets: {line!r}")
-        sizes = {}
-        for word in words[model + 1:]:
-            match = SIZE.match(word)
-            if not match:
-                raise DesignError(f"{path}: unparsed cap_cmim parameter {word!r}")
-            sizes[match.group(1).lower()] = float(match.group(2))
-        if "w" not in sizes or "l" not in sizes:
-            raise DesignError(f"{path}: cap_cmim line without w and l: {line!r}")
-        devices.append((words[1], words[2], sizes["w"], sizes["l"], sizes.get("m", 1)))
-    return devices
-
-
 def membrane_capacitance(path, kit, membrane="IIN", ground="VSS"):
     """Sum in F of the cap_cmim devices from the membrane to ground in an extracted netlist."""
     total, plates = 0.0, 0
-    for top, bottom, width, length, multiple in cmim_devices(path):
+    for top, bottom, width, length, multiple in read_plates(path):
         if {net_base(top), net_base(bottom)} == {membrane, ground}:
             total += multiple * plate_capacitance(kit, width, length)
             plates += 1

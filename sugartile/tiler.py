@@ -98,8 +98,9 @@ class Tiler:
                  for p in region.each()]
         return sorted(boxes, key=lambda b: (b.left, b.bottom))
 
-    def extent(self, layers=("Activ", "GatPoly", "Metal1", "Metal2", "Metal3"), within=None):
-        """Bounding box of the named layers over the whole cell, or over what lies within a box."""
+    def extent(self, layers=("Activ", "GatPoly", "Metal1", "Metal2", "Metal3"), within=None, empty=False):
+        """Bounding box of the named layers over the whole cell, or over what lies within a box.
+        Where nothing is drawn that is an error, or None if empty is allowed."""
         region = self.pya.Region()
         for name in layers:
             region += self.pya.Region(self.top.begin_shapes_rec(self.layer(name)))
@@ -107,6 +108,8 @@ class Tiler:
             region &= self.pya.Region(self.pya.Box(within.left, within.bottom, within.right, within.top))
         box = region.bbox()
         if box.empty():
+            if empty:
+                return None
             raise DesignError("nothing drawn yet")
         return Box(box.left, box.bottom, box.right, box.top)
 

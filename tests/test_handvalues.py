@@ -43,7 +43,7 @@ def test_cfb_to_spike_is_not_membrane_capacitance():
 
 @pytest.mark.parametrize("arguments, message", [
     (dict(kick="none.out"), "cannot read the kick run"),
-    (dict(netlist="none.spice"), "cannot read the extracted netlist"),
+    (dict(netlist="none.spice"), "cannot read the netlist"),
     (dict(hand="none.json"), "cannot read the hand values"),
     (dict(hand="kick.out"), "is not valid JSON"),
     (dict(hand="hand_without_nominal.json"), "holds no nominal"),

@@ -1,7 +1,7 @@
 import sys
 
 from ..errors import DesignError
-from ..handvalues import cmim_devices
+from ..spice import read_plates
 from .common import CheckError, Layout
 
 # The drawn MIM and the extracted plates' w times l must agree this closely.
@@ -22,7 +22,7 @@ def measure(path, netlist=None):
     figures = dict(width_um=width, height_um=height, bbox_um2=width * height, mim_um2=mim,
                    ratio=width * height / mim)
     if netlist is not None:
-        devices = cmim_devices(netlist)
+        devices = read_plates(netlist)
         if not devices:
             raise DesignError(f"{netlist} holds no cap_cmim")
         extracted = sum(width * length * multiple for _, _, width, length, multiple in devices)

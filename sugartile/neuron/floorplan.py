@@ -1,7 +1,6 @@
 from ..errors import DesignError
 from ..primitives.block import DeviceBlock
 from ..tiler import Box, snap_up
-from .lif import TOPOLOGY
 
 # Bus order, outward from the rings. Each hold node and the membrane lie between quiet rails, and
 # the two switching nets go outermost.
@@ -12,15 +11,32 @@ BUS_PORTS = ("VREST", "VBLEAK", "VRFR", "VADP", "IIN", "SPIKE")
 
 
 # PLATES
+class PlateRules:
+    """The rule values in nm that the plate row uses."""
+
+    def __init__(self, kit):
+        self.wide_space = kit.nm("Mn_e")
+        self.sheet_space = kit.nm("Mn_f")
+        self.metal_space = kit.nm("Mn_b")
+        self.mim_space = kit.nm("Mim_b")
+        self.mim_margin = kit.nm("Mim_c")
+        self.top_via = kit.nm("TV1_a")
+        self.top_via_m5 = kit.nm("TV1_c")
+        self.top_via_tm1 = kit.nm("TV1_d")
+        self.top_metal = kit.nm("TM1_a")
+        self.top_space = kit.nm("TM1_b")
+        # How far a via's pad reaches along a line past the via's centre.
+        self.reach = kit.nm("Vn_a") // 2 + kit.nm("Mn_c1")
+
+
 class PlateRow:
     """The plates in one row, their Metal5 sheets (one per run of plates with the same bottom net),
     and a Metal5 island with a TopVia1 below the row for each top net. Coordinates are relative to the
     lower left corner of the row's bounding box until placed."""
 
-    def __init__(self, rules, plates):
-        self.rules = rules
+    def __init__(self, kit, plates):
+        self.rules = r = PlateRules(kit)
         self.plates = []
-        r = rules
 
         # Below the MIM: the sheet's margin, a Metal5 space, the island, and the TopMetal1 over the island's via.
         self.island = r.top_via + 2 * r.top_via_m5
@@ -113,16 +129,11 @@ class PlateRow:
 def draw_lif(cell, tiler):
     """The neuron's devices as one block, the plate row drawn over it, and the plate nets dropped on
     Metal4 from their buses to the plates."""
-    devices = []
-    for name, (flavour, width, length, fingers) in cell.devices.items():
-        if fingers != 1:
-            raise DesignError(f"the neuron's layout draws single-finger devices, and {name} has {fingers}")
-        devices.append((name, flavour, width, length, TOPOLOGY[name]))
-    block = DeviceBlock(tiler, devices, UPPER, LOWER)
+    block = DeviceBlock(tiler, cell.layout_devices(), UPPER, LOWER)
     rules, region = block.rules, block.region
 
     # PLATES: the row is placed so that the block sits inside it, at its right end and above its islands.
-    row = PlateRow(rules, cell.plates)
+    row = PlateRow(tiler.kit, cell.plates)
     last = row.plates[-1]["box"]
     ox = snap_up(region.right - last.right + 2 * rules.pitch, 10)
     oy = snap_up(region.bottom - row.mim_bottom - 500, 10)
@@ -133,10 +144,10 @@ def draw_lif(cell, tiler):
 
     # Drops on Metal4 from each plate net's bus to its plate.
     for net, x, y in row.islands:
-        block.drop(net, x, y, 5)
+        block.drop(net, x, y)
     for net, sheet in row.sheets:
         wanted = sheet.right - 2 * rules.pitch if net != "SPIKE" else sheet.left + 2 * rules.pitch
-        block.drop(net, *row.band(sheet, wanted), 5)
+        block.drop(net, *row.band(sheet, wanted))
     buses = block.finish()
     for net in BUS_PORTS:
         tiler.pin(net, "Metal3", buses[net])

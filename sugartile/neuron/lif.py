@@ -5,6 +5,7 @@ from .. import spice
 from ..cell import Cell, count, read_json, size
 from ..errors import DesignError
 from ..primitives.cmim_plate import cmim_specs, least_side, plate_capacitance
+from .floorplan import draw_lif
 
 PARAMETERS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "lif.json")
 
@@ -106,10 +107,6 @@ class Lif(Cell):
             self.devices[name] = (spec["flavour"], width, length, fingers)
         self.bias = values["bias"]
         self.holds = read_holds(values)
-        most = float(self.kit.device_params["cmim_maxC"].rstrip("p")) * 1e-12
-        if self.cmem / self.cmem_plates > most:
-            raise DesignError(f"Cmem plates of {self.cmem / self.cmem_plates * 1e12:g} pF are over the kit's "
-                              f"{most * 1e12:g} pF: use more plates")
         # PLATES
         # The Cmem plates are square, and every other plate takes their length, so that the plates
         # stand side by side in one row that fills a rectangle.
@@ -121,17 +118,20 @@ class Lif(Cell):
                                 self.cmem_side))
         self.plates.append(("cfb", "IIN", "SPIKE", plate_width(self.kit, self.cfb, self.cmem_side), self.cmem_side))
         least = least_side(self.kit)
+        most = float(self.kit.device_params["cmim_maxC"].rstrip("p")) * 1e-12
         for name, _, _, width, length in self.plates:
             if min(width, length) < least:
                 raise DesignError(f"plate {name} of {width:g} x {length:g} um is under {least:g} um on a side")
             if width * length > self.kit.rule("Mim_g") + 1e-9 or plate_capacitance(self.kit, width, length) > most:
-                raise DesignError(f"plate {name} of {width:g} x {length:g} um is over the kit's largest plate")
+                raise DesignError(f"plate {name} of {width:g} x {length:g} um is over the kit's {most * 1e12:g} pF "
+                                  f"or {self.kit.rule('Mim_g'):g} um2: use more plates")
 
     def plate_capacitances(self):
         """Drawn Cmem and Cfb in F, from the kit's area and perimeter figures."""
-        drawn = {name: plate_capacitance(self.kit, width, length) for name, _, _, width, length in self.plates}
-        cmem = sum(value for name, value in drawn.items() if name.startswith("cmem"))
-        return cmem, drawn["cfb"]
+        drawn = {(top, bottom): 0.0 for _, top, bottom, _, _ in self.plates}
+        for _, top, bottom, width, length in self.plates:
+            drawn[top, bottom] += plate_capacitance(self.kit, width, length)
+        return drawn["IIN", "VSS"], drawn["IIN", "SPIKE"]
 
     def subckts(self):
         top = spice.Subckt(self.name, self.ports)
@@ -141,6 +141,13 @@ class Lif(Cell):
             top.cmim(name, plate_top, bottom, width, length)
         return [top]
 
+    def layout_devices(self):
+        """(name, flavour, width, length, (drain, gate, source, body)) of each transistor."""
+        return [(name, flavour, width, length, TOPOLOGY[name])
+                for name, (flavour, width, length, fingers) in self.devices.items()]
+
     def draw(self, tiler):
-        from .floorplan import draw_lif
+        for name, (*_, fingers) in self.devices.items():
+            if fingers != 1:
+                raise DesignError(f"the neuron's layout draws single-finger devices, and {name} has {fingers}")
         draw_lif(self, tiler)

@@ -12,7 +12,7 @@ NMOS_GATE_ROOM = 100
 
 
 class Rules:
-    """The rule values in nm that the floorplan uses."""
+    """The rule values in nm that the device block uses."""
 
     def __init__(self, kit):
         self.via1 = kit.nm("V1_a")
@@ -20,16 +20,7 @@ class Rules:
         self.m1_area = kit.rule("M1_d")
         self.metal = kit.nm("Mn_a")
         self.metal_space = kit.nm("Mn_b")
-        self.wide_space = kit.nm("Mn_e")
-        self.sheet_space = kit.nm("Mn_f")
         self.metal_area = kit.rule("Mn_d")
-        self.mim_space = kit.nm("Mim_b")
-        self.mim_margin = kit.nm("Mim_c")
-        self.top_via = kit.nm("TV1_a")
-        self.top_via_m5 = kit.nm("TV1_c")
-        self.top_via_tm1 = kit.nm("TV1_d")
-        self.top_metal = kit.nm("TM1_a")
-        self.top_space = kit.nm("TM1_b")
         self.activ_space = kit.nm("Act_b")
         # A Metal2, Metal3 or Metal4 line as wide as a via's side pad, and the pitch of such lines.
         self.line = kit.nm("Vn_a") + 2 * kit.nm("Mn_c")
@@ -69,7 +60,6 @@ class Device:
                               "expected 2 and 1")
         self.strips = strips
         self.gate = gates[0]
-        self.bottom = y
         return self
 
 
@@ -186,36 +176,27 @@ class DeviceBlock:
         self.strips, self.gates = strips, gates
         self.drops = []
 
-    def drop(self, net, x, y, level):
-        """A Metal4 line from the net's bus down or up to (x, y), with a via there to Metal(level)."""
-        rules = self.rules
-        bus_y = self.lower.get(net, self.upper.get(net))
-        if bus_y is None:
+    def drop(self, net, x, y):
+        """A Metal4 line from the net's bus to (x, y), with a via there up to Metal5."""
+        side = self.lower if net in self.lower else self.upper
+        if net not in side:
             raise DesignError(f"net {net} has no bus")
-        self.tiler.via(3, x, bus_y, horizontal_below=True, horizontal_above=False)
-        line(self.tiler, rules, "Metal4", x, bus_y, y)
-        if level == 5:
-            self.tiler.via(4, x, y, horizontal_below=False, horizontal_above=True)
-        self.drops.append((x, net))
-        (self.strips if net in self.upper and net not in self.lower else self.gates).append((x, bus_y, net, "drop"))
-
-    def metal4_columns(self):
-        return sorted(list(self.joiner_x.values()) + [x for x, _ in self.drops])
+        self.tiler.via(3, x, side[net], horizontal_below=True, horizontal_above=False)
+        line(self.tiler, self.rules, "Metal4", x, side[net], y)
+        self.tiler.via(4, x, y, horizontal_below=False, horizontal_above=True)
+        self.drops.append((x, net, side))
 
     def finish(self):
         """Draws the Metal2 lines, the joiners and the Metal3 buses, and returns each net's first bus."""
         tiler, rules = self.tiler, self.rules
-        columns = self.metal4_columns()
+        columns = sorted(list(self.joiner_x.values()) + [x for x, _, _ in self.drops])
         for a, b in zip(columns, columns[1:]):
             if b - a < rules.pitch:
                 raise DesignError(f"two Metal4 lines at x {a} and {b} nm are closer than {rules.pitch} nm")
 
         # Strips and gates up or down on Metal2 to their buses.
         for ends, buses in ((self.strips, self.upper), (self.gates, self.lower)):
-            for end in ends:
-                x, y, net = end[:3]
-                if len(end) == 4:
-                    continue
+            for x, y, net in ends:
                 bus_y = buses[net]
                 tiler.via(2, x, bus_y, horizontal_below=False, horizontal_above=True)
                 line(tiler, rules, "Metal2", x, y, bus_y)
@@ -230,6 +211,7 @@ class DeviceBlock:
         for ends, side in ((self.strips, self.upper), (self.gates, self.lower)):
             for net, y in side.items():
                 xs = [end[0] for end in ends if end[2] == net]
+                xs += [x for x, dropped, dropped_side in self.drops if dropped == net and dropped_side is side]
                 if net in self.joiner_x:
                     xs.append(self.joiner_x[net])
                 left, right = min(xs) - rules.reach, max(xs) + rules.reach

@@ -107,10 +107,10 @@ def enclose(tiler, flavour, label, least=None, within=None, extra=0):
     """
     inner = None
     for layer, room in ring_clearance(tiler.kit, flavour).items():
-        try:
-            box = tiler.extent([layer], within).grown(room + extra)
-        except DesignError:
+        box = tiler.extent([layer], within, empty=True)
+        if box is None:
             continue
+        box = box.grown(room + extra)
         inner = box if inner is None else inner.union(box)
     if inner is None:
         raise DesignError("nothing to enclose in a ring")

@@ -71,7 +71,7 @@ Each transistor is a single finger of the kit's PCell. The nine NMOS devices sit
 | transistors, rings, wiring and pins | 0 | under the plates |
 | bounding box | 7834.83 | 100% |
 
-The footprint is 1.0708 times the drawn MIM (our goal 1.10, limit 1.25). The footprint bench reads it from the GDS (`python3 -m sugartile.checks.footprint build/gds/lif.gds`), and a unit test holds it to the plate sides by hand: 0.6 + 57.68 + 0.6 + 57.68 + 1.8 + 11.49 + 0.6 = 130.45 um wide, 1.78 + 57.68 + 0.6 = 60.06 um high, over 2 x 57.68² + 11.49 x 57.68 = 7316.71 um². `make picture` draws both pictures from the GDS.
+The footprint is 1.0708 times the drawn MIM (our goal 1.10, limit 1.25). The footprint bench reads it from the GDS (`python3 -m sugartile.checks.footprint build/gds/lif.gds`), and a unit test compares it with a calculation from the plate sides: 0.6 + 57.68 + 0.6 + 57.68 + 1.8 + 11.49 + 0.6 = 130.45 um wide, 1.78 + 57.68 + 0.6 = 60.06 um high, over 2 x 57.68² + 11.49 x 57.68 = 7316.71 um². `make picture` draws both pictures from the GDS.
 
 ## Hand values
 
