@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Reruns every figure of report.md into run/ and writes figures.txt
+# Reruns the figures of this folder's decks into run/ and writes figures.txt
 set -euo pipefail
 cd "$(dirname "$0")"
 
@@ -10,13 +10,12 @@ import runpar
 
 CORNERS = runpar.CORNERS
 
-# SWEEPS AND ATTEMPTS
-corner_decks = ["explore/core_sweep.sp", "explore/core_sweep2.sp", "explore/copy_ratio.sp",
-                "explore/a4/bench_dc_a4.sp", "bench_dc.sp", "bench_startup_1us.sp",
-                "bench_startup_10ms.sp", "bench_step.sp"]
+# ATTEMPTS 3 AND 4
+corner_decks = ["bench_dc_a4.sp", "bench_dc.sp", "bench_startup_1us.sp", "bench_startup_10ms.sp",
+                "bench_step.sp"]
 jobs = [(deck, corner) for deck in corner_decks for corner in CORNERS]
 jobs += [("bench_mismatch.sp", "typical", seed) for seed in range(1, 41)]
-jobs += [("explore/a4/bench_mismatch_a4.sp", "typical", seed) for seed in range(1, 41)]
+jobs += [("bench_mismatch_a4.sp", "typical", seed) for seed in range(1, 41)]
 runpar.run(jobs)
 
 # CORNER FIGURES
@@ -24,11 +23,11 @@ for deck in corner_decks:
     for corner in CORNERS:
         print("==", deck, corner)
         for line in runpar.log(deck, corner).splitlines():
-            if re.match(r"^(v\d |ratio |core_na|nodes |startup |step )", line):
+            if re.match(r"^(core_na|nodes |startup |step )", line):
                 print(line)
 
 # MISMATCH STATISTICS
-for deck in ("bench_mismatch.sp", "explore/a4/bench_mismatch_a4.sp"):
+for deck in ("bench_mismatch.sp", "bench_mismatch_a4.sp"):
     rows = []
     for seed in range(1, 41):
         match = re.search(r"^mc (.*)$", runpar.log(deck, "typical", seed), re.M)

@@ -1,10 +1,7 @@
 #!/usr/bin/env bash
-# Reruns every figure of report.md into run/ and explore/*/summary.txt, and writes figures.txt
+# Reruns the figures of this folder's decks into run/ and writes figures.txt
 set -euo pipefail
 cd "$(dirname "$0")"
-
-# VARIANTS
-python3 explore/variants.py > explore/variants.txt
 
 python3 - <<'PY' > figures.txt
 import re
@@ -12,8 +9,7 @@ import statistics
 import runpar
 
 CORNERS = runpar.CORNERS
-corner_decks = ["explore/nmos_char.sp", "bench_dc.sp", "bench_startup_1us.sp", "bench_startup_10ms.sp",
-                "bench_step.sp"]
+corner_decks = ["bench_dc.sp", "bench_startup_1us.sp", "bench_startup_10ms.sp", "bench_step.sp"]
 jobs = [(deck, corner) for deck in corner_decks for corner in CORNERS]
 jobs += [("bench_mismatch.sp", "typical", seed) for seed in range(1, 41)]
 runpar.run(jobs)
@@ -23,7 +19,7 @@ for deck in corner_decks:
     for corner in CORNERS:
         print("==", deck, corner)
         for line in runpar.log(deck, corner).splitlines():
-            if re.match(r"^(size |core_na|nodes |startup |step )", line) or "rror" in line:
+            if re.match(r"^(core_na|nodes |startup |step )", line) or "rror" in line:
                 print(line)
 
 # MISMATCH STATISTICS
@@ -39,5 +35,4 @@ for key in rows[0]:
     print(f"{key} mean {mean:.4g} sigma {statistics.stdev(values):.4g} ({100 * statistics.stdev(values) / mean:.1f}%) "
           f"min {min(values):.4g} max {max(values):.4g}")
 PY
-cat explore/variants.txt >> figures.txt
 echo "figures in figures.txt"

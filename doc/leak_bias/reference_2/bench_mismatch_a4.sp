@@ -1,5 +1,5 @@
 bench_mismatch_a4: leak_bias_core settled from a 1 us VDD ramp, one mismatch seed
-.include ../explore/a4/leak_bias_core.spice
+.include ../leak_bias_core_a4.spice
 .option method=gear reltol=1e-4
 Vdd vdd 0 pwl(0 0 1u 1.2)
 Vrest vrest 0 0.2

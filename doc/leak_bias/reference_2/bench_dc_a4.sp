@@ -1,5 +1,5 @@
 bench_dc_a4: leak_bias_core operating point, test device on VBLEAK
-.include ../explore/a4/leak_bias_core.spice
+.include ../leak_bias_core_a4.spice
 Vdd vdd 0 1.2
 Vrest vrest 0 0.2
 X1 vdd 0 vrest vbleak vrfr vadp leak_bias_core

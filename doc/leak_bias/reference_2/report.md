@@ -1,12 +1,12 @@
 # leak_bias_core: current reference and bias outputs
 
-`leak_bias_core.spice` holds a self-biased PMOS Oguey-type reference with a cascoded short NMOS closing mirror, a PMOS kick start-up, the cascoded `VBLEAK` loop and the `VRFR` and `VADP` copies. On the schematic at the seven corners it meets the corner rows. The core runs at 6.7 nA at typical and stays between 0.86 and 1.45 times that. The test device on `VBLEAK` carries 217 pA to 437 pA. It starts from 0 V on both ramps at every corner, and the whole cell draws 32.3 nA at ff_hot. It fails the mismatch row badly. Over 40 samples at typical the core spans 0.035 nA to 315 nA, so the circuit is not ready for layout. Every figure comes from the decks in this folder (ngspice 45, `cornerMOSlv.lib`, VDD 1.2 V, `VREST` an ideal 0.2 V source). `run_all.sh` reruns all of them in about 30 s and writes `figures.txt`.
+`leak_bias_core.spice` holds a self-biased PMOS Oguey-type reference with a cascoded short NMOS closing mirror, a PMOS kick start-up, the cascoded `VBLEAK` loop and the `VRFR` and `VADP` copies. On the schematic at the seven corners it meets the corner rows. The core runs at 6.7 nA at typical and stays between 0.86 and 1.45 times that. The test device on `VBLEAK` carries 217 pA to 437 pA. It starts from 0 V on both ramps at every corner, and the whole cell draws 32.3 nA at ff_hot. It fails the mismatch row badly. Over 40 samples at typical the core spans 0.035 nA to 315 nA, so the circuit is not ready for layout. The tables of results and the figures of attempt 4 come from the decks in this folder (ngspice 45, `cornerMOSlv.lib`, VDD 1.2 V, `VREST` an ideal 0.2 V source), and `run_all.sh` reruns them and writes `figures.txt`.
 
 ## Circuit
 
 - Core: `XPA` (diode) and `XPB` (4 times `XPA`, source on `s`) form the PMOS pair. The triode stack `XPR1`, `XPR2` (two W 0.15 um L 10 um in series) runs from `VDD` to `s`. Its gate `gr` is the gate of a diode stack `XPG1` to `XPG6` (six in series) fed by a copy of the core current. In weak inversion the pair needs a drop of UT·ln 4 across the triode stack, while the triode stack carrying the gate stack's current needs UT·ln(1/(1 − 2/6)). The core therefore settles where the triode stack is in moderate inversion, at a few times the PMOS specific current, and no threshold enters.
 - Closing mirror: `XNB`, `XNA` and `XNC` (W 0.15 um L 0.13 um) are cascoded by `XNB2`, `XNA2` and `XNC2` of the same size, with `XNB2` diode-connected on top of `XNB`. The cascodes hold all three drains within about 20 mV of `gv`, so the drain dependence of the short devices cancels. At ff_hot `gv` sits at 0.16 V, above 4kT/q.
-- Copies: every L 2 um PMOS uses 0.3 um fingers, the width of one `XPA` finger. A copy of width w then carries I·w/7.2 um at every corner within 4% (`explore/copy_ratio.sp`). In our first build the narrow copies (W 0.3 um against one 6 um finger) moved by 1.7 times between corners.
+- Copies: every L 2 um PMOS uses 0.3 um fingers, the width of one `XPA` finger. A copy of width w then carries I·w/7.2 um at every corner within 4%. The deck that compared the copies is not kept. In our first build the narrow copies (W 0.3 um against one 6 um finger) moved by 1.7 times between corners.
 - Start-up: `XPS` (W 0.15 um L 10 um) runs from `vp` to `d2` with its gate on `h`. `h` starts at 0 V on the `cap_cmim` `XCH`, is charged by the sense copy `XPH` (I/12) and is pulled down only by the off current of `XNH`. Once the core runs, `h` ends above `vp`, so the kick device's gate sits 62 mV to 288 mV above its source.
 - `VBLEAK`: `XPX` feeds I/24 into the replica `XNR` (W 0.5 um L 2 um, source on `VREST`) through the cascode `XNK`. The cascode's gate is the follower's source `y`, so the replica's drain `z` stays between 0.47 V and 0.61 V while the high node `x` moves from 0.51 V to 1.06 V. The follower `XNF`, the shift `XPT` (W 0.15 um L 10 um, bulk on `VDD`) and the sink `XNS` (fed by `XPF` through `XND`, about 0.9 nA) follow the first attempt's loop. The longer shift device gives the headroom that the cascode needs at ff_hot.
 - `VRFR`, `VADP`: each is fed by a stack of six W 0.3 um L 10 um PMOS (about I/620) into a diode-connected W 0.15 um L 0.13 um NMOS.
@@ -88,9 +88,9 @@ This row fails. The core's operating point is the crossing of two curves that di
 | 1 | first attempt's PMOS Oguey core (K 4 and 8, triode and gate stacks of equal length, n = m) with a cascoded W 0.15 um L 0.13 um NMOS mirror | 0.02 nA to 3 nA, set by leakage. With an exact mirror, n = m has no weak or moderate inversion solution. The first attempt's currents came from its mirror errors. |
 | 2 | the same with a gate stack longer than the triode stack (K 4, 1 to 2) | 6.00 nA typical, 0.83 to 1.56 times. Narrow copies off by up to 1.7 times. |
 | 3 (best, `leak_bias_core.spice`) | K 4, stacks 2 to 6, 0.3 um fingers throughout, `XPA` 24 fingers | table above, 0.86 to 1.45 times. Mismatch fails. |
-| 4 (`explore/a4/`) | attempt 3 with the NMOS mirror and cascodes at W 1 um L 1 um | 7.13 nA typical, 0.87 to 2.26 times (ff_hot 16.1 nA, test 695 pA, supply 50.5 nA). Mismatch sigma 4.3 nA on 8.4 nA, min 1.75, max 19.7. |
+| 4 (`leak_bias_core_a4.spice`) | attempt 3 with the NMOS mirror and cascodes at W 1 um L 1 um | 7.13 nA typical, 0.87 to 2.26 times (ff_hot 16.1 nA, test 695 pA, supply 50.5 nA). Mismatch sigma 4.3 nA on 8.4 nA, min 1.75, max 19.7. |
 
-The variants of attempt 2 and the ratios that led to attempt 3 are in `explore/core_sweep.sp` and `explore/core_sweep2.sp`. A larger ratio of gate stack to triode stack lowers ff_hot, for example 1.31 times at 1 to 4 (10 nA), because a part of the ff_hot excess is an absolute leakage that matters less at higher current. We did not find its source. The deck of attempt 1 was overwritten by the sweep of attempt 2, so its figures are not rerun by `run_all.sh`.
+The variants of attempt 2 and the ratios that led to attempt 3 came from two core sweeps, whose decks are not kept. A larger ratio of gate stack to triode stack lowers ff_hot, for example 1.31 times at 1 to 4 (10 nA), because a part of the ff_hot excess is an absolute leakage that matters less at higher current. We did not find its source. The deck of attempt 1 was overwritten by the sweep of attempt 2, so its figures are not rerun by `run_all.sh`.
 
 ## What missed and what was not run
 
@@ -157,6 +157,6 @@ Every PMOS bulk is on `VDD` and every NMOS bulk on `VSS`. Width is the total ove
 | `bench_startup_1us.sp`, `bench_startup_10ms.sp` | start-up from 0 V |
 | `bench_step.sp` | `VREST` steps |
 | `bench_mismatch.sp` | one mismatch seed |
+| `leak_bias_core_a4.spice`, `bench_dc_a4.sp`, `bench_mismatch_a4.sp` | attempt 4, with the two benches that gave its figures |
 | `sim.sh`, `runpar.py` | one run at one corner, and the runner on cores 2 to 4 |
-| `run_all.sh` | reruns every figure into `run/` and writes `figures.txt` |
-| `explore/` | core sweeps, copy ratios, attempt 4, the earlier subcircuits (`leak_bias_core_a1.spice`, `_a2`, `_a3`) |
+| `run_all.sh` | reruns the figures of these decks into `run/` and writes `figures.txt` |

@@ -2,13 +2,13 @@
 
 `leak_bias_core.spice` keeps the PMOS Oguey-type core, the start-up, the `VBLEAK` loop and the `VRFR` and `VADP` copies of attempt 2. The main changes are these. The pair ratio goes from 4 to 8 and the stacks from 2 and 6 to 8 and 48. The NMOS closing mirror is now built from long devices (two units per branch, each two W 0.3 um L 10 um in series) under the short cascodes of attempt 2. The `VBLEAK` sink is a long copy of that mirror. On the schematic the cell meets every row of the brief. Over 40 mismatch seeds at typical the core has a sigma of 8.5% of its mean (attempt 2 had 157%), and the test current stays between 181 pA and 455 pA. At the seven corners the core stays between 0.95 and 1.21 times typical and the test current between 277 pA and 408 pA. The cell draws 28.4 nA at ff_hot and starts from 0 V on both ramps at every corner. The cost is area. The cell has 304 um² of MOS gate (sum of W·L), against 130 um² in attempt 2.
 
-Every figure comes from the decks in this folder (ngspice 45, `cornerMOSlv.lib`, VDD 1.2 V, `VREST` an ideal 0.2 V source, one run per core on cores 2 to 4). `run_all.sh` reruns all of them in about 13 minutes. It writes `figures.txt` and `explore/variants.txt`.
+The tables of results for `leak_bias_core.spice` come from the decks in this folder (ngspice 45, `cornerMOSlv.lib`, VDD 1.2 V, `VREST` an ideal 0.2 V source, one run per core on cores 2 to 4), and `run_all.sh` reruns them and writes `figures.txt`.
 
 ## Why attempt 2 spread
 
 In weak inversion the pair needs UT·ln K across the triode stack, and the triode stack fed from its gate stack gives UT·ln(m/(m − n)). The core settles where moderate inversion in the triode stack makes up the difference, so the current goes roughly as the square of ln K − ln(m/(m − n)). In attempt 2 that difference was about 1, in units of UT. An error in the NMOS mirror adds its log ratio straight to ln K (the `XNA` branch) or to the gate stack's feed (the `XNC` branch). The PDK gives NMOS a threshold sigma of 3.9 mV·um/sqrt(WL), which is 27 mV at W 0.15 um L 0.13 um and a log ratio sigma of about 1.1 between two devices. That moves the crossing by decades.
 
-We turned off mismatch group by group with `mm_ok=0` (variants `g_*` on b3 and `h_*` on e2 below). In both, the mirror devices dominate. At b3 the short cascodes add 12% as well, because a wide L 0.13 um mirror device changes its current by about 2 times between 0.1 V and 0.4 V of drain (`explore/nmos_char.sp`). The pair, the stacks and the outputs contribute 1% to 3% to the core.
+We turned off mismatch group by group with `mm_ok=0` (variants `g_*` on b3 and `h_*` on e2 below). In both, the mirror devices dominate. At b3 the short cascodes add 12% as well, because a wide L 0.13 um mirror device changes its current by about 2 times between 0.1 V and 0.4 V of drain. The pair, the stacks and the outputs contribute 1% to 3% to the core.
 
 ## Changes
 
@@ -23,7 +23,7 @@ The core current in the benches is the current of `XNA2` plus the kick device `X
 
 ## Variants
 
-From `explore/variants.py` (subcircuits written by `explore/gen.py`, bench `bench_mismatch.sp` at each corner and over seeds 1 to 40 at typical). Sizes in um. "Mirror" is the unit of `XNB`, `XNA` and `XNC`. Unless noted, the cascodes are W 0.15 L 0.13 and the sink is attempt 2's.
+Each variant ran a copy of `bench_mismatch.sp` on its own subcircuit at each corner and over seeds 1 to 40 at typical. The variant subcircuits and benches and the scripts that wrote them are not kept, nor is the NMOS deck behind the drain figure above. Sizes in um. "Mirror" is the unit of `XNB`, `XNA` and `XNC`. Unless noted, the cascodes are W 0.15 L 0.13 and the sink is attempt 2's.
 
 | variant | change | core typical (nA) | core over corners | test over corners (pA) | supply ff_hot (nA) | mc core mean (nA) | mc core sigma | mc core min to max (nA) | mc test min to max (pA) (sigma) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -193,6 +193,4 @@ In the PMOS stacks device i has its source on node i−1 and its drain on node i
 | `bench_step.sp` | `VREST` steps |
 | `bench_mismatch.sp` | settled state for one corner or one mismatch seed |
 | `sim.sh`, `runpar.py` | one run at one corner, and the runner on cores 2 to 4 (from attempt 2) |
-| `run_all.sh` | reruns every figure into `run/` and `explore/*/`, writes `figures.txt` |
-| `explore/gen.py`, `explore/variants.py` | variant subcircuits and their corner and mismatch runs, summary in `explore/variants.txt` |
-| `explore/nmos_char.sp` | NMOS diode voltage at 7 nA and drain dependence, by size |
+| `run_all.sh` | reruns the figures of these decks into `run/` and writes `figures.txt` |

@@ -101,4 +101,5 @@ Ten neurons completed only at ff_cold: the crowbar lifted VREST by 91.6 mV befor
 | `dc.sp`, `step.sp`, `neurons_1.sp`, `neurons_10.sp` | benches |
 | `corners.sh`, `table.py`, `run_all.sh` | the corner runner (cores 5 to 7), the table printer, and the whole run |
 | `lif.spice` | copy of the neuron's schematic netlist |
-| `scratch/` | the sizing decks behind the choices above |
+
+The sizing and probe decks behind the choices in Circuit and the ideal-rail reset figure are not kept.

@@ -4,7 +4,7 @@ The rail is attempt 1's flipped voltage follower (cascoded common-gate M1, 16-de
 
 ## Circuit
 
-The devices are those of attempt 1 (50 transistors), listed in `../vrest/report.md`. The plates are:
+The devices are those of attempt 1 (50 transistors), listed in `../vrest_1/report.md`. The plates are:
 
 | plate | size | nodes | role |
 |---|---|---|---|
@@ -20,7 +20,7 @@ The plates total 704 um². Ports are `VDD VSS VREST IB IREF`. In every bench `IB
 
 ## Bench change
 
-The firing neurons now get 30 nA for 80 us and then 3 nA instead of 1 nA. At tt_cold the neuron fires at 25 us from its operating point, the refractory node holds the reset on until about 0.5 ms, and the 1 nA ramp (about 0.09 V/ms after the leak) had carried the membrane only from 0.18 V to 0.44 V by 3.5 ms, against a trip level of 0.59 V. The rail was not the cause there. With 3 nA, tt_cold fired at 2.19 ms in one run (`scratch/a.spice`). At ss_cold there is still no edge after 0.1 ms within 4.5 ms, which we did not investigate.
+The firing neurons now get 30 nA for 80 us and then 3 nA instead of 1 nA. At tt_cold the neuron fires at 25 us from its operating point, the refractory node holds the reset on until about 0.5 ms, and the 1 nA ramp (about 0.09 V/ms after the leak) had carried the membrane only from 0.18 V to 0.44 V by 3.5 ms, against a trip level of 0.59 V. The rail was not the cause there. With 3 nA, tt_cold fired at 2.19 ms in one run, on rail `a` of the table in What was tried. At ss_cold there is still no edge after 0.1 ms within 4.5 ms, which we did not investigate.
 
 ## Results per corner
 
@@ -42,11 +42,11 @@ DC from `dc.sp`, one neuron from `neurons_1.sp`, ten neurons from `neurons_10.sp
 
 ## What was tried
 
-Each line is the one-neuron bench with the 3 nA ramp, on attempt 1's rail with the change named. Dips are the reset low in mV.
+Each line is the one-neuron bench with the 3 nA ramp, on attempt 1's rail with the change named. Dips are the reset low in mV. The variant rails and probe decks are not kept.
 
 | change | corners run | result |
 |---|---|---|
-| none (`scratch/v3.spice`) | typical, tt_hot, ss_hot | -13.8 and -12.3 mV, both tripped; ss_hot stopped |
+| none (`v3`) | typical, tt_hot, ss_hot | -13.8 and -12.3 mV, both tripped; ss_hot stopped |
 | `IB` plate 6 x 6 um (`v1`) | typical, tt_hot, ss_hot | typical -13.8 mV; tt_hot and ss_hot stopped |
 | `IB` plate 6 x 6 um and 6 x 6 um across the level shift, `top` to `gate` (`a`) | all seven | tt_cold -13.9 mV, tripped; ff_hot -10.0 mV, held; four stopped, ss_cold no edge |
 | plate across the level shift alone (`v2`) | typical, tt_hot, ss_hot | all stopped. Without the quiet neuron, typical completed with a -37.5 mV dip |
@@ -79,5 +79,4 @@ Each line is the one-neuron bench with the 3 nA ramp, on attempt 1's rail with t
 | `dc.sp`, `step.sp`, `neurons_1.sp`, `neurons_10.sp` | benches |
 | `corners.sh`, `table.py`, `run_all.sh` | the corner runner (cores 5 to 7, or the cores in `CORES`), the table printer, and the whole run |
 | `lif.spice` | copy of the neuron's schematic netlist |
-| `scratch/` | the rail variants and probe decks of the table above. `rail_ideal.spice` is the ideal source of the numerics check and holds two 1 GOhm resistors on the unused inputs, so it is not a rail |
 | `run/` | logs of every run, `run/*.table` from `run_all.sh` |

@@ -1,6 +1,6 @@
 # VREST rail, attempt 3
 
-The rail is unchanged from attempt 2: a flipped voltage follower with a cascoded common-gate M1, a 16-device bias stack, a 16-device follower as level shift, the sink M2, and plates on `vb`, `IREF`, `IB`, `top` and `VREST` (devices and plates in `../vrest/report.md` and `../vrest2/report.md`). It holds VREST at 170 mV to 206 mV with 7.6 nA to 8.0 nA quiescent. We found what stops the neuron benches, but we did not make them complete at every corner, and the one change we tried against the post-reset dip was rejected at DC. The dip and the ten-neuron excursion are therefore not fixed and not measured. Everything is schematic only.
+The rail is unchanged from attempt 2: a flipped voltage follower with a cascoded common-gate M1, a 16-device bias stack, a 16-device follower as level shift, the sink M2, and plates on `vb`, `IREF`, `IB`, `top` and `VREST` (devices and plates in `../vrest_1/report.md` and `../vrest_2/report.md`). It holds VREST at 170 mV to 206 mV with 7.6 nA to 8.0 nA quiescent. We found what stops the neuron benches, but we did not make them complete at every corner, and the one change we tried against the post-reset dip was rejected at DC. The dip and the ten-neuron excursion are therefore not fixed and not measured. Everything is schematic only.
 
 ## Cause of the stopped runs
 
@@ -8,10 +8,10 @@ The stops are a NaN in the solution, raised by the neuron's two diode-connected 
 
 - The named node is not the cause. With `set ngdebug` the typical run prints "non-convergence, node ib is nan". ngspice names the first node in netlist order that fails its check, and `ib` is the second node of the deck. Moving the `Ib` line to the end of the deck moved the message to `iref` at the same time point (3.42379 ms). A plate on `IB` cannot help, so the 20 x 20 um plate of attempt 2 rests on a wrong diagnosis. We left it in place so that the figures stay comparable.
 - The stop falls where the neuron's edge starts. At tt_hot (stop at 1.857 ms) `SPIKE` was at 26 mV and rising, with the refractory node at 18 mV and the adaptation node at 21 mV. Both pumps were therefore within a few millivolts of Vds 0 with Vgs equal to Vds. The rail's nodes moved by under 0.1 mV.
-- Removing the two pumps from a copy of the neuron (`scratch/nopump/lif.spice`, diagnosis only) let every corner we ran reach 4.5 ms without a stop (typical, tt_cold, tt_hot, ss_hot, ff_cold, ff_hot; tt_cold and ff_cold had no edge after 0.1 ms, and ss_cold was not run). Without them the cell has no refractory hold, so those runs measure nothing about the rail.
+- Removing the two pumps from a copy of the neuron (diagnosis only) let every corner we ran reach 4.5 ms without a stop (typical, tt_cold, tt_hot, ss_hot, ff_cold, ff_hot; tt_cold and ff_cold had no edge after 0.1 ms, and ss_cold was not run). Without them the cell has no refractory hold, so those runs measure nothing about the rail.
 - PSP103 is loaded through OSDI and has no voltage limiting. Node damping, which limits each Newton step, made typical complete but moved the stop to another time at the other corners. We take this as a NaN reached at the zero-bias point of the pumps along some Newton paths, not as a property of the rail.
 
-Variants tried on the one-neuron bench (stop time in ms, "done" if the run completed):
+Variants tried on the one-neuron bench (stop time in ms, "done" if the run completed). The variant decks and the neuron copy without its pumps are not kept.
 
 | variant | typical | tt_hot | ss_hot |
 |---|---|---|---|
@@ -45,6 +45,8 @@ We tried a class AB pull-down as a single NMOS from the sink's gate to VREST wit
 | ff_hot | 42.8 | 40.1 | 156.5 |
 
 At tt_hot and ff_hot the sink's gate rests at 122 mV and 55 mV, under VREST, so the device conducts the other way and the rail falls into a second operating point. A pull-down of this kind needs a gate node that stays above VREST at every corner, or its own reference to ground. Note also that a subthreshold device only doubles its current for about 23 mV of dip, so a useful class AB stage must take its drive from the high-gain node `top` rather than from VREST.
+
+The two assist rails are not kept, but `gen_rail.py` writes them again with the options in `run_all.sh` and `--assist-width 0.5u` or `--assist-width 2u`.
 
 ## Results per corner
 
@@ -82,5 +84,4 @@ DC from `dc.sp`, one neuron from `neurons_1.sp` (firing neuron 30 nA for 80 us, 
 | `dc.sp`, `step.sp`, `neurons_1.sp`, `neurons_10.sp` | benches |
 | `corners.sh`, `table.py`, `run_all.sh` | the corner runner (cores 5 to 7), the table printer, and the whole run |
 | `lif.spice` | copy of the neuron's schematic netlist |
-| `scratch/` | the option variants (`n1_*.sp`), the assist rails (`rail_a05.spice`, `rail_a2.spice`), and `nopump/`, the neuron without its pumps for the diagnosis |
 | `run/` | logs of every run. `run/neurons_10.table` is empty because `run_all.sh` was ended during the ten-neuron bench |
