@@ -1,10 +1,13 @@
 rheobase: least DC input current that fires the neuron at the default leak bias
 
 * SUPPLIES AND BIASES
+* VBLEAK and VRFR start near their typical levels, so that the first operating point, taken before
+* the replicas set them, has the leak and the refractory discharge on. From 0 V it converged only
+* through the transient fallback, with the membrane and the refractory node held by picoamps.
 Vdd vdd 0 {vdd}
 Vrest vrest 0 0.2
-Vbleak vbleak 0 0
-Vrfr vrfr 0 0
+Vbleak vbleak 0 0.27
+Vrfr vrfr 0 0.2
 Vadp vadp 0 0
 
 * INPUT
@@ -20,6 +23,12 @@ Vreplica_gate replica_gate 0 0
 Vreplica_rest replica_rest 0 0.2
 xreplica replica_drain replica_gate replica_rest 0 sg13_lv_nmos w=0.5u l=2u ng=1
 
+* REFRACTORY DISCHARGE REPLICA
+* A copy of the discharge device with its drain at the middle of the refractory node's swing.
+Vdischarge_drain discharge_drain 0 0.5
+Vdischarge_gate discharge_gate 0 0.2
+xdischarge discharge_drain discharge_gate 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+
 .option method=gear
 
 .control
@@ -30,6 +39,10 @@ dc vreplica_gate -0.4 0.8 2m
 let replica_pa = -i(vreplica_drain)*1e12
 meas dc vbleak_v find v(replica_gate) when replica_pa=300
 alter vbleak dc = vbleak_v
+dc vdischarge_gate 0 0.8 1m
+let discharge_na = -i(vdischarge_drain)*1e9
+meas dc vrfr_v find v(discharge_gate) when discharge_na=0.56
+alter vrfr dc = vrfr_v
 
 * DC SWEEP
 * The sweep also stops where the gain from IIN to SPIKE reaches (Cmem + Cfb)/Cfb = 11, because the

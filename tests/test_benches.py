@@ -44,6 +44,14 @@ def test_rest_counts_each_current_once(tmp_path):
     assert figures["vss_sink_na"] == [pytest.approx(1.2, rel=1e-3)]
 
 
+def test_rest_margins_of_the_hold_nodes(tmp_path):
+    # The stand-in holds the refractory node 50 mV under VREST and the adaptation node 10 mV over it.
+    status, figures, output = run("rest", "rest_holds.spice", tmp_path)
+    assert status == 0, output
+    assert figures["reset_margin_mv"] == [pytest.approx(50, abs=0.01)]
+    assert figures["sink_margin_mv"] == [pytest.approx(-10, abs=0.01)]
+
+
 # KICK
 def test_kick_against_coupling_ratio(tmp_path):
     # A 1.2 V edge through 1 pF onto 10 pF at each of the six edges in 60 ms. Read from SPIKE at
@@ -75,22 +83,113 @@ def test_kick_too_few_edges_fails(tmp_path, standin, message):
 
 
 # FIRING
-@pytest.mark.parametrize("standin, spikes", [("spike_train.spice", 10), ("slow_train.spice", 4), ("silent.spice", 0),
-                                            ("train_39.spice", 39)])
-def test_firing_counts(tmp_path, standin, spikes):
+# Each stand-in's train runs whatever the input, so the 20 ms run at 5 nA counts the same train's
+# first 20 ms: 2 edges of spike_train, 1 of slow_train, 7 of train_39 and 8 of train_40.
+@pytest.mark.parametrize("standin, spikes, spikes_5na", [("spike_train.spice", 10, 2), ("slow_train.spice", 4, 1),
+                                                        ("silent.spice", 0, 0), ("train_39.spice", 39, 7),
+                                                        ("train_40.spice", 40, 8)])
+def test_firing_counts(tmp_path, standin, spikes, spikes_5na):
     status, figures, output = run("firing", standin, tmp_path)
+    if spikes >= 40:
+        assert status != 0
+        assert "past the count" in output
+        assert "spikes" not in figures
+        return
     assert status == 0, output
     assert figures["spikes"] == [spikes]
+    assert figures["spikes_5na"] == [spikes_5na]
 
 
-def test_firing_past_its_count_fails(tmp_path):
-    status, figures, output = run("firing", "train_40.spice", tmp_path)
+def test_firing_counts_follow_the_input(tmp_path):
+    # gated_stall fires every 10 ms below 3 nA and never above it.
+    status, figures, output = run("firing", "gated_stall.spice", tmp_path)
+    assert status == 0, output
+    assert figures["spikes"] == [10]
+    assert figures["spikes_5na"] == [0]
+
+
+def test_firing_past_its_count_at_5na_fails(tmp_path):
+    # gated_fast gives 50 edges in 20 ms over 3 nA and none under it.
+    status, figures, output = run("firing", "gated_fast.spice", tmp_path)
     assert status != 0
-    assert "past the count" in output
-    assert "spikes" not in figures
+    assert figures["spikes"] == [0]
+    assert "40 spikes or more at 5 nA" in output
+    assert "spikes_5na" not in figures
+
+
+def test_crowbar_read_before_the_edge(tmp_path):
+    # VREST takes 50 nA at 4 ms and 400 nA during the first edge, which starts at 5 ms. The peak
+    # before SPIKE leaves 1% of VDD is the 50 nA, and the 100 GOhm from the membrane adds under 10 pA.
+    status, figures, output = run("firing", "crowbar_train.spice", tmp_path)
+    assert status == 0, output
+    assert figures["crowbar_na"] == [pytest.approx(50, abs=0.01)]
+
+
+def test_silent_neuron_prints_no_crowbar(tmp_path):
+    status, figures, output = run("firing", "silent.spice", tmp_path)
+    assert status == 0, output
+    assert "crowbar_na" not in figures
 
 
 def test_missing_standin_fails(tmp_path):
     status, figures, _ = run("firing", "absent.spice", tmp_path)
     assert status != 0
     assert "spikes" not in figures
+
+
+# REPLICAS
+NEURON_BENCHES = ("adaptation", "firing", "kick", "refractory", "rest", "rheobase")
+
+
+def replica_values(text):
+    """What a bench's two replicas are set to: currents, drains and device sizes."""
+    found = {}
+    for key, pattern in [
+        ("leak_pa", r"when replica_pa=(\S+)"),
+        ("discharge_na", r"when discharge_na=(\S+)"),
+        ("rest_v", r"^Vreplica_rest replica_rest 0 (\S+)$"),
+        ("discharge_drain_v", r"^Vdischarge_drain discharge_drain 0 (\S+)$"),
+        ("leak_size", r"^xreplica .* sg13_lv_nmos w=(\S+)u l=(\S+)u"),
+        ("discharge_size", r"^xdischarge .* sg13_lv_nmos w=(\S+)u l=(\S+)u"),
+    ]:
+        match = re.findall(pattern, text, re.MULTILINE)
+        assert len(match) == 1, f"{key}: {match}"
+        found[key] = tuple(float(v) for v in match[0]) if isinstance(match[0], tuple) else float(match[0])
+    return found
+
+
+@pytest.mark.parametrize("bench", NEURON_BENCHES)
+def test_replicas_follow_the_parameters(bench):
+    import json
+    with open(os.path.join(ROOT, "sugartile", "neuron", "lif.json")) as handle:
+        values = json.load(handle)
+    bias, devices = values["bias"], values["devices"]
+    with open(os.path.join(BENCHES, f"{bench}.sp")) as handle:
+        found = replica_values(handle.read())
+    assert found["leak_pa"] == bias["VBLEAK_pa"]
+    assert found["discharge_na"] == bias["VRFR_na"]
+    assert found["rest_v"] == bias["VREST_v"]
+    assert found["discharge_drain_v"] == bias["VRFR_drain_v"]
+    assert found["leak_size"] == (devices["leak"]["w"], devices["leak"]["l"])
+    assert found["discharge_size"] == (devices["rfr_discharge"]["w"], devices["rfr_discharge"]["l"])
+
+
+def test_replica_values_garbled():
+    with pytest.raises(AssertionError, match="discharge_na"):
+        replica_values("when replica_pa=300\nVreplica_rest replica_rest 0 0.2\n")
+
+
+# RAIL BENCHES
+def test_rail_benches_are_generated():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_rail_benches", os.path.join(BENCHES, "make_rail_benches.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    with open(module.RAIL) as handle:
+        rail = "\n".join(line for line in handle.read().splitlines() if line.strip())
+    with open(os.path.join(BENCHES, "rail_pair.sp")) as handle:
+        assert handle.read() == module.deck("rail_pair: two neurons on one VREST rail, crosstalk", 2, rail)
+    with open(os.path.join(ROOT, "doc", "leak_bias", "vrest_4", "ten.sp")) as handle:
+        text = handle.read()
+    assert text == module.deck("ten: ten neurons on one VREST rail, crosstalk", 10)
+    assert text.count(" lif\n") == 10 and text.count("wrdata ") == 4

@@ -26,7 +26,7 @@ def test_netlist_devices():
     transistors = [words for words in devices if words[5] in ("sg13_lv_nmos", "sg13_lv_pmos")]
     plates = [words for words in devices if words[3] == "cap_cmim"]
     assert len(transistors) == 11
-    assert len(plates) == 3
+    assert len(plates) == 5
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
 
 
@@ -42,6 +42,26 @@ def test_nodes_charged_only_from_spike():
         for node, other in ((drain, source), (source, drain)):
             if node in ("refractory", "adaptation"):
                 assert other in ("SPIKE", "VSS"), name
+
+
+def test_chargers_conduct_only_from_spike():
+    # Both chargers are PMOS from SPIKE gated by fire_n, so they are off at rest with their gate
+    # 1.2 V above both terminals.
+    for name in ("rfr_charge", "adp_pump"):
+        drain, gate, source, body = TOPOLOGY[name]
+        assert (gate, source, body) == ("fire_n", "SPIKE", "VDD"), name
+    assert build("lif").devices["rfr_charge"][0] == "pmos"
+
+
+def test_flavour_follows_the_body(tmp_path):
+    values = parameters()
+    values["devices"]["rfr_charge"]["flavour"] = "nmos"
+    with pytest.raises(DesignError, match="body on VDD, so it must be pmos"):
+        Lif("lif", parameters=write(tmp_path, values))
+    values = parameters()
+    values["devices"]["reset"]["flavour"] = "pmos"
+    with pytest.raises(DesignError, match="body on VSS, so it must be nmos"):
+        Lif("lif", parameters=write(tmp_path, values))
 
 
 def test_plates_hand_calculation():

@@ -115,7 +115,7 @@ def tiled(tmp_path_factory):
 def test_plates_drawn_as_netlisted(tiled):
     cell, path = tiled
     pairs, mim, vias = plates_and_shapes(cell, path)
-    assert len(mim) == 3
+    assert len(mim) == 5
     for (name, _, _, width, length), shape in pairs:
         assert (shape.width() / 1000, shape.height() / 1000) == pytest.approx((width, length)), name
     cfb = pairs[-1][1]
@@ -144,15 +144,18 @@ def test_footprint_ratio(tiled):
 
 
 def test_footprint_by_hand(tiled):
-    # Width: 0.6 + 57.68 + 0.6 + 57.68 + 1.8 + 11.49 + 0.6 = 130.45 um, the 1.8 um between two Metal5
-    # sheets. Height: 1.78 um of islands below the row, 57.68 um of plate and 0.6 um of Metal5 above it.
-    # MIM: 2 x 57.68^2 + 11.49 x 57.68 = 6653.96 + 662.74 = 7316.71 um2, so 7834.83 / 7316.71 = 1.0708.
+    # Width: 0.6 + 57.68 + 0.6 + 57.68 + 1.48 + 23.04 + 1.48 + 11.49 + 1.8 + 11.49 + 0.6 = 167.94 um: 0.6 um
+    # between the two membrane plates, 1.48 um (TopMetal1 space less the PCell's two 80 nm insets) between
+    # plates with different tops on one VSS sheet, and 1.8 um between two Metal5 sheets before Cfb.
+    # Height: 1.78 um of islands below the row, 57.68 um of plate and 0.6 um of Metal5 above it.
+    # MIM: 2 x 57.68^2 + 23.04 x 57.68 + 2 x 11.49 x 57.68 = 6653.96 + 1328.95 + 1325.49 = 9308.40 um2,
+    # so 167.94 x 60.06 / 9308.40 = 10086.48 / 9308.40 = 1.0836.
     _, path = tiled
     figures = footprint(path)
-    assert figures["width_um"] == pytest.approx(130.45)
+    assert figures["width_um"] == pytest.approx(167.94)
     assert figures["height_um"] == pytest.approx(60.06)
-    assert figures["mim_um2"] == pytest.approx(7316.71, abs=0.01)
-    assert figures["ratio"] == pytest.approx(1.0708, abs=1e-4)
+    assert figures["mim_um2"] == pytest.approx(9308.40, abs=0.01)
+    assert figures["ratio"] == pytest.approx(1.0836, abs=1e-4)
 
 
 def test_one_ring_per_rail(tiled):

@@ -98,9 +98,48 @@ def test_rest_figures(default_record):
         assert devices[name]["rest"]["drain_pa"] == pytest.approx(0, abs=1e-3)
         assert devices[name]["rest"]["gate_pa"] > 1
     assert devices["inv1_n"]["rest"]["drain_pa"] > 100
+    assert rest["vrfr_v"] > 0
 
 
-@pytest.mark.parametrize("width, passed", [(3.7, True), (3.75, False)])
+def test_crowbar_hand_value(default_record):
+    # The peak lies below the trip level and well under the 667 nA of the unstarved inverter at ff_hot.
+    crowbar = default_record["hand"]["crowbar"]
+    assert crowbar["corner"] == "typical"
+    assert 450 < crowbar["trip_mv"] < 750
+    assert 10 < crowbar["peak_na"] < 300
+
+
+def test_hold_table(default_record):
+    # The table's device is the replica's copy on the replica's gate, so at the replica's drain of
+    # 0.5 V it carries the replica's 0.56 nA. The current rises with the drain (DR-23), and the reset
+    # lets go of 10 nA between VREST and the trip level.
+    hold = default_record["hand"]["hold"]
+    table = dict(zip(hold["drain_v"], hold["discharge_na"]))
+    assert len(table) == 56 and min(table) == 0.1 and max(table) == 1.2
+    assert table[0.5] == pytest.approx(0.56, rel=0.01)
+    currents = hold["discharge_na"]
+    assert all(b > a for a, b in zip(currents, currents[1:]))
+    assert 0.2 < hold["release_v"] < 0.6
+    assert hold["plate_pf"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_hold_replica_keeps_the_bench_size(tmp_path):
+    # Like the benches' replica, the hold deck's replica stays W 0.15 um, L 0.13 um when the cell's
+    # discharge is widened, so the table shows what the widened device carries on the bench's gate.
+    from sugartile.sizing import hold_deck, rest_nets
+
+    def widen(values):
+        values["devices"]["rfr_discharge"]["w"] = 0.5
+
+    cell = Lif("lif", parameters=parameters(tmp_path, widen))
+    nets, replicas = rest_nets(cell)
+    deck = hold_deck(cell, nets, replicas)
+    assert "Xreplica replica_d gate 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1" in deck
+    assert "Xdischarge drain gate 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1" in deck
+
+
+# The frozen set sums 4.9956 nA with inv1_n 3.68 um wide and 5.0261 nA with 3.70 um.
+@pytest.mark.parametrize("width, passed", [(3.68, True), (3.7, False)])
 def test_rest_limit(tmp_path, capsys, width, passed):
     code, record = run(tmp_path, parameters(tmp_path, widen_inv1_n(width), base=REST_BASE))
     assert code == (0 if passed else 1)
@@ -160,7 +199,7 @@ def test_old_record_removed(tmp_path):
 
 
 # NGSPICE OUTPUT
-ROWS = ["ROW vbleak 1.405881e-01", "ROW replica -3.00081E-10"]
+ROWS = ["ROW vbleak 1.405881e-01", "ROW replica -3.00081E-10", "ROW vrfr 1.72e-02", "ROW discharge 5.6e-10"]
 
 
 def devices_rows(names):
@@ -171,16 +210,19 @@ def test_rows_parse():
     rows = parse_rows("\n".join(ROWS + devices_rows(["leak", "reset"])), ["leak", "reset"])
     assert rows["vbleak"] == [pytest.approx(0.1405881)]
     assert rows["reset"] == [1e-12, -1e-12, 0, 0]
+    assert rows["vrfr"] == [pytest.approx(0.0172)]
+    assert rows["discharge"] == [pytest.approx(5.6e-10)]
 
 
 @pytest.mark.parametrize("lines, message", [
     (ROWS + devices_rows(["leak"]), "no ROW line for reset"),
+    (ROWS[:2] + devices_rows(["leak", "reset"]), "no ROW line for discharge, vrfr"),
     (["ROW vbleak $&vbleak", ROWS[1]] + devices_rows(["leak", "reset"]), "cannot read"),
     (ROWS + devices_rows(["leak", "reset"]) + ["ROW reset 0 0 0 0"], "unexpected line"),
     (ROWS + ["ROW leak 1E-12 nan 0 0"] + devices_rows(["reset"]), "not finite"),
     (ROWS + ["ROW leak 1E-12 0 0"] + devices_rows(["reset"]), "should hold 4 values"),
     (["Error: no such vector vbleak"] + ROWS + devices_rows(["leak", "reset"]), "ngspice reported"),
-], ids=["missing", "unparsed", "twice", "nan", "short", "error"])
+], ids=["missing", "no_vrfr", "unparsed", "twice", "nan", "short", "error"])
 def test_rows_broken(lines, message):
     with pytest.raises(SizingError, match=message):
         parse_rows("\n".join(lines), ["leak", "reset"])

@@ -11,8 +11,10 @@ PARAMETERS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "lif.json"
 
 # CONNECTIONS
 # Every NMOS that touches the membrane or the first inverter returns to VREST, so that its gate
-# sits below its source when it is off. The refractory and adaptation nodes are charged through
-# NMOS diodes from SPIKE: a PMOS charger's well junction would leak them up from VDD at rest.
+# sits below its source when it is off. The hold nodes are charged by PMOS devices whose source is
+# SPIKE and whose gate is fire_n: they conduct only once the second inverter has switched, and at
+# rest their gate sits 1.2 V above both terminals. The adaptation node discharges through a PMOS
+# to VSS, whose current falls by e for every few tens of millivolts that the node falls.
 TOPOLOGY = {
     "leak": ("IIN", "VBLEAK", "VREST", "VSS"),
     "inv1_n": ("fire_n", "IIN", "VREST", "VSS"),
@@ -20,12 +22,13 @@ TOPOLOGY = {
     "inv2_n": ("SPIKE", "fire_n", "VSS", "VSS"),
     "inv2_p": ("SPIKE", "fire_n", "VDD", "VDD"),
     "reset": ("IIN", "refractory", "VREST", "VSS"),
-    "rfr_charge": ("SPIKE", "SPIKE", "refractory", "VSS"),
+    "rfr_charge": ("refractory", "fire_n", "SPIKE", "VDD"),
     "rfr_discharge": ("refractory", "VRFR", "VSS", "VSS"),
-    "adp_pump": ("SPIKE", "SPIKE", "adaptation", "VSS"),
-    "adp_leak": ("adaptation", "VADP", "VSS", "VSS"),
+    "adp_pump": ("adaptation", "fire_n", "SPIKE", "VDD"),
+    "adp_leak": ("VSS", "VADP", "adaptation", "VDD"),
     "adp_sink": ("IIN", "adaptation", "VREST", "VSS"),
 }
+BODY_FLAVOUR = {"VSS": "nmos", "VDD": "pmos"}
 PORTS = ("VDD", "VSS", "VREST", "VBLEAK", "VRFR", "VADP", "IIN", "SPIKE")
 # Hold plates (at most 3 pF in all, design review DR-13) go from an inner node to VSS.
 HOLD_NODES = ("refractory", "adaptation")
@@ -104,6 +107,10 @@ class Lif(Cell):
                 raise DesignError(f"device {name} needs flavour, w, l and ng")
             fingers = count(spec["ng"], f"{name} fingers")
             width, length = self.mos_size(spec["flavour"], spec["w"], spec["l"], fingers)
+            body = TOPOLOGY[name][3]
+            if spec["flavour"] != BODY_FLAVOUR[body]:
+                raise DesignError(f"device {name} has its body on {body}, so it must be {BODY_FLAVOUR[body]}, "
+                                  f"not {spec['flavour']}")
             self.devices[name] = (spec["flavour"], width, length, fingers)
         self.bias = values["bias"]
         self.holds = read_holds(values)

@@ -10,7 +10,8 @@ from . import OUT, SizingError, size_lif, write_record
 def table(sizing):
     cell, rest, hand = sizing.cell, sizing.rest, sizing.hand
     lines = [f"{cell.name} at rest, ff 85 C, VBLEAK {rest['vbleak_v'] * 1e3:.1f} mV for "
-             f"{rest['reference_pa']:g} pA in the replica",
+             f"{rest['reference_pa']:g} pA in the replica, VRFR {rest['vrfr_v'] * 1e3:.1f} mV for "
+             f"{rest['discharge_na']:g} nA in the discharge replica",
              f"{'device':<14} {'type':<5} {'w um':>6} {'l um':>6} {'ng':>3} {'drain pA':>10} {'gate pA':>10} "
              f"{'total pA':>10}"]
     for name, (flavour, width, length, fingers) in cell.devices.items():
@@ -28,6 +29,13 @@ def table(sizing):
     lines.append(f"{'kick mV':<14} {hand['nominal']['kick_mv']:>10.2f} {hand['drawn']['kick_mv']:>10.2f}"
                  f"   row {low:g} to {high:g}")
     lines.append(f"{'energy pJ':<14} {hand['nominal']['energy_pj']:>10.3f} {hand['drawn']['energy_pj']:>10.3f}")
+    crowbar = hand["crowbar"]
+    lines.append(f"first inverter's peak current {crowbar['peak_na']:.2f} nA below its trip level of "
+                 f"{crowbar['trip_mv']:.1f} mV, DC sweep at {crowbar['corner']}")
+    hold = hand["hold"]
+    lines.append(f"refractory discharge {hold['discharge_na'][0]:.3f} nA at {hold['drain_v'][0]:g} V to "
+                 f"{hold['discharge_na'][-1]:.3f} nA at {hold['drain_v'][-1]:g} V on {hold['plate_pf']:.3f} pF, "
+                 f"reset releases {hold['input_na']:g} nA at {hold['release_v'] * 1000:.1f} mV, at {hold['corner']}")
     return "\n".join(lines)
 
 

@@ -1,8 +1,8 @@
 # LIF neuron datasheet
 
-The `lif` cell is an Axon-Hillock leaky integrate-and-fire neuron with 11 transistors (`sg13_lv_nmos`, `sg13_lv_pmos`), a 10 pF membrane capacitor `Cmem` in two equal `cap_cmim` plates and a 1 pF feedback capacitor `Cfb`. Input current charges the membrane (`IIN`) until the first inverter trips. The second inverter drives `SPIKE` high, and `Cfb` kicks the membrane up by about 100 mV, which latches the spike. An NMOS diode from `SPIKE` charges the refractory node, whose reset device then pulls the membrane back to `VREST`. A second NMOS diode pumps the adaptation node at each spike, and that node's sink device draws current from the membrane.
+The `lif` cell is an Axon-Hillock leaky integrate-and-fire neuron with 11 transistors (`sg13_lv_nmos`, `sg13_lv_pmos`), a 10 pF membrane capacitor `Cmem` in two equal `cap_cmim` plates, a 1 pF feedback capacitor `Cfb`, and two `cap_cmim` hold plates (2 pF on the refractory node, 1 pF on the adaptation node). Input current charges the membrane (`IIN`) until the first inverter trips. The second inverter drives `SPIKE` high, and `Cfb` kicks the membrane up by about 100 mV, which latches the spike. While `fire_n` is low, a PMOS from `SPIKE` charges the refractory node, whose reset device then pulls the membrane back to `VREST`, and a second PMOS from `SPIKE` pumps the adaptation node, whose sink device draws current from the membrane. The refractory node discharges through a referenced current on `VRFR`, and the adaptation node through a PMOS to `VSS` on `VADP`.
 
-The leak, the first inverter's NMOS, the reset and the adaptation sink return to `VREST` (0.2 V). When they are off their gates sit at or below their sources, which cuts their off current at the hot corners. The refractory and adaptation nodes are charged only from `SPIKE`. A PMOS charger was tried first, and its n-well junction to `VDD` lifted both nodes to 0.38 V and 0.43 V at rest at ss and 0 °C.
+The leak, the first inverter's NMOS, the reset and the adaptation sink return to `VREST` (0.2 V). When they are off their gates sit at or below their sources, which cuts their off current at the hot corners. The two chargers have their sources on `SPIKE`, not on `VDD`: at rest their gates sit 1.2 V above both terminals, and only their n-well junctions (at most 1.3 pA each at ff_hot) feed the hold nodes. A charger from `VDD` conducted before the spike and stalled the membrane (design review DR-20, DR-21). The first inverter is starved on its PMOS (W 0.15 um, L 8 um), which keeps its crowbar current under 190 nA at every corner.
 
 The binding rows are judged on the extracted layout, with wire resistance and capacitance. The schematic's figures stand beside them.
 
@@ -24,54 +24,63 @@ The binding rows are judged on the extracted layout, with wire resistance and ca
 | bias | default | how it is set |
 |---|---|---|
 | `VREST` | 0.2 V | voltage |
-| `VBLEAK` | 300 pA in a W 0.5 um, L 2 um `sg13_lv_nmos` replica with its source on `VREST` and its drain at 0.5 V | current; 140.6 mV at ff and 85 °C to 361.3 mV at ss and 0 °C |
-| `VRFR` | 0 V | voltage; the referenced current comes with the bias cell |
-| `VADP` | 0 V | voltage; the referenced current comes with the bias cell |
+| `VBLEAK` | 300 pA in a W 0.5 um, L 2 um `sg13_lv_nmos` replica with its source on `VREST` and its drain at 0.5 V | current; 140.6 mV at ff_hot to 361.2 mV at ss_cold |
+| `VRFR` | 0.56 nA in a W 0.15 um, L 0.13 um `sg13_lv_nmos` replica of the refractory discharge with its source on `VSS` and its drain at 0.5 V | current; 22.3 mV at ff_hot to 339.9 mV at ss_cold |
+| `VADP` | 0 V | voltage |
 
-`VBLEAK` is a current reference, not a voltage. The testbenches model its bias loop with a replica of their own. No bias cell is built yet, and one fixed `VBLEAK` cannot hold the rheobase over the corners (the bias study gives the figures), so a transistor-level leak-bias cell is an open item of release 0.1.
+`VBLEAK` and `VRFR` are current references, not voltages. Until the bias cell is built, every neuron bench models both bias loops with replicas of its own on ideal rails, and `VREST` is an ideal source. No bias cell is built yet, and one fixed `VBLEAK` cannot hold the rheobase over the corners (the bias study gives the figures), so the transistor-level bias cell is an open item of release 0.1. The bias voltages per corner above are the replicas' in the sign-off run of commit 01fc992.
 
 ## Device sizes
 
 | device | type | W (um) | L (um) | terminals (D G S B) |
 |---|---|---|---|---|
 | leak | nmos | 0.5 | 2 | IIN VBLEAK VREST VSS |
-| inv1_n | nmos | 1.0 | 0.13 | fire_n IIN VREST VSS |
-| inv1_p | pmos | 0.15 | 2 | fire_n IIN VDD VDD |
+| inv1_n | nmos | 0.5 | 0.13 | fire_n IIN VREST VSS |
+| inv1_p | pmos | 0.15 | 8 | fire_n IIN VDD VDD |
 | inv2_n | nmos | 0.15 | 0.13 | SPIKE fire_n VSS VSS |
 | inv2_p | pmos | 1.5 | 0.3 | SPIKE fire_n VDD VDD |
 | reset | nmos | 2 | 2 | IIN refractory VREST VSS |
-| rfr_charge | nmos | 0.15 | 10 | SPIKE SPIKE refractory VSS |
+| rfr_charge | pmos | 0.15 | 0.5 | refractory fire_n SPIKE VDD |
 | rfr_discharge | nmos | 0.15 | 0.13 | refractory VRFR VSS VSS |
-| adp_pump | nmos | 0.15 | 10 | SPIKE SPIKE adaptation VSS |
-| adp_leak | nmos | 0.15 | 0.13 | adaptation VADP VSS VSS |
+| adp_pump | pmos | 0.15 | 10 | adaptation fire_n SPIKE VDD |
+| adp_leak | pmos | 0.15 | 1 | VSS VADP adaptation VDD |
 | adp_sink | nmos | 0.15 | 10 | IIN adaptation VREST VSS |
 
-The sizes live in `sugartile/neuron/lif.json`, which the netlister and `python3 -m sugartile.sizing lif` share.
+| plate | from | to | W (um) | L (um) |
+|---|---|---|---|---|
+| cmem1, cmem2 | IIN | VSS | 57.68 | 57.68 |
+| crefractory | refractory | VSS | 23.04 | 57.68 |
+| cadaptation | adaptation | VSS | 11.49 | 57.68 |
+| cfb | IIN | SPIKE | 11.49 | 57.68 |
 
-- `inv1_n` is 1 um wide to bring the trip level's mismatch sigma from 20.9 mV (at 0.15 um) to 8.7 mV. Its off current at ff and 85 °C (786 pA) is the largest term of the rest budget after the spike driver.
+The sizes and the hold plates live in `sugartile/neuron/lif.json`, which the netlister, the tiler and `python3 -m sugartile.sizing lif` share.
+
+- `inv1_p` is 8 um long. Its length sets both the trip level at ff_hot and the crowbar peak: from L 2 um to L 15 um the trip level at ff_hot falls from 551 mV to 473 mV and the peak from 579 nA to 109 nA (the first-inverter table in the refractory and adaptation note). At L 8 um the trip level keeps 47 mV above the row's 450 mV at ff_hot.
+- `inv1_n` is 0.5 um wide and minimum length. A long NMOS off at rest leaks more (DR-22). At 0.5 um the trip level's mismatch sigma is 11.9 mV extracted (limit 15 mV), and its off current at ff and 85 °C is 348 pA.
 - `inv2_p` is 1.5 um wide and 0.3 um long. At 0.3 um by 0.5 um it left `SPIKE` at 0.89 V to 1.0 V in the kick bench and the kick at 79 mV to 90 mV. At 0.5 um by 0.13 um it leaked 2.27 nA at rest at ff and 85 °C.
-- The refractory charger and the adaptation pump are 10 um long, the adaptation sink 10 um and the reset 2 um, so that neither the reset nor the sink starts before the kick has landed. With the earlier sizes (charger and pump 2 um, sink 0.13 um, reset 1 um) both nodes followed `SPIKE` within a few nanoseconds and the two devices pulled the membrane down during the 30 ns edge. Firing freely at 1 nA, that cell kicked 88.5 mV at ff_hot and 94.1 mV at tt_hot (see the kick table below).
+- The adaptation pump and sink are 10 um long and the reset 2 um, so that neither the reset nor the sink starts before the kick has landed. The refractory charger is 0.5 um long, which charges the 2 pF plate to 0.87 V to 0.98 V in one spike.
+- The hold plates take the length of the `Cmem` plates, so that the plates stand in one row. Together they may not exceed 3 pF (DR-13), and the netlister refuses more.
 
 ## Layout
 
-![The neuron's layout: two Cmem plates and Cfb in one row, the transistors at the lower right](lif_layout.png)
+![The neuron's layout: two Cmem plates, the refractory and adaptation plates and Cfb in one row, the transistors at the lower right](lif_layout.png)
 
-The cell is 130.45 um by 60.06 um. The two `Cmem` plates (57.68 um square) and `Cfb` (11.49 um by 57.68 um, the same length, so the row fills a rectangle) stand in one row on Metal5 and TopMetal1, and every transistor sits under them. `Cmem`'s bottom plates share one Metal5 sheet on `VSS`, and `Cfb`'s bottom plate has a sheet of its own on `SPIKE`. The tops are joined on TopMetal1 as `IIN`, which comes down below the row through a TopVia1 on a Metal5 island.
+The cell is 167.94 um by 60.06 um. The two `Cmem` plates (57.68 um square), the refractory plate (23.04 um by 57.68 um), the adaptation plate (11.49 um) and `Cfb` (11.49 um) stand in one row on Metal5 and TopMetal1, all of the same length so that the row fills a rectangle, and every transistor sits under them. `Cmem`'s bottom plates and the two hold plates' share one Metal5 sheet on `VSS`, and `Cfb`'s bottom plate has a sheet of its own on `SPIKE`. Each top net is joined on TopMetal1 and comes down below the row through a TopVia1 on a Metal5 island.
 
 ![The transistors in their guard rings, with the buses above and below](lif_devices.png)
 
-Each transistor is a single finger of the kit's PCell. The nine NMOS devices sit in one p+ ring on `VSS` and the two PMOS devices in an n+ ring on `VDD` in their N-well. Sources and drains go up on Metal2 to one Metal3 bus per net above the rings, and gates go down from contacts below the diffusion to a bus per net below them. A net with buses on both sides is joined on Metal4 left of the rings, and `IIN`, `SPIKE` and `VSS` drop on Metal4 to their plates. The hold nodes and the membrane lie between quiet buses. The neuron has no matched pair, so no row of fingers and no dummies are drawn. Most devices are 0.15 um wide and cannot be split into fingers, and the one match that sets a figure, the leak against its bias replica, lies between two cells. Hold plates (at most 3 pF in all, DR-13) are entries in `lif.json` that the same floorplan places in the row. With 2 pF on the refractory node and 1 pF on the adaptation node, the layout was clean in sign-off's DRC, LVS and extraction and in the kit's KLayout LVS deck, with a footprint ratio of 1.0836 (a run on a copy with those entries added).
+Each transistor is a single finger of the kit's PCell. The six NMOS devices sit in one p+ ring on `VSS` and the five PMOS devices in an n+ ring on `VDD` in their N-well. Sources and drains go up on Metal2 to one Metal3 bus per net above the rings, and gates go down from contacts below the diffusion to a bus per net below them. A net with buses on both sides is joined on Metal4 left of the rings, and each plate net (`IIN`, `SPIKE`, `VSS` and the two hold nodes) drops on Metal4 from its bus to its plate. The hold nodes and the membrane lie between quiet buses. The neuron has no matched pair, so no row of fingers and no dummies are drawn. Most devices are 0.15 um wide and cannot be split into fingers, and the one match that sets a figure, the leak against its bias replica, lies between two cells. The hold plates are entries in `lif.json` that the same floorplan places in the row.
 
 | area | um² | share |
 |---|---|---|
-| drawn MIM (`cap_cmim`) | 7316.71 | 93.4% |
-| plate spacing (0.6 um between the `Cmem` plates, 1.8 um between the two Metal5 sheets) | 138.43 | 1.8% |
-| Metal5 enclosure of the row (0.6 um on each side and at the top and bottom of the plates) | 225.76 | 2.9% |
-| islands below the row (Metal5 space, island and TopMetal1 over its via, 1.18 um high) | 153.93 | 2.0% |
+| drawn MIM (`cap_cmim`) | 9308.40 | 92.3% |
+| plate spacing (0.6 um between the `Cmem` plates, 1.48 um twice between plates with different tops on the `VSS` sheet, 1.8 um between the two Metal5 sheets) | 309.16 | 3.1% |
+| Metal5 enclosure of the row (0.6 um on each side and at the top and bottom of the plates) | 270.74 | 2.7% |
+| islands below the row (Metal5 space, island and TopMetal1 over its via, 1.18 um high) | 198.17 | 2.0% |
 | transistors, rings, wiring and pins | 0 | under the plates |
-| bounding box | 7834.83 | 100% |
+| bounding box | 10086.48 | 100% |
 
-The footprint is 1.0708 times the drawn MIM (our goal 1.10, limit 1.25). The footprint bench reads it from the GDS (`python3 -m sugartile.checks.footprint build/gds/lif.gds`), and a unit test compares it with a calculation from the plate sides: 0.6 + 57.68 + 0.6 + 57.68 + 1.8 + 11.49 + 0.6 = 130.45 um wide, 1.78 + 57.68 + 0.6 = 60.06 um high, over 2 x 57.68² + 11.49 x 57.68 = 7316.71 um². `make picture` draws both pictures from the GDS.
+The footprint is 1.0836 times the drawn MIM (our goal 1.10, limit 1.25). The footprint bench reads it from the GDS (`python3 -m sugartile.checks.footprint build/gds/lif.gds`), and a unit test compares it with a calculation from the plate sides: 0.6 + 57.68 + 0.6 + 57.68 + 1.48 + 23.04 + 1.48 + 11.49 + 1.8 + 11.49 + 0.6 = 167.94 um wide, 1.78 + 57.68 + 0.6 = 60.06 um high, over 2 x 57.68² + 23.04 x 57.68 + 2 x 11.49 x 57.68 = 9308.40 um². The 1.48 um gap is the TopMetal1 space less the PCell's 80 nm inset on both plates. `make picture` draws both pictures from the GDS (drawn again on commit 01fc992).
 
 ## Hand values
 
@@ -81,13 +90,51 @@ The footprint is 1.0708 times the drawn MIM (our goal 1.10, limit 1.25). The foo
 |---|---|---|
 | `Cmem` | 10.000 pF | 9.999 pF |
 | `Cfb` | 1.000 pF | 1.000 pF |
-| kick, VDD·Cfb/(Cmem+Cfb) | 109.09 mV | 109.12 mV |
+| kick, VDD·Cfb/(Cmem+Cfb) | 109.09 mV | 109.06 mV |
 | stored energy, ½·Cmem·VDD² | 7.200 pJ | 7.200 pJ |
-| rest current at ff and 85 °C, sum of every device's off and gate current | 1.552 nA | |
+| rest current at ff and 85 °C, sum of every device's off and gate current | 1.201 nA | |
+| first inverter's peak current below its trip level, DC sweep at typical | 85.26 nA at a trip level of 579.5 mV | |
+| refractory discharge on the replica's gate at typical | 0.350 nA at 0.1 V to 0.852 nA at 1.2 V on its drain; the reset lets go of 10 nA at 335.2 mV | 2.000 pF hold plate |
 
-The kick bench reads the membrane's step at every output edge while the cell fires freely at 1 nA. `SPIKE` swings to 1.195 V to 1.198 V, and with the coupling ratio of 0.0909 that would give 108.7 mV to 108.9 mV. The simulated kick is 2.3 mV to 5.5 mV below it, because the gate and junction capacitance on the membrane adds to `Cmem` and the reset and the sink still take a little charge before the peak at the fast corners. With the reset and the sink disconnected, the earlier cell's membrane rose by about 107 mV at ff_hot across the same edge.
+The kick bench reads the membrane's step at every output edge while the cell fires freely at 1 nA. On the schematic `SPIKE` reaches 1.175 V to 1.181 V at its top (the bench's `spike_high_v`), below the 1.195 V to 1.198 V of the cell before attempt 2, because the refractory charger now draws the 2 pF plate's charge from `SPIKE`. With the coupling ratio of 0.0909 that gives 106.8 mV to 107.3 mV, and the schematic's kick is 105.6 mV to 106.1 mV, about 1.2 mV below it, because the gate and junction capacitance on the membrane adds to `Cmem`.
 
 ## Binding rows after extraction
+
+Every figure in this section comes from two runs of commit 01fc992. The extracted figures are from `taskset -c 0,1 signoff run signoff/lif.toml`, which extracts the layout with wire resistance and capacitance (the per-corner logs under `build/signoff/lif/spec`). The schematic figures, in brackets with the change from schematic to extraction, are from `signoff sim signoff/lif.toml BENCH --schematic` on the same commit. The benches set `VBLEAK` and `VRFR` from their own replicas at 300 pA and 0.56 nA, and `VREST` is an ideal 0.2 V source, until the bias cell is built. A change over 5% is marked with an asterisk and explained below.
+
+| corner | trip level (mV) | kick, least (mV) | rheobase (pA) | rest current (nA) | spikes within 100 ms at 1 nA | spikes within 20 ms at 5 nA |
+|---|---|---|---|---|---|---|
+| typical | 579.4 (579.5, -0.0%) | 105.7 (105.8, -0.1%) | 312.2 (312.2, -0.0%) | 0.0543 (0.0554, -1.8%) | 12 (13, -7.7%) * | 7 (7, +0.0%) |
+| tt_cold | 598.7 (598.8, -0.0%) | 105.7 (105.8, -0.1%) | 317.3 (317.3, -0.0%) | 0.0383 (0.0391, -2.1%) | 12 (12, +0.0%) | 7 (7, +0.0%) |
+| tt_hot | 535.7 (535.8, -0.0%) | 105.7 (105.9, -0.2%) | 321.8 (321.8, -0.0%) | 0.3118 (0.3136, -0.6%) | 13 (13, +0.0%) | 7 (7, +0.0%) |
+| ss_cold | 636.5 (636.5, -0.0%) | 106.1 (106.0, +0.0%) | 331.5 (335.2, -1.1%) | 0.0138 (0.0140, -1.7%) | 10 (10, +0.0%) | 6 (7, -14.3%) * |
+| ss_hot | 579.6 (579.7, -0.0%) | 106.0 (106.1, -0.0%) | 326.6 (326.6, -0.0%) | 0.0785 (0.0791, -0.8%) | 11 (11, +0.0%) | 6 (6, +0.0%) |
+| ff_cold | 562.1 (562.1, -0.0%) | 105.5 (105.6, -0.1%) | 306.8 (306.9, -0.0%) | 0.0912 (0.0940, -3.0%) | 15 (15, +0.0%) | 8 (8, +0.0%) |
+| ff_hot | 496.6 (496.6, -0.0%) | 105.3 (105.6, -0.2%) | 326.2 (326.4, -0.1%) | 1.3291 (1.3362, -0.5%) | 16 (17, -5.9%) * | 8 (8, +0.0%) |
+| limit | 450 to 750 | 90 to 130 | 100 to 2000 | at most 5 | at least 5 | at least 3 (our own) |
+
+| corner | refractory time (ms) | reset margin at rest (mV) | sink margin at rest (mV) | crowbar peak at 1 nA (nA) |
+|---|---|---|---|---|
+| typical | 1.967 (1.776, +10.8%) * | 199.99 | 81.2 (71.9) | 85.62 (85.59) |
+| tt_cold | 1.921 (1.730, +11.1%) * | 199.99 | 50.1 (40.3) | 76.86 (76.83) |
+| tt_hot | 2.216 (2.028, +9.3%) * | 199.91 | 73.5 (72.6) | 106.23 (106.21) |
+| ss_cold | 2.050 (1.837, +11.6%) * | 200.00 | 20.5 (11.9) | 27.96 (27.93) |
+| ss_hot | 2.360 (2.085, +13.2%) * | 199.93 | 17.5 (17.2) | 51.74 (51.72) |
+| ff_cold | 1.743 (1.539, +13.3%) * | 199.98 | 89.2 (80.0) | 160.95 (160.93) |
+| ff_hot | 2.010 (1.829, +9.9%) * | 199.86 | 131.3 (129.2) | 184.13 (184.15) |
+| limit | 1.4 to 2.6 (stretch row, and our own binding copy) | at least 0 (our own) | at least 0 (our own) | none |
+
+The trip level's sigma over 40 fixed-seed mismatch samples at typical is 11.875 mV extracted and 12.27 mV on the schematic (limit 15 mV). The footprint bench reads 1.0836 (limit 1.25). `make handvalues` finds the typical mean kick at 0.969 of the hand value of 109.1 mV, ½·C·VDD² from the extracted plates at 1.000 of 7.2 pJ, the crowbar peak at 1.004 of the DC sweep's 85.26 nA, and the hold at 1.041 of the 1.889 ms integrated from the discharge's DC current. The adaptation ratio (a stretch row) is missed: 1.002 to 1.026 at four corners, and the run stops with a time step too small at typical, tt_hot and ss_cold (the refractory and adaptation note). Every bench's operating point converges without ngspice's transient fallback.
+
+- Trip level, kick and rheobase hardly move, because DC currents that wiring does not carry set them. The rheobase at ss_cold falls by 1.1%.
+- Refractory time. The extracted node peaks 60 mV to 90 mV higher after a spike than the schematic's, and at about 0.6 nA of discharge 60 mV on 2 pF is 0.2 ms, which is the difference. Why the extracted spike charges the node further we did not test.
+- Spikes within 100 ms at 1 nA, and at 5 nA within 20 ms at ss_cold. A count in a fixed window moves by one when the last spike moves across its end, and the longer extracted hold moves every spike later. The counts keep twice the row's 5 and 3 at every corner.
+- Sink margin. The adaptation node rests where the chargers' n-well leakage balances the PMOS leak's subthreshold current, so a few picoamps either way move it by millivolts. The extracted node rests 2 mV to 10 mV lower than the schematic's, which we did not trace. The smallest margin, 11.9 mV on the schematic at ss_cold, is the one to watch.
+
+## Earlier figures
+
+### The cell before attempt 2
+
 
 Every figure in this section comes from two runs of commit cf4e58a. The extracted figures are from `taskset -c 0,1 make signoff`, which extracts the layout with wire resistance and capacitance (the per-corner logs under `build/signoff/lif/spec`). The schematic figures, in brackets with the change from schematic to extraction, are from `signoff sim signoff/lif.toml BENCH --schematic` on the same commit. The rheobase bench sets `VBLEAK` from its own replica at 300 pA and `VREST` is an ideal 0.2 V source, until the bias cell is built. A change over 5% is marked with an asterisk and explained below.
 
@@ -111,7 +158,7 @@ The trip level's sigma over 40 fixed-seed mismatch samples at typical is 7.00 mV
 - Spikes within 100 ms. At the cold corners the refractory node holds only gate and wiring capacitance and drains through off current, so the hold, and with it the spike count, follows every femtofarad on that node. With the buses in their first order (the hold nodes beside `fire_n`) the count at ss_cold was 5, and removing the wiring capacitors from that netlist gave back the schematic's 7. The present order puts quiet rails beside the hold nodes and leaves 11.9 fF of wiring on the refractory node, and the count at ss_cold is 9. The count at ss_cold should be read as a margin of a few spikes either way, and the hold plates of the refractory row will change it.
 - The kick, firing and rheobase benches now let the step grow to 5 us between spikes. Against the earlier limits (0.2 us, 0.5 us and 2 us) the kicks moved by under 0.02 mV, the spike counts did not change at any corner, and the rheobase confirmations' first spikes moved by under 0.03%, on the extracted neuron. Sign-off's spec check took 183 s instead of 540 s.
 
-### Earlier figures
+### Before the kick repair
 
 The previous version of this sheet was made with the earlier cell and the earlier benches, which counted the current into `VREST` twice and read the kick with the reset held off. Those figures, with the kick of the earlier cell under the present kick bench (`benches/lif_corners.sh benches/kick.sp` in a copy of the previous commit), are:
 
