@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan's design review has fourteen findings from two rounds, and each of
-them changed the plan. The first round (DR-1 to DR-9) was held before any
+The plan's design review has twenty-three findings from three rounds, and
+each of them changed the plan. The first round (DR-1 to DR-9) was held before any
 design work. The second (DR-10 to DR-14) reviewed the revised plan once the
 primitives and the neuron's schematic had landed, and it deals with the bias
-cell, the hold plates and the column rows. This note keeps every finding with
+cell, the hold plates and the column rows. The third (DR-15 to DR-23)
+followed the neuron's first extracted sign-off. This note keeps every finding with
 the check that covers it. Where the check belongs to a part that is not built
 yet, the last column names that part.
 
@@ -229,11 +230,15 @@ not simulated.
        strength and decoupling. The trip, rheobase and column benches take
        ``VREST`` from it, and only ``VDD``, ``VSS`` and the input current stay
        ideal.
-     - Not built yet, comes with the bias cell (release 0.1). The trip and
-       rheobase benches, and later the column benches, take ``VREST`` from the
-       drawn rail of the extracted bias cell. A study with ten neurons
-       tripping together on one rail prints the rail's excursion and the trip
-       level of a quiet neuron meanwhile.
+     - Not met yet. Rail attempt 4 (``doc/leak_bias/vrest_4``, run by its
+       ``run_all.sh`` on commit c76d220) puts ten revised neurons on the rail's
+       schematic and prints the rail's level, its excursion and three
+       crosstalk figures per corner through ``python3 -m sugartile.crosstalk``
+       (tests in ``tests/test_crosstalk.py``). Every run stops at the first
+       output edge, so no figure is measured. The two-neuron short form runs
+       in sign-off as the stretch rows ``rail_idle``, ``rail_near`` and
+       ``rail_rate``. The trip and rheobase benches take ``VREST`` from the
+       drawn rail once the bias cell exists.
    * - DR-12 nine idle synapse switches out-leak the leak
      - With the membrane at 0.55 V an off minimum PMOS switch passes 27.5 pA
        at ``tt_hot`` and 436 pA at ``ff_hot``. Nine of them leave a rheobase
@@ -263,10 +268,12 @@ not simulated.
        bias cell. The hold plates get an area budget that keeps at least 18
        neurons, and a hold is lengthened by a smaller referenced current
        before its plate grows.
-     - Not built yet. The hold plates (release 0.1) bring plates of at most
-       3 pF in all, read from ``lif.json``, and the footprint bench prints the
-       drawn MIM per neuron with them. The array compiler (release 0.2)
-       brings the count test at its computed limit and at one more.
+     - Hold plates built: 3 pF in all read from ``lif.json``, refused above
+       3 pF by the netlister (``tests/test_lif_layout.py``), and the footprint
+       bench reads 9308.4 um² of drawn MIM per neuron with them (ratio
+       1.0836, sign-off run of commit 01fc992). Not built yet: the array
+       compiler (release 0.2) brings the count test at its computed limit and
+       at one more.
    * - DR-14 the bias cell's own current has no budget
      - A diode-connected device is in saturation only above about 124 mV at
        85 °C, and at ``ff_hot`` an NMOS diode fed 300 pA sits at 1.8 mV. The
@@ -282,6 +289,122 @@ not simulated.
        supply current at ``ff_hot`` divided by the neurons served, plus one
        neuron's rest current, must be at most 5 nA, with the number of
        neurons given in the datasheet.
+
+Findings of the third round (DR-15 to DR-23)
+--------------------------------------------
+
+The third round followed the neuron's first extracted sign-off, in which the
+refractory and adaptation rows failed and the rail attempts of the bias study
+failed under a reset. Attempt 2 in ``doc/refractory_adaptation.md`` answers
+DR-15 to DR-18 and DR-20 to DR-23 in the neuron. The runs named below are
+``taskset -c 0,1 signoff run signoff/lif.toml`` on commit 01fc992 (extracted,
+seven corners) and the decks of attempt 2 in ``doc/refractory_adaptation/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 12 26 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR-15 NMOS diode chargers drain the hold nodes at rest
+     - As NMOS diodes from ``SPIKE`` the chargers drained their nodes at rest
+       (286 pA to 438 pA at ``ff_hot``), the refractory time was 0.013 ms at
+       ``ff_hot``, and the adaptation run stopped at two corners.
+     - Breaks the refractory and adaptation rows.
+     - Both chargers are ``sg13_lv_pmos`` with the source on ``SPIKE`` and the
+       gate on ``fire_n``.
+     - The refractory bench after extraction: 1.743 ms to 2.360 ms at seven
+       corners, now the binding row ``refractory_held``. The adaptation bench
+       gives a figure at four corners, and the three runs that stop are
+       listed in ``signoff/pending``. The rest bench prints both nodes.
+   * - DR-16 a PMOS charger from ``VDD`` is safe only against a referenced
+       discharge
+     - A PMOS from ``VDD`` at Vsg 0 leaks 55 pA to 648 pA into the node at
+       ``ff_hot``, which lifted the refractory node and clamped the membrane.
+     - Breaks the rest current and the rheobase.
+     - The charger's source is on ``SPIKE``, and the refractory node
+       discharges through 0.56 nA set by a replica.
+     - The rows ``reset_off_at_rest`` (VREST less the refractory node, at
+       least 0 mV; 199.86 mV at worst) and ``sink_off_at_rest`` (17.45 mV at
+       worst, ``ss_hot``) at seven corners.
+   * - DR-17 the first inverter's crowbar current loads ``VREST``
+     - With ``inv1_p`` at L 2 um the crowbar peak reached 688 nA at typical.
+     - Loads any drawn rail past what it can sink, and costs energy per
+       spike.
+     - ``inv1_p`` is W 0.15 um, L 8 um (starved on the PMOS alone, see
+       DR-22).
+     - The firing bench prints the peak per corner after extraction (27.96 nA
+       at ``ss_cold`` to 184.13 nA at ``ff_hot``, 85.62 nA at typical), and
+       ``make handvalues`` compares typical with the sizing script's DC
+       sweep (ratio 1.004). The trip row: 496.6 mV at ``ff_hot``.
+   * - DR-18 no NMOS on ``VSS`` can hold the adaptation node
+     - A minimum NMOS at Vgs 0 leaks 0.34 nA at ``ff_hot``, a thousand times
+       the 0.33 pA that a 300 ms hold allows.
+     - Breaks the adaptation row at the hot corners.
+     - ``adp_leak`` is a PMOS from the node to ``VSS``. Its current against
+       the node voltage at seven corners is recorded. It is deeper off than
+       the NMOS at 0.1 V and not at 0.3 V. The row is still missed
+       (attempt 2), and attempt 3 belongs to issue 11.
+     - ``doc/refractory_adaptation/attempt2_leakage.sp`` at seven corners, the
+       adaptation bench after extraction, and the row
+       ``release-0.1:stretch:adaptation_ratio`` in ``signoff/pending``.
+   * - DR-19 a quiet neuron's trip level says little about a shared rail
+     - A 10 mV margin on a quiet neuron says neither whether a neighbour
+       fires nor how far its rate moves.
+     - Hides crosstalk through ``VREST``.
+     - Ten neurons on one rail with four printed figures.
+     - The ten-neuron study of rail attempt 4 and the two-neuron short form
+       in sign-off (stretch rows ``rail_idle``, ``rail_near``, ``rail_rate``),
+       as for DR-11. No run completes, so the finding stays open. Attempt 4
+       has no plate onto the sink's gate, and its only plate on the rail goes
+       from ``VREST`` to ``VSS``.
+   * - DR-20 a charger from ``VDD`` gated by ``fire_n`` stalls the neuron
+     - With the charger's source on ``VDD`` the refractory node rose before
+       the spike and the reset held the membrane under the trip level.
+     - Breaks firing at the fast and hot corners.
+     - The charger's source is on ``SPIKE``.
+     - The row ``fires_at_5na`` (at least 3 spikes within 20 ms of a 5 nA step
+       from rest with the hold nodes free; 6 to 8) and ``keeps_firing`` at
+       1 nA (10 to 16) at seven corners, after extraction. A test case in
+       ``tests/cases/benches/gated_stall.spice`` checks that a stalled neuron
+       reads 0 spikes at 5 nA.
+   * - DR-21 a pump from ``VDD`` lifts the adaptation node at rest
+     - A pump from ``VDD`` lifted the node to 0.52 V to 0.68 V at the hot
+       corners, and the sink drew 27 nA to 283 nA from the membrane.
+     - Breaks the rheobase at the hot corners.
+     - The pump's source is on ``SPIKE``. Its n-well junction leakage into
+       the node is 0.0015 pA to 1.27 pA over the corners and the node's range.
+     - The row ``sink_off_at_rest`` after extraction (adaptation node at
+       68.7 mV to 182.5 mV at rest), the rheobase row (306.8 pA to 331.5 pA),
+       and ``doc/refractory_adaptation/attempt2_leakage.sp``.
+   * - DR-22 a long ``inv1_n`` breaks the rest current, and a bias cell per
+       column breaks it again
+     - A long ``inv1_n`` leaks 2.3 nA to 2.6 nA at ``ff_hot``. A bias cell
+       per column adds about 36 nA per neuron.
+     - Breaks the rest current row.
+     - ``inv1_n`` stays at L 0.13 um, W 0.5 um (trip sigma 11.875 mV
+       extracted). One bias cell serves the whole array.
+     - The rest row after extraction (1.329 nA at ``ff_hot``), the sizing
+       script's rest sum (1.201 nA at ff and 85 °C), the trip sigma row, and
+       ``doc/refractory_adaptation/attempt2_inverter.sp``. On the schematic
+       the reference of attempt 3 and the rail of attempt 4 draw 30.5 nA to
+       36.0 nA (``doc/leak_bias/vrest_4/supply.sp``), within the 36.7 nA that
+       ten neurons leave at ``ff_hot``. The drawn cell's share comes with the
+       bias cell (issue 10).
+   * - DR-23 the refractory discharge is not the replica's current (minor)
+     - The discharge carries more than the replica's current at a higher
+       drain voltage, because of drain-induced barrier lowering.
+     - Shortens the hold below the row.
+     - The replica's drain sits at 0.5 V, the middle of the node's swing, and
+       the hold is worked out by integrating the discharge over the swing.
+       In the benches the drain is a fixed source, not a loop; a loop comes
+       with the bias cell.
+     - ``make handvalues``: the hold integrated from the sizing script's
+       table at typical (1.889 ms) against the extracted 1.967 ms, ratio
+       1.041, band 0.80 to 1.25; the refractory bench at seven corners.
 
 Cases from the second review
 ----------------------------

@@ -1,0 +1,126 @@
+"""Crosstalk between neurons that share one VREST rail, read from the waveforms of the ten-neuron bench."""
+import argparse
+import math
+import os
+import sys
+
+from .errors import DesignError
+
+# RUNS
+# Each file holds time, v(vrest), the neuron under test's SPIKE and one busy neighbour's SPIKE.
+RUNS = {
+    "idle": "the neuron without input, nine neighbours at 5 nA",
+    "near": "the neuron at 0.9 times its rheobase, nine neighbours at 5 nA",
+    "busy": "the neuron at 1 nA, nine neighbours at 5 nA",
+    "alone": "the neuron at 1 nA, neighbours without input",
+}
+COLUMNS = ("time", "v(vrest)", "v(spike1)", "v(spike2)")
+LEAST_NEIGHBOUR_SPIKES = 5
+LEAST_RATE_SPIKES = 3
+
+
+def read_run(path, stop_s):
+    """Columns of one wrdata file as lists, checked for a header, numbers, rising time and a full run."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise DesignError(f"cannot read {path}: {error}") from error
+    if not lines or tuple(word.lower() for word in lines[0]) != COLUMNS:
+        raise DesignError(f"{path} does not start with the header {' '.join(COLUMNS)}")
+    columns = [[] for _ in COLUMNS]
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(COLUMNS):
+            raise DesignError(f"{path} line {number}: {len(words)} values, not {len(COLUMNS)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise DesignError(f"{path} line {number}: unparsed {' '.join(words)!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise DesignError(f"{path} line {number}: a value that is not finite")
+        for column, value in zip(columns, values):
+            column.append(value)
+    time = columns[0]
+    if len(time) < 2:
+        raise DesignError(f"{path} holds fewer than two time points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise DesignError(f"{path}: time does not rise at every point")
+    if time[0] != 0 or time[-1] < stop_s * (1 - 1e-6):
+        raise DesignError(f"{path} runs from {time[0]:g} s to {time[-1]:g} s, not from 0 to {stop_s:g} s")
+    return columns
+
+
+def rising_edges(time, voltage, level):
+    """Times at which the voltage rises through the level, interpolated."""
+    edges = []
+    for index in range(1, len(time)):
+        before, after = voltage[index - 1], voltage[index]
+        if before < level <= after:
+            fraction = (level - before) / (after - before)
+            edges.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return edges
+
+
+def rate_hz(edges, run):
+    """Mean rate from the first to the last edge."""
+    if len(edges) < LEAST_RATE_SPIKES:
+        raise DesignError(f"the {run} run gives {len(edges)} spikes of the neuron at 1 nA, too few for a rate")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def excursion(time, rail, start_s):
+    """The rail's level at the start of the run, and its largest rise and largest dip from it after start_s."""
+    level = rail[0]
+    after = [value for moment, value in zip(time, rail) if moment >= start_s]
+    return level, max(after) - level, level - min(after)
+
+
+def measure(folder, stop_s, start_s, vdd):
+    """Figures of the four runs in the folder."""
+    runs = {name: read_run(os.path.join(folder, f"{name}.txt"), stop_s) for name in RUNS}
+    half = vdd / 2
+    figures = {}
+    for name, (time, rail, spike, neighbour) in runs.items():
+        edges = rising_edges(time, spike, half)
+        neighbours = rising_edges(time, neighbour, half)
+        if name != "alone" and len(neighbours) < LEAST_NEIGHBOUR_SPIKES:
+            raise DesignError(f"in the {name} run the busy neighbour fired {len(neighbours)} times, fewer than "
+                              f"{LEAST_NEIGHBOUR_SPIKES}, so the run says nothing about crosstalk")
+        if name == "alone" and neighbours:
+            raise DesignError(f"in the alone run the neighbour without input fired {len(neighbours)} times")
+        runs[name] = (time, rail, edges, neighbours)
+
+    levels = {name: excursion(time, rail, start_s) for name, (time, rail, _, _) in runs.items()}
+    figures["vrest_dc_mv"] = levels["alone"][0] * 1e3
+    busy = [name for name in RUNS if name != "alone"]
+    figures["rise_mv"] = max(levels[name][1] for name in busy) * 1e3
+    figures["dip_mv"] = max(levels[name][2] for name in busy) * 1e3
+    figures["excursion_mv"] = max(figures["rise_mv"], figures["dip_mv"])
+    figures["neighbour_spikes"] = min(len(runs[name][3]) for name in busy)
+    figures["idle_spikes"] = len(runs["idle"][2])
+    figures["near_spikes"] = len(runs["near"][2])
+    figures["rate_busy_hz"] = rate_hz(runs["busy"][2], "busy")
+    figures["rate_alone_hz"] = rate_hz(runs["alone"][2], "alone")
+    figures["rate_shift_pct"] = abs(figures["rate_busy_hz"] / figures["rate_alone_hz"] - 1) * 100
+    return figures
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sugartile.crosstalk")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--stop", type=float, required=True, help="end of every run, s")
+    parser.add_argument("--start", type=float, required=True, help="when the inputs step, s")
+    parser.add_argument("--vdd", type=float, default=1.2)
+    options = parser.parse_args(arguments)
+    try:
+        figures = measure(options.folder, options.stop, options.start, options.vdd)
+    except DesignError as error:
+        print(f"crosstalk: {error}")
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 The bias cell `leak_bias` makes every rail that the neuron needs besides the supply: `VREST` (about 0.2 V, sinking what the neurons return), `VBLEAK` (the gate that sets 300 pA in the neuron's W 0.5 um, L 2 um leak with its source on `VREST`), and `VRFR` and `VADP` (gates of the hold nodes' discharge devices). It is powered from `VDD` and `VSS` alone. This note records the study on the schematic that comes before the layout. The cell is not drawn yet, because no attempt meets every row, and the reasons are below.
 
-Every figure comes from ngspice 45 with the kit's `cornerMOSlv.lib` (and `mos_tt_mismatch` with seeds 1 to 40 for mismatch) at VDD 1.2 V. The decks and their `run_all.sh` scripts are in `doc/leak_bias/`, one folder per attempt (`reference_1` to `reference_3` for the current reference and its outputs, `vrest_1` to `vrest_3` for the `VREST` rail), and each script reruns every figure of its attempt into a `run/` folder. Run outputs are not kept. The scripts were written in study folders beside the project and copied here with their include paths made relative. The script of `reference_2` was rerun from here and wrote the same figures, and the others were not rerun from here.
+Every figure comes from ngspice 45 with the kit's `cornerMOSlv.lib` (and `mos_tt_mismatch` with seeds 1 to 40 for mismatch) at VDD 1.2 V. The decks and their `run_all.sh` scripts are in `doc/leak_bias/`, one folder per attempt (`reference_1` to `reference_3` for the current reference and its outputs, `vrest_1` to `vrest_4` for the `VREST` rail), and each script reruns the figures of its attempt's own circuit into a `run/` folder. The exploration, variant and diagnosis decks are not kept, so a figure of a variant has no deck behind it. Run outputs are not kept. The scripts of attempts 1 to 3 were written in study folders beside the project and copied here with their include paths made relative, and only `vrest_4/run_all.sh` was run from here as committed.
 
 ## What the devices allow
 
@@ -80,6 +80,7 @@ The test device is a copy of the neuron's leak (W 0.5 um, L 2 um, gate `VBLEAK`,
 | 1 | flipped voltage follower: a wide short NMOS (source `VREST`) against a stack of 16 short devices, so that `VREST` is about VT·ln(K); a cascode on it; a 16-device follower stack that lifts its drain above the sink's gate; four plates of 304 um² in all | 170.4 mV to 206.3 mV | 7.6 nA to 8.0 nA with 2 nA stand-ins for the reference | lifts `VREST` by 130 mV to 149 mV and then pulls it 9.9 mV to 14.3 mV below rest, which trips a quiet neuron held 10 mV under its trip level at four of the five corners that completed | completed only at ff_cold: +92 mV in the crowbar, +132 mV in the resets | DC met, transient missed |
 | 2 | attempt 1 with a 20 x 20 um plate on the stand-in bias node (704 um² of plates), and the firing input raised from 1 nA to 3 nA after the precharge | unchanged | unchanged | dip unchanged (9.9 mV to 14.3 mV where the run completed); the quiet neuron tripped at tt_hot and ss_hot and held by 0.1 mV at ff_hot | no run completed | missed |
 | 3 | attempt 2's rail, with the stopped runs traced and one pull-down on the sink's gate tried | unchanged | unchanged | dip unchanged (13.8 mV at typical, 9.9 mV at ff_hot); the other corners' runs still stopped | no run completed | missed |
+| 4 | attempt 3 without the plate from the follower's drain to `VREST` and without the `IB` plate, with a PMOS clamp from `VREST` to `VSS`, for the revised neuron | 170.4 mV to 206.3 mV | 7.59 nA to 7.99 nA, 30.5 nA to 36.0 nA with the reference of attempt 3 | 5 pC lifts the rail alone to 0.90 V to 1.02 V, then 101 mV to 126 mV under rest | every run stops at the first output edge, also with one neuron; 1.85 uA of crowbar lifts the rail alone by 238 mV to 429 mV | missed |
 
 - The crowbar of one neuron moves `VREST` by 3.1 mV to 4.5 mV. Sinking 7 uA at DC lifts it by 1.7 mV to 10.7 mV.
 - The reset pushes about 21 uA into `VREST` for about 0.4 us. The rise does no harm, because it raises the quiet neuron's trip level too. The dip that follows does, because the sink's gate drains through only 2 nA and the sink keeps pulling `VREST` down.
@@ -90,8 +91,16 @@ The test device is a copy of the neuron's leak (W 0.5 um, L 2 um, gate `VBLEAK`,
 - The 1 nA input of attempt 1 reached only 0.44 V after 3.5 ms at tt_cold against a 0.59 V trip level, so the missing second spikes at the cold corners were the bench's, not the rail's.
 - Longer devices in the level stack lost their threshold at ff (a W 0.15 um, L 1 um NMOS passes 4.6 nA at Vgs 0 at ff_hot), and with them `VREST` spread from 65 mV to 155 mV.
 
+### Attempt 4
+
+Attempt 4 (`vrest_4/report.md`) is sized for the revised neuron, whose starved first inverter returns up to 185 nA at ff_hot and whose reset returns about 5 pC, with ten neurons on one rail. It drops the plate from the follower's drain to `VREST`, which caused the dip, and the `IB` plate, and adds a PMOS clamp (W 1.5 um, L 1 um, gate on `VSS`) from `VREST` to `VSS`. The reference of attempt 3 and the rail together draw 30.5 nA to 36.0 nA, within the 36.7 nA that ten neurons resting at 1.329 nA leave at ff_hot.
+
+- Without that plate the follower has no fast path. Ten crowbar peaks at ff_hot (1.85 uA with 10 us edges) lift the rail alone by 238 mV to 429 mV for hundreds of microseconds, and every load is followed by a fall of about 100 mV under rest.
+- Ten revised neurons on the rail give no crosstalk figure. Every run with busy neighbours stops with "time step too small" at the first output edge, and so does one neuron alone on the rail. With an ideal `VREST`, or one fed through 10 kOhm, the same neurons run through, so the stop comes with the follower, but no device or option that we changed removed it.
+- On the rail the neuron's own rheobase spans 258 pA to 977 pA, because the benches' `VBLEAK` replica sits on an ideal 0.2 V while the rail rests at 170 mV to 206 mV. The bias cell must set `VBLEAK` against the drawn `VREST`.
+
 ## Status
 
-- The reference core of attempt 3 meets the corners, mismatch at typical and the supply budget on the schematic. Mismatch at the other corners, the `VBLEAK` loop with ten neurons' gates on it, and supply dips are not run. The `VREST` rail meets its DC level and quiescent current but, after three attempts, not the transient of a reset. The next attempt needs a pull-down driven from the follower's drain, and the neuron's benches with the rail need the charger and pump near Vds 0 resolved first.
+- The reference core of attempt 3 meets the corners, mismatch at typical and the supply budget on the schematic. Mismatch at the other corners, the `VBLEAK` loop with ten neurons' gates on it, and supply dips are not run. The `VREST` rail meets its DC level, its quiescent current and, with the reference, the supply budget of ten neurons, but after four attempts not the transient of a reset or of ten crowbar peaks, and ten neurons on it cannot be simulated past the first output edge. The next attempt needs a sink gate driven class AB from the follower's drain or a second sink path, and a rail whose transient the kit's models can run.
 - The cell is not drawn, so `release-0.1:cell:leak_bias` stays listed, and the neuron's benches still bias the neuron with an ideal `VREST` and the replica loop of the bench.
 - The netlister and tiler of the cell exist (`sugartile/bias/`). They take a device list and draw it with the neuron's device block, and a small stand-in cell passed sign-off's DRC, LVS and extraction and the kit's LVS deck in a copy of the project.
