@@ -1,16 +1,20 @@
 """Writes the benches of neurons sharing one VREST rail: benches/rail_pair.sp (two neurons, sign-off)
-and doc/leak_bias/vrest_4/ten.sp (ten neurons, a study run by corners.sh)."""
+and doc/leak_bias/vrest_5/ten.sp (ten neurons, a study run by corners.sh)."""
 import os
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RAIL = os.path.join(ROOT, "doc", "leak_bias", "vrest_4", "vrest_rail.spice")
+FOLDER = os.path.join(ROOT, "doc", "leak_bias", "vrest_5")
+RAIL = os.path.join(FOLDER, "vrest_rail.spice")
 START = 1e-3
 STOP = 50e-3
+PAIR_STOP = 30e-3
 BUSY_NA = 5
 RATE_NA = 1
+MAX_STEP = 50e-9
+PAIR_MAX_STEP = 500e-9
 
 
-def deck(title, count, rail=None):
+def deck(title, count, rail=None, stop=STOP, max_step=MAX_STEP):
     busy = range(2, count + 1)
     lines = [
         f"{title}",
@@ -24,14 +28,14 @@ def deck(title, count, rail=None):
         "xrail vdd 0 vrest ib iref vrest_rail",
         "",
         "* NEURON BIASES",
-        "* As in the neuron's own benches: replicas on their own rails set VBLEAK and VRFR.",
+        "* As in the neuron's own benches, replicas set VBLEAK and VRFR. The VBLEAK replica's source is",
+        "* on the rail, as the bias cell's will be, so that the leak follows the rail's own level.",
         "Vbleak vbleak 0 0.27",
         "Vrfr vrfr 0 0.2",
         "Vadp vadp 0 0",
         "Vreplica_drain replica_drain 0 0.5",
         "Vreplica_gate replica_gate 0 0",
-        "Vreplica_rest replica_rest 0 0.2",
-        "xreplica replica_drain replica_gate replica_rest 0 sg13_lv_nmos w=0.5u l=2u ng=1",
+        "xreplica replica_drain replica_gate vrest 0 sg13_lv_nmos w=0.5u l=2u ng=1",
         "Vdischarge_drain discharge_drain 0 0.5",
         "Vdischarge_gate discharge_gate 0 0.2",
         "xdischarge discharge_drain discharge_gate 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1",
@@ -45,10 +49,13 @@ def deck(title, count, rail=None):
         lines.append(f"Iin{index} 0 iin{index} dc 0 pwl(0 0 {START:g} 0 {START + 1e-6:g} {BUSY_NA}n)")
         lines.append(f"x{index} vdd 0 vrest vbleak vrfr vadp iin{index} spike{index} lif")
     if rail:
-        lines += ["", "* RAIL, attempt 4", rail.strip()]
+        lines += ["", "* RAIL, attempt 5", rail.strip()]
     lines += [
         "",
-        ".option method=gear",
+        f"* Backward Euler with a step of at most {max_step * 1e9:g} ns. With the default step the runs stop",
+        "* at a spike edge whenever neurons share a VREST that is not an ideal source, and they still",
+        "* may (doc/leak_bias/vrest_5/report.md).",
+        ".option method=gear maxord=1",
         "",
         ".control",
         "* DEFAULT BIAS",
@@ -74,11 +81,13 @@ def deck(title, count, rail=None):
         "set near = $&near_a",
         "",
         "* RUNS",
-        "* The PSP model has no voltage limiting, and without these settings the runs stop at a",
-        "* spike edge. They are set after the sweeps, whose operating points they slow down.",
-        "option reltol=1e-4",
-        "option nodedamping=1",
+        "* A current tolerance under the nanoamp currents of the rail, set after the sweeps, whose",
+        "* operating points it slows down. A tighter reltol makes the operating point fall back to",
+        "* a transient one that leaves the rail unsettled, so it stays at its default.",
         "option abstol=1e-14",
+        "* Only the written vectors are kept, and each run's are dropped once written: ten neurons'",
+        "* nodes over a million time points fill the memory otherwise.",
+        "save v(vrest) v(spike1) v(spike2)",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
@@ -95,8 +104,9 @@ def deck(title, count, rail=None):
         if not neighbours:
             for index in busy:
                 lines.append(f"alter @iin{index}[pwl] = [ 0 0 1 0 ]")
-        lines.append(f"tran 0.5u {STOP:g} 0 5u")
+        lines.append(f"tran 0.5u {stop:g} 0 {max_step:g}")
         lines.append(f"wrdata {name}.txt v(vrest) v(spike1) v(spike2)")
+        lines.append("destroy all")
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
 
@@ -105,8 +115,8 @@ def main():
     with open(RAIL) as handle:
         rail = "\n".join(line for line in handle.read().splitlines() if line.strip())
     with open(os.path.join(ROOT, "benches", "rail_pair.sp"), "w") as handle:
-        handle.write(deck("rail_pair: two neurons on one VREST rail, crosstalk", 2, rail))
-    with open(os.path.join(ROOT, "doc", "leak_bias", "vrest_4", "ten.sp"), "w") as handle:
+        handle.write(deck("rail_pair: two neurons on one VREST rail, crosstalk", 2, rail, PAIR_STOP, PAIR_MAX_STEP))
+    with open(os.path.join(FOLDER, "ten.sp"), "w") as handle:
         handle.write(deck("ten: ten neurons on one VREST rail, crosstalk", 10))
 
 

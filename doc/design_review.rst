@@ -230,15 +230,21 @@ not simulated.
        strength and decoupling. The trip, rheobase and column benches take
        ``VREST`` from it, and only ``VDD``, ``VSS`` and the input current stay
        ideal.
-     - Not met yet. Rail attempt 4 (``doc/leak_bias/vrest_4``, run by its
-       ``run_all.sh`` on commit c76d220) puts ten revised neurons on the rail's
-       schematic and prints the rail's level, its excursion and three
-       crosstalk figures per corner through ``python3 -m sugartile.crosstalk``
-       (tests in ``tests/test_crosstalk.py``). Every run stops at the first
-       output edge, so no figure is measured. The two-neuron short form runs
-       in sign-off as the stretch rows ``rail_idle``, ``rail_near`` and
-       ``rail_rate``. The trip and rheobase benches take ``VREST`` from the
-       drawn rail once the bias cell exists.
+     - Not met yet. Rail attempt 5 (``doc/leak_bias/vrest_5``, run by the
+       parts of its ``run_all.sh`` on the commit that added the folder) puts
+       ten revised neurons on the rail's schematic and prints the rail's
+       level, its excursion and three crosstalk figures per corner through
+       ``python3 -m sugartile.crosstalk`` (tests in
+       ``tests/test_crosstalk.py``). On the rail alone ten crowbar peaks move
+       it by 1 mV to 11 mV and a load's end leaves 59 mV to 85 mV of
+       undershoot. Most ten-neuron runs stop at spike edges in ngspice (the
+       report traces this to the neuron's chargers on a shared node that is
+       not ideal): three figures are measured (no spike of the near neuron
+       at ``tt_hot``, of the idle and the near neuron at ``ss_hot``), and the
+       rate and the excursion at no corner. The two-neuron short
+       form runs in sign-off as the stretch rows ``rail_idle``, ``rail_near``
+       and ``rail_rate``. The trip and rheobase benches take ``VREST`` from
+       the drawn rail once the bias cell exists.
    * - DR-12 nine idle synapse switches out-leak the leak
      - With the membrane at 0.55 V an off minimum PMOS switch passes 27.5 pA
        at ``tt_hot`` and 436 pA at ``ff_hot``. Nine of them leave a rheobase
@@ -356,11 +362,13 @@ seven corners) and the decks of attempt 2 in ``doc/refractory_adaptation/``.
        fires nor how far its rate moves.
      - Hides crosstalk through ``VREST``.
      - Ten neurons on one rail with four printed figures.
-     - The ten-neuron study of rail attempt 4 and the two-neuron short form
+     - The ten-neuron study of rail attempt 5 and the two-neuron short form
        in sign-off (stretch rows ``rail_idle``, ``rail_near``, ``rail_rate``),
-       as for DR-11. No run completes, so the finding stays open. Attempt 4
-       has no plate onto the sink's gate, and its only plate on the rail goes
-       from ``VREST`` to ``VSS``.
+       as for DR-11. Most runs stop at spike edges, so the finding stays
+       open.
+       Attempts 4 and 5 have no plate onto the sink's gate; their plates on
+       the rail go from ``VREST`` to ``VSS``, and attempt 5's new plate from
+       the follower's drain to ``VSS``.
    * - DR-20 a charger from ``VDD`` gated by ``fire_n`` stalls the neuron
      - With the charger's source on ``VDD`` the refractory node rose before
        the spike and the reset held the membrane under the trip level.
@@ -390,8 +398,8 @@ seven corners) and the decks of attempt 2 in ``doc/refractory_adaptation/``.
      - The rest row after extraction (1.329 nA at ``ff_hot``), the sizing
        script's rest sum (1.201 nA at ff and 85 °C), the trip sigma row, and
        ``doc/refractory_adaptation/attempt2_inverter.sp``. On the schematic
-       the reference of attempt 3 and the rail of attempt 4 draw 30.5 nA to
-       36.0 nA (``doc/leak_bias/vrest_4/supply.sp``), within the 36.7 nA that
+       the reference of attempt 3 and the rail of attempt 5 draw 30.4 nA to
+       36.0 nA (``doc/leak_bias/vrest_5/supply.sp``), within the 36.7 nA that
        ten neurons leave at ``ff_hot``. The drawn cell's share comes with the
        bias cell (issue 10).
    * - DR-23 the refractory discharge is not the replica's current (minor)

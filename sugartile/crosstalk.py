@@ -75,33 +75,61 @@ def excursion(time, rail, start_s):
     return level, max(after) - level, level - min(after)
 
 
-def measure(folder, stop_s, start_s, vdd):
-    """Figures of the four runs in the folder."""
-    runs = {name: read_run(os.path.join(folder, f"{name}.txt"), stop_s) for name in RUNS}
+def measure_each(folder, stop_s, start_s, vdd):
+    """Every figure whose runs are whole, and what kept the others from being measured.
+
+    A run that cannot be read, ends early or has a neighbour that misbehaves gives no figure that
+    needs it; the other figures still come from their own runs."""
     half = vdd / 2
-    figures = {}
-    for name, (time, rail, spike, neighbour) in runs.items():
-        edges = rising_edges(time, spike, half)
-        neighbours = rising_edges(time, neighbour, half)
-        if name != "alone" and len(neighbours) < LEAST_NEIGHBOUR_SPIKES:
-            raise DesignError(f"in the {name} run the busy neighbour fired {len(neighbours)} times, fewer than "
-                              f"{LEAST_NEIGHBOUR_SPIKES}, so the run says nothing about crosstalk")
-        if name == "alone" and neighbours:
-            raise DesignError(f"in the alone run the neighbour without input fired {len(neighbours)} times")
+    runs, problems = {}, []
+    for name in RUNS:
+        try:
+            time, rail, spike, neighbour = read_run(os.path.join(folder, f"{name}.txt"), stop_s)
+            edges = rising_edges(time, spike, half)
+            neighbours = rising_edges(time, neighbour, half)
+            if name != "alone" and len(neighbours) < LEAST_NEIGHBOUR_SPIKES:
+                raise DesignError(f"in the {name} run the busy neighbour fired {len(neighbours)} times, fewer "
+                                  f"than {LEAST_NEIGHBOUR_SPIKES}, so the run says nothing about crosstalk")
+            if name == "alone" and neighbours:
+                raise DesignError(f"in the alone run the neighbour without input fired {len(neighbours)} times")
+        except DesignError as error:
+            problems.append(str(error))
+            continue
         runs[name] = (time, rail, edges, neighbours)
 
-    levels = {name: excursion(time, rail, start_s) for name, (time, rail, _, _) in runs.items()}
-    figures["vrest_dc_mv"] = levels["alone"][0] * 1e3
+    figures = {}
     busy = [name for name in RUNS if name != "alone"]
-    figures["rise_mv"] = max(levels[name][1] for name in busy) * 1e3
-    figures["dip_mv"] = max(levels[name][2] for name in busy) * 1e3
-    figures["excursion_mv"] = max(figures["rise_mv"], figures["dip_mv"])
-    figures["neighbour_spikes"] = min(len(runs[name][3]) for name in busy)
-    figures["idle_spikes"] = len(runs["idle"][2])
-    figures["near_spikes"] = len(runs["near"][2])
-    figures["rate_busy_hz"] = rate_hz(runs["busy"][2], "busy")
-    figures["rate_alone_hz"] = rate_hz(runs["alone"][2], "alone")
-    figures["rate_shift_pct"] = abs(figures["rate_busy_hz"] / figures["rate_alone_hz"] - 1) * 100
+    if "alone" in runs:
+        figures["vrest_dc_mv"] = runs["alone"][1][0] * 1e3
+    if all(name in runs for name in busy):
+        levels = {name: excursion(runs[name][0], runs[name][1], start_s) for name in busy}
+        figures["rise_mv"] = max(levels[name][1] for name in busy) * 1e3
+        figures["dip_mv"] = max(levels[name][2] for name in busy) * 1e3
+        figures["excursion_mv"] = max(figures["rise_mv"], figures["dip_mv"])
+        figures["neighbour_spikes"] = min(len(runs[name][3]) for name in busy)
+    else:
+        problems.append("the rail's excursion needs all three runs with busy neighbours")
+    if "idle" in runs:
+        figures["idle_spikes"] = len(runs["idle"][2])
+    if "near" in runs:
+        figures["near_spikes"] = len(runs["near"][2])
+    if "busy" in runs and "alone" in runs:
+        try:
+            busy_hz, alone_hz = rate_hz(runs["busy"][2], "busy"), rate_hz(runs["alone"][2], "alone")
+        except DesignError as error:
+            problems.append(str(error))
+        else:
+            figures["rate_busy_hz"] = busy_hz
+            figures["rate_alone_hz"] = alone_hz
+            figures["rate_shift_pct"] = abs(busy_hz / alone_hz - 1) * 100
+    return figures, problems
+
+
+def measure(folder, stop_s, start_s, vdd):
+    """Figures of the four runs in the folder, or the first reason that one of them is missing."""
+    figures, problems = measure_each(folder, stop_s, start_s, vdd)
+    if problems:
+        raise DesignError(problems[0])
     return figures
 
 
@@ -112,14 +140,13 @@ def main(arguments=None):
     parser.add_argument("--start", type=float, required=True, help="when the inputs step, s")
     parser.add_argument("--vdd", type=float, default=1.2)
     options = parser.parse_args(arguments)
-    try:
-        figures = measure(options.folder, options.stop, options.start, options.vdd)
-    except DesignError as error:
-        print(f"crosstalk: {error}")
-        return 2
+    figures, problems = measure_each(options.folder, options.stop, options.start, options.vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    for problem in problems:
+        print(f"crosstalk: {problem}")
+    # A figure that is missing leaves its row unmeasured, and a run that gave none fails outright.
+    return 0 if figures else 2
 
 
 if __name__ == "__main__":

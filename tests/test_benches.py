@@ -188,8 +188,9 @@ def test_rail_benches_are_generated():
     with open(module.RAIL) as handle:
         rail = "\n".join(line for line in handle.read().splitlines() if line.strip())
     with open(os.path.join(BENCHES, "rail_pair.sp")) as handle:
-        assert handle.read() == module.deck("rail_pair: two neurons on one VREST rail, crosstalk", 2, rail)
-    with open(os.path.join(ROOT, "doc", "leak_bias", "vrest_4", "ten.sp")) as handle:
+        assert handle.read() == module.deck("rail_pair: two neurons on one VREST rail, crosstalk", 2, rail,
+                                            module.PAIR_STOP, module.PAIR_MAX_STEP)
+    with open(os.path.join(ROOT, "doc", "leak_bias", "vrest_5", "ten.sp")) as handle:
         text = handle.read()
     assert text == module.deck("ten: ten neurons on one VREST rail, crosstalk", 10)
     assert text.count(" lif\n") == 10 and text.count("wrdata ") == 4

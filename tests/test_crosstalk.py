@@ -90,6 +90,32 @@ def test_command_exit_codes(tmp_path, capsys):
     assert crosstalk.main(["--folder", base] + common) == 0
     broken = tmp_path / "broken"
     broken.mkdir()
-    assert crosstalk.main(["--folder", folder(broken, drop="idle")] + common) == 2
+    assert crosstalk.main(["--folder", folder(broken, drop="idle")] + common) == 0
     out = capsys.readouterr().out
     assert "rate_shift_pct = 4.7619" in out and "idle_spikes = 0" in out and "crosstalk: cannot read" in out
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert crosstalk.main(["--folder", str(empty)] + common) == 2
+    out = capsys.readouterr().out
+    assert " = " not in out and out.count("crosstalk: ") == 5
+
+
+# A RUN THAT ENDS EARLY COSTS ONLY ITS OWN FIGURES
+@pytest.mark.parametrize("drop, kept, lost", [
+    ("idle", {"near_spikes", "rate_shift_pct", "vrest_dc_mv"}, {"idle_spikes", "excursion_mv"}),
+    ("near", {"idle_spikes", "rate_shift_pct", "vrest_dc_mv"}, {"near_spikes", "excursion_mv"}),
+    ("busy", {"idle_spikes", "near_spikes", "vrest_dc_mv"}, {"rate_shift_pct", "excursion_mv"}),
+    ("alone", {"idle_spikes", "near_spikes", "excursion_mv"}, {"rate_shift_pct", "vrest_dc_mv"}),
+])
+def test_each_figure_from_its_own_runs(tmp_path, drop, kept, lost):
+    result, problems = crosstalk.measure_each(folder(tmp_path, drop=drop), STOP, START, 1.2)
+    assert kept <= set(result) and not lost & set(result)
+    assert any("cannot read" in problem for problem in problems)
+
+
+def test_short_run_keeps_the_others(tmp_path, capsys):
+    # short/ holds a busy run that ends at 30 ms.
+    assert crosstalk.main(["--folder", folder(tmp_path, "short"), "--stop", str(STOP), "--start", str(START)]) == 0
+    out = capsys.readouterr().out
+    assert "idle_spikes = 0" in out and "near_spikes = 0" in out and "vrest_dc_mv = 200" in out
+    assert "rate_shift_pct" not in out and "excursion_mv" not in out and "not from 0 to 0.05 s" in out

@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# Reruns every figure of attempt 5 into run/ and tabulates it.
+set -uo pipefail
+cd "$(dirname "$0")"
+root=$(cd ../../.. && pwd)
+
+# NETLISTS
+python3 gen_rail.py --cascode --m1-width 5u --m1-fingers 2 --bias-count 5 --bias-width 0.15u \
+    --sink-width 1u --shift-count 4 --cascode-width 2u --cap-bias 6 --cap-rest 14 --cap-hold 8 \
+    --clamp-width 1.5u --clamp-length 1u
+(cd "$root" && python3 benches/make_rail_benches.py)
+
+# BENCHES
+mkdir -p run
+for bench in dc pulse supply ten; do
+    echo "== $bench"
+    ./corners.sh "$bench.sp" | ./table.py | column -t | tee "run/$bench.table"
+done
+
+# WHY RUNS STOP
+./stacks.sh | tee run/stacks.txt
+./shared.sh | tee run/shared.txt
+./chargers.sh | tee run/chargers.txt
+
+# CROSSTALK
+# A corner whose ten-neuron run stopped has no full waveforms to read, and the script says so.
+for corner in typical tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot; do
+    echo "== crosstalk $corner"
+    (cd "$root" && python3 -m sugartile.crosstalk --folder "doc/leak_bias/vrest_5/run/ten/$corner" \
+        --stop 0.05 --start 0.001)
+done 2>&1 | tee run/crosstalk.txt

@@ -2,7 +2,7 @@
 
 The bias cell `leak_bias` makes every rail that the neuron needs besides the supply: `VREST` (about 0.2 V, sinking what the neurons return), `VBLEAK` (the gate that sets 300 pA in the neuron's W 0.5 um, L 2 um leak with its source on `VREST`), and `VRFR` and `VADP` (gates of the hold nodes' discharge devices). It is powered from `VDD` and `VSS` alone. This note records the study on the schematic that comes before the layout. The cell is not drawn yet, because no attempt meets every row, and the reasons are below.
 
-Every figure comes from ngspice 45 with the kit's `cornerMOSlv.lib` (and `mos_tt_mismatch` with seeds 1 to 40 for mismatch) at VDD 1.2 V. The decks and their `run_all.sh` scripts are in `doc/leak_bias/`, one folder per attempt (`reference_1` to `reference_3` for the current reference and its outputs, `vrest_1` to `vrest_4` for the `VREST` rail), and each script reruns the figures of its attempt's own circuit into a `run/` folder. The exploration, variant and diagnosis decks are not kept, so a figure of a variant has no deck behind it. Run outputs are not kept. The scripts of attempts 1 to 3 were written in study folders beside the project and copied here with their include paths made relative, and only `vrest_4/run_all.sh` was run from here as committed.
+Every figure comes from ngspice 45 with the kit's `cornerMOSlv.lib` (and `mos_tt_mismatch` with seeds 1 to 40 for mismatch) at VDD 1.2 V. The decks and their `run_all.sh` scripts are in `doc/leak_bias/`, one folder per attempt (`reference_1` to `reference_3` for the current reference and its outputs, `vrest_1` to `vrest_5` for the `VREST` rail), and each script reruns the figures of its attempt's own circuit into a `run/` folder. The exploration and variant decks are not kept, so a figure of a variant has no deck behind it; attempt 5 keeps its diagnosis decks. Run outputs are not kept. The scripts of attempts 1 to 3 were written in study folders beside the project and copied here with their include paths made relative, and only `vrest_4/run_all.sh` and the parts of `vrest_5/run_all.sh` were run from here as committed.
 
 ## What the devices allow
 
@@ -81,6 +81,7 @@ The test device is a copy of the neuron's leak (W 0.5 um, L 2 um, gate `VBLEAK`,
 | 2 | attempt 1 with a 20 x 20 um plate on the stand-in bias node (704 um² of plates), and the firing input raised from 1 nA to 3 nA after the precharge | unchanged | unchanged | dip unchanged (9.9 mV to 14.3 mV where the run completed); the quiet neuron tripped at tt_hot and ss_hot and held by 0.1 mV at ff_hot | no run completed | missed |
 | 3 | attempt 2's rail, with the stopped runs traced and one pull-down on the sink's gate tried | unchanged | unchanged | dip unchanged (13.8 mV at typical, 9.9 mV at ff_hot); the other corners' runs still stopped | no run completed | missed |
 | 4 | attempt 3 without the plate from the follower's drain to `VREST` and without the `IB` plate, with a PMOS clamp from `VREST` to `VSS`, for the revised neuron | 170.4 mV to 206.3 mV | 7.59 nA to 7.99 nA, 30.5 nA to 36.0 nA with the reference of attempt 3 | 5 pC lifts the rail alone to 0.90 V to 1.02 V, then 101 mV to 126 mV under rest | every run stops at the first output edge, also with one neuron; 1.85 uA of crowbar lifts the rail alone by 238 mV to 429 mV | missed |
+| 5 | attempt 4 with stacks of five and four devices, an 8 x 8 um plate from the follower's drain to `VSS` as the dominant pole, and the `VBLEAK` replica on the rail | 131.7 mV to 196.6 mV | 7.75 nA to 7.98 nA, 30.4 nA to 36.0 nA with the reference of attempt 3 | 5 pC as an ideal 20 uA lifts the rail alone by 771 mV to 824 mV, to 0.90 V to 1.02 V, then 30 mV to 51 mV under rest | 1.85 uA of crowbar lifts the rail alone by 1 mV to 11 mV, then 59 mV to 85 mV under rest when it ends; ten-neuron runs stop at spike edges (ngspice) | crowbar met, crosstalk not measured |
 
 - The crowbar of one neuron moves `VREST` by 3.1 mV to 4.5 mV. Sinking 7 uA at DC lifts it by 1.7 mV to 10.7 mV.
 - The reset pushes about 21 uA into `VREST` for about 0.4 us. The rise does no harm, because it raises the quiet neuron's trip level too. The dip that follows does, because the sink's gate drains through only 2 nA and the sink keeps pulling `VREST` down.
@@ -99,8 +100,23 @@ Attempt 4 (`vrest_4/report.md`) is sized for the revised neuron, whose starved f
 - Ten revised neurons on the rail give no crosstalk figure. Every run with busy neighbours stops with "time step too small" at the first output edge, and so does one neuron alone on the rail. With an ideal `VREST`, or one fed through 10 kOhm, the same neurons run through, so the stop comes with the follower, but no device or option that we changed removed it.
 - On the rail the neuron's own rheobase spans 258 pA to 977 pA, because the benches' `VBLEAK` replica sits on an ideal 0.2 V while the rail rests at 170 mV to 206 mV. The bias cell must set `VBLEAK` against the drawn `VREST`.
 
+### Attempt 5
+
+Attempt 5 (`vrest_5/report.md`) shortens every stack to five devices or fewer and puts an 8 x 8 um plate from the follower's drain to `VSS`. The plate cures an oscillation: under a load of microamps the sink's gate was pulled up by the level-shift follower and down only by its 2 nA pull-down, and on the pulse bench `VREST` swung between 40 mV and 605 mV. Now ten crowbar peaks at ff_hot lift the rail by 1 mV to 11 mV, as at DC. The price is an undershoot of 59 mV to 85 mV when a load ends, and `VREST` 30 mV to 45 mV lower at the fast corners than with the 16-device stacks.
+
+Attempt 5 also finds why the runs with neurons on the rail stop, which attempt 4 put down to the follower. In our runs the stops needed two things: neurons that share a `VREST` node which is not an ideal source (ten neurons on an ideal source behind 10 kOhm stop too, with no rail at all), and the neuron's two PMOS chargers from `SPIKE`, whose source and drain sit within millivolts of each other at the start of each output edge (without them the same run completes). The 16-device stacks of attempts 1 to 4 add their own stop, even with one neuron. After a failed Newton step ngspice's built-in models restart from a prediction, but the OSDI device load, which runs the kit's PSP model, restarts from the failed iterate, so one failed step ends the run. A 50 ns step limit with backward Euler makes the failure rarer but does not remove it.
+
+## The whole cell on the schematic
+
+`leak_bias/cell_1/report.md` joins the reference of attempt 3, a new `VRFR` output for the revised neuron and the rail of attempt 5, fed from the reference's own gate line, into one netlist with only `VDD` and `VSS` ideal. The `VRFR` output copies the `VBLEAK` loop: a 12th of the core current through a replica of the refractory discharge whose drain a cascode holds near the hold node's mid-swing. The cell has no `VADP` pin, because the revised neuron's adaptation leak has its gate on `VSS`.
+
+- DC at the seven corners: the leak copy carries 284 pA to 426 pA, the discharge copy 0.57 nA to 0.91 nA (0.56 nA planned), `VREST` sits at 131 mV to 196 mV, and the supply is 28.2 nA to 35.8 nA, so one cell serves ten neurons within the 5 nA budget (4.91 nA per neuron at ff_hot).
+- The cell starts from 0 V at every corner on 1 us and 10 ms ramps (settled in 86 us to 190 us, and before the 10 ms ramp ends), and the start-up device leaves 0.77 pA at ff_hot, 0.009% of the core current.
+- Over 40 mismatch samples at typical the leak copy spreads 22% (sigma) and stays in the rheobase range, `VREST` by 13 mV, and the discharge copy over more than two decades (0.05 nA to 9.4 nA), because the discharge and its replica are minimum devices in weak inversion.
+- The rheobase of the revised neuron biased by the cell alone (schematic, `rheobase.sp`): DC onsets of 311 pA to 567 pA at the seven corners, confirmed at five; at tt_cold the neuron fired at 0.9 times the onset, and at ss_cold the confirming run stopped at 97.3 ms.
+
 ## Status
 
-- The reference core of attempt 3 meets the corners, mismatch at typical and the supply budget on the schematic. Mismatch at the other corners, the `VBLEAK` loop with ten neurons' gates on it, and supply dips are not run. The `VREST` rail meets its DC level, its quiescent current and, with the reference, the supply budget of ten neurons, but after four attempts not the transient of a reset or of ten crowbar peaks, and ten neurons on it cannot be simulated past the first output edge. The next attempt needs a sink gate driven class AB from the follower's drain or a second sink path, and a rail whose transient the kit's models can run.
-- The cell is not drawn, so `release-0.1:cell:leak_bias` stays listed, and the neuron's benches still bias the neuron with an ideal `VREST` and the replica loop of the bench.
+- The reference core of attempt 3 meets the corners, mismatch at typical and the supply budget on the schematic. Mismatch at the other corners, the `VBLEAK` loop with ten neurons' gates on it, and supply dips are not run. The `VREST` rail of attempt 5 meets its DC level, its quiescent current, the supply budget of ten neurons with the reference, and ten neurons' crowbar current; a reset still lifts it by hundreds of millivolts and every load leaves an undershoot of 30 mV to 85 mV. Whether that undershoot trips a neighbour is not measured, because runs of several neurons on a shared `VREST` stop in ngspice at a spike edge.
+- The cell is not drawn, so `release-0.1:cell:leak_bias` stays listed, and the neuron's sign-off benches still bias the neuron with an ideal `VREST` and the replica loop of the bench. The whole cell exists on the schematic (`cell_1`). A drawn rail will make the neuron's own benches share a non-ideal `VREST` too; with one neuron on the rail the runs we made completed.
 - The netlister and tiler of the cell exist (`sugartile/bias/`). They take a device list and draw it with the neuron's device block, and a small stand-in cell passed sign-off's DRC, LVS and extraction and the kit's LVS deck in a copy of the project.

@@ -79,6 +79,6 @@ From `pulse.sp`, on the rail alone. The three loads are a short charge for the h
 | `vrest_rail.spice` | the rail, written by `gen_rail.py` with the options in `run_all.sh` |
 | `gen_rail.py` | writer of the rail, now with `--clamp-width` and `--clamp-length` |
 | `dc.sp`, `pulse.sp`, `supply.sp` | the rail alone at DC and in time, and the supply with the reference |
-| `ten.sp` | the ten-neuron study, written by `benches/make_rail_benches.py` |
+| `ten.sp` | the ten-neuron study as `benches/make_rail_benches.py` wrote it for attempt 4; the script now writes attempt 5's |
 | `corners.sh`, `table.py`, `run_all.sh` | the corner runner (one folder per corner, cores 2 to 7), the table printer and the whole run |
 | `lif.spice` | copy of the revised neuron's schematic netlist |
