@@ -19,10 +19,10 @@ let leak_pa = -i(vleak_drain)*1e12
 let rfr_na = -i(vrfr_drain)*1e9
 let replica_drain_mv = v(x1.zr)*1000
 let supply_na = -i(vdd)*1e9
-* The core's current, for the hand values: the leak's feed is a 24th of it, VRFR's a 12th.
+* The core's current, for the hand values: the leak's feed is a 24th of it, VRFR's three 48ths.
 let core_na = (@n.x1.xna2.nsg13_lv_nmos[ids] + @n.x1.xps.nsg13_lv_pmos[ids])*1e9
 let leak_hand_pa = core_na*1000/24
-let rfr_hand_na = core_na/12
+let rfr_hand_na = core_na*3/48
 print vrest_mv vbleak_mv vrfr_mv leak_pa rfr_na replica_drain_mv supply_na core_na leak_hand_pa rfr_hand_na
 .endc
 .end

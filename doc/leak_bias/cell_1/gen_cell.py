@@ -24,6 +24,15 @@ def fingers(prefix, drain, count):
     return [f"X{prefix}_{k} {drain} vp VDD VDD {PMOS} w=0.3u l=2u ng=1" for k in range(1, count + 1)]
 
 
+def pairs(prefix, drain, count):
+    """Parallel units of two such fingers in series, each a 48th of the diode, as the VBLEAK loop's feed."""
+    lines = []
+    for k in range(1, count + 1):
+        lines.append(f"X{prefix}_{k}_s1 {prefix.lower()}{k}_1 vp VDD VDD {PMOS} w=0.3u l=2u ng=1")
+        lines.append(f"X{prefix}_{k}_s2 {drain} vp {prefix.lower()}{k}_1 VDD {PMOS} w=0.3u l=2u ng=1")
+    return lines
+
+
 def cell(args):
     core = body(CORE, "leak_bias_core")
     cut = core.index("* DISCHARGE BIAS COPIES")
@@ -53,10 +62,11 @@ def cell(args):
     ] + core + [
         "",
         "* VRFR",
-        f"* {args.rfr_fingers} fingers feed the replica of the refractory discharge (W 0.15 um, L 0.13 um on VSS).",
+        f"* {args.rfr_pairs} units of two fingers in series ({args.rfr_pairs} 48ths of the core current) feed the",
+        "* replica of the refractory discharge (W 0.15 um, L 0.13 um on VSS).",
         "* As in the VBLEAK loop, a cascode holds the replica's drain near the hold node's mid-swing,",
         "* a follower drives the cascode's gate, and a PMOS diode with a long sink sets VRFR below it.",
-    ] + fingers("PRX", "xr", args.rfr_fingers) + [
+    ] + pairs("PRX", "xr", args.rfr_pairs) + [
         f"XNRK xr yr zr VSS {NMOS} w={args.rfr_cascode_width}u l={args.rfr_cascode_length}u ng=1",
         f"XNRR zr VRFR VSS VSS {NMOS} w=0.15u l=0.13u ng=1",
         f"XNRF VDD xr yr VSS {NMOS} w=0.5u l=2u ng=1",
@@ -76,10 +86,10 @@ def cell(args):
 
 
 parser = argparse.ArgumentParser(description=__doc__)
-parser.add_argument("--rfr-fingers", type=int, default=2)
+parser.add_argument("--rfr-pairs", type=int, default=3)
 parser.add_argument("--rfr-cascode-width", type=float, default=0.5)
 parser.add_argument("--rfr-cascode-length", type=float, default=2)
-parser.add_argument("--feed-fingers", type=int, default=6)
+parser.add_argument("--feed-fingers", type=int, default=5)
 parser.add_argument("--output", default=os.path.join(HERE, "leak_bias.spice"))
 args = parser.parse_args()
 args.describe = " ".join(f"--{k.replace('_', '-')}={v}" for k, v in vars(args).items() if k != "output")

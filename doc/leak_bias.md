@@ -108,12 +108,13 @@ Attempt 5 also finds why the runs with neurons on the rail stop, which attempt 4
 
 ## The whole cell on the schematic
 
-`leak_bias/cell_1/report.md` joins the reference of attempt 3, a new `VRFR` output for the revised neuron and the rail of attempt 5, fed from the reference's own gate line, into one netlist with only `VDD` and `VSS` ideal. The `VRFR` output copies the `VBLEAK` loop: a 12th of the core current through a replica of the refractory discharge whose drain a cascode holds near the hold node's mid-swing. The cell has no `VADP` pin, because the revised neuron's adaptation leak has its gate on `VSS`.
+`leak_bias/cell_1/report.md` joins the reference of attempt 3, a new `VRFR` output for the revised neuron and the rail of attempt 5, fed from the reference's own gate line, into one netlist with only `VDD` and `VSS` ideal. The `VRFR` output copies the `VBLEAK` loop: a 16th of the core current through a replica of the refractory discharge whose drain a cascode holds near the hold node's mid-swing. The cell has no `VADP` pin, because the revised neuron's adaptation leak has its gate on `VSS`.
 
-- DC at the seven corners: the leak copy carries 284 pA to 426 pA, the discharge copy 0.57 nA to 0.91 nA (0.56 nA planned), `VREST` sits at 131 mV to 196 mV, and the supply is 28.2 nA to 35.8 nA, so one cell serves ten neurons within the 5 nA budget (4.91 nA per neuron at ff_hot).
-- The cell starts from 0 V at every corner on 1 us and 10 ms ramps (settled in 86 us to 190 us, and before the 10 ms ramp ends), and the start-up device leaves 0.77 pA at ff_hot, 0.009% of the core current.
-- Over 40 mismatch samples at typical the leak copy spreads 22% (sigma) and stays in the rheobase range, `VREST` by 13 mV, and the discharge copy over more than two decades (0.05 nA to 9.4 nA), because the discharge and its replica are minimum devices in weak inversion.
-- The rheobase of the revised neuron biased by the cell alone (schematic, `rheobase.sp`): DC onsets of 311 pA to 567 pA at the seven corners, confirmed at five; at tt_cold the neuron fired at 0.9 times the onset, and at ss_cold the confirming run stopped at 97.3 ms.
+- DC at the seven corners: the leak copy carries 284 pA to 426 pA, the discharge copy 0.43 nA to 0.70 nA (0.56 nA in the neuron's benches), `VREST` sits at 131 mV to 196 mV, and the supply is 28.0 nA to 35.4 nA, so one cell serves ten neurons within the 5 nA budget (4.87 nA per neuron at ff_hot).
+- The cell starts from 0 V at every corner on 1 us and 10 ms ramps (settled in 86 us to 189 us, and before the 10 ms ramp ends), and the start-up device leaves 0.77 pA at ff_hot, 0.009% of the core current.
+- Over 40 mismatch samples at typical the leak copy spreads 24% (sigma) and stays in the rheobase range, `VREST` by 14 mV, and the discharge copy over more than two decades (0.03 nA to 7.9 nA), because the discharge and its replica are minimum devices in weak inversion. One sample draws 37.05 nA, above the budget that ten neurons leave.
+- The refractory hold of the revised neuron on the cell's `VRFR` (schematic, `refractory.sp`, with a 16th of the core current): 1.18 ms to 3.21 ms at the five corners that ran, met at typical, tt_cold and tt_hot, missed at ss_cold and ff_hot; at ss_hot and ff_cold the run stopped with a time step too small.
+- The rheobase of the revised neuron biased by the cell alone (schematic, `rheobase.sp`): DC onsets of 311 pA to 567 pA where the sweeps finished, confirmed at typical, tt_hot, ff_cold and ff_hot (331.5 pA, 382.2 pA, 311.1 pA, 567.2 pA); at tt_cold and ss_hot a run with the single neuron on the cell's rail stopped with a time step too small, and at ss_cold the DC sweep did not finish within 15 minutes.
 
 ## Status
 
