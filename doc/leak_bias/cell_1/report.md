@@ -26,13 +26,13 @@
 | ff_hot | 146.0 | 90.1 | 32.3 | 425.6 | 0.702 | 324.1 | 35.36 | 8.834 |
 
 - Supply: 28.0 nA to 35.4 nA. At ff_hot ten neurons that rest at 1.329 nA leave 36.71 nA, so one cell serves ten neurons with 1.35 nA to spare: 35.36/10 + 1.329 = 4.87 nA per neuron against 5 nA.
-- Hand values: the leak's feed is a 24th of the core current and the discharge's a 16th. The leak copy is within 6% of core/24 at six corners (303.4 pA hand against 300.4 pA at typical) and 16% above it at ff_hot; the discharge copy is within 7% of core/16 at six corners (0.455 nA hand against 0.465 nA at typical) and 27% above it at ff_hot. Both copies sit above their hand values where the replica's drain sits below the copy's 0.5 V, which is the sense that drain-induced barrier lowering gives, and most at ff_hot, where the replica's drain is lowest.
+- Hand values: the leak's feed is a 24th of the core current and the discharge's a 16th. The leak copy is within 6% of core/24 at six corners (303.4 pA hand against 300.4 pA at typical) and 16% above it at ff_hot; the discharge copy is within 9% of core/16 at six corners (0.455 nA hand against 0.465 nA at typical) and 27% above it at ff_hot. The discharge copy sits above its hand value where its replica's drain sits below the copy's 0.5 V and below it where the drain sits above (ss_cold, ss_hot), the sense that drain-induced barrier lowering gives, and furthest at ff_hot, where the replica's drain is lowest. The `VBLEAK` replica's drain is not printed, so the leak's 16% at ff_hot is not traced.
 - A first netlist fed the discharge with a 12th of the core current, 0.57 nA to 0.91 nA, and the neuron's hold on it was 0.91 ms to 1.61 ms at the five corners that ran (study run, not kept). A 16th gives 0.43 nA to 0.70 nA, under the 0.56 nA of the neuron's benches except at ff_hot, where the replica's drain sits lowest (324 mV).
 - `VREST` spans 131 mV to 196 mV, as the rail of attempt 5 alone.
 
 ## Start-up
 
-`startup_1us.sp` and `startup_10ms.sp` (`run/startup_1us.table`, `run/startup_10ms.table`): every node at 0 V, `VDD` ramped over 1 us or 10 ms, settled when the two test currents and `VREST` stay within 5% of their values at the end of the run. The end values agree with the operating points of `dc.sp` within 0.1 pA, 0.1 mV and 0.1 pA of the discharge copy at every corner.
+`startup_1us.sp` and `startup_10ms.sp` (`run/startup_1us.table`, `run/startup_10ms.table`): every node at 0 V, `VDD` ramped over 1 us or 10 ms, settled when the two test currents and `VREST` stay within 5% of their values at the end of the run. The end values agree with the operating points of `dc.sp` within 0.1 pA for both copies and 0.1 mV for `VREST` at every corner.
 
 | corner | settled, 1 us ramp (us) | settled, 10 ms ramp (ms) | start-up device's current at the end (pA) | share of the core current |
 |---|---|---|---|---|
