@@ -52,9 +52,9 @@ def deck(title, count, rail=None, stop=STOP, max_step=MAX_STEP):
         lines += ["", "* RAIL, attempt 5", rail.strip()]
     lines += [
         "",
-        f"* Backward Euler with a step of at most {max_step * 1e9:g} ns. With the default step the runs stop",
-        "* at a spike edge whenever neurons share a VREST that is not an ideal source, and they still",
-        "* may (doc/leak_bias/vrest_5/report.md).",
+        f"* Backward Euler with a step of at most {max_step * 1e9:g} ns. With the default step most runs of",
+        "* neurons sharing a VREST that is not an ideal source stop at a spike edge; with this one fewer",
+        "* do, but some still stop (doc/leak_bias/vrest_5/report.md).",
         ".option method=gear maxord=1",
         "",
         ".control",

@@ -194,3 +194,17 @@ def test_rail_benches_are_generated():
         text = handle.read()
     assert text == module.deck("ten: ten neurons on one VREST rail, crosstalk", 10)
     assert text.count(" lif\n") == 10 and text.count("wrdata ") == 4
+
+
+def test_rail_pair_post_reads_the_deck_window():
+    # The crosstalk post must read the window that the pair deck runs, or every run reads as short.
+    import importlib.util
+    import tomllib
+    spec = importlib.util.spec_from_file_location("make_rail_benches", os.path.join(BENCHES, "make_rail_benches.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    with open(os.path.join(ROOT, "signoff", "lif.toml"), "rb") as handle:
+        benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    words = benches["rail_pair"]["post"].split()
+    assert float(words[words.index("--stop") + 1]) == module.PAIR_STOP
+    assert float(words[words.index("--start") + 1]) == module.START

@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# Reruns every figure of the cell's schematic study into run/ and tabulates it.
+set -uo pipefail
+cd "$(dirname "$0")"
+table=../vrest_5/table.py
+
+# NETLIST
+python3 gen_cell.py
+
+# CORNERS
+mkdir -p run
+./corners.sh dc.sp | "$table" | column -t | tee run/dc.table
+./corners.sh startup_1us.sp | "$table" | column -t | tee run/startup_1us.table
+./corners.sh startup_10ms.sp | "$table" | column -t | tee run/startup_10ms.table
+./corners.sh refractory.sp | tee run/refractory.txt
+./corners.sh rheobase.sp | tee run/rheobase.txt
+
+# MISMATCH
+./mismatch.sh | tee run/mismatch_summary.txt

@@ -2,7 +2,7 @@
 
 The bias cell `leak_bias` makes every rail that the neuron needs besides the supply: `VREST` (about 0.2 V, sinking what the neurons return), `VBLEAK` (the gate that sets 300 pA in the neuron's W 0.5 um, L 2 um leak with its source on `VREST`), and `VRFR` and `VADP` (gates of the hold nodes' discharge devices). It is powered from `VDD` and `VSS` alone. This note records the study on the schematic that comes before the layout. The cell is not drawn yet, because no attempt meets every row, and the reasons are below.
 
-Every figure comes from ngspice 45 with the kit's `cornerMOSlv.lib` (and `mos_tt_mismatch` with seeds 1 to 40 for mismatch) at VDD 1.2 V. The decks and their `run_all.sh` scripts are in `doc/leak_bias/`, one folder per attempt (`reference_1` to `reference_3` for the current reference and its outputs, `vrest_1` to `vrest_5` for the `VREST` rail), and each script reruns the figures of its attempt's own circuit into a `run/` folder. The exploration and variant decks are not kept, so a figure of a variant has no deck behind it; attempt 5 keeps its diagnosis decks. Run outputs are not kept. The scripts of attempts 1 to 3 were written in study folders beside the project and copied here with their include paths made relative, and only `vrest_4/run_all.sh` and the parts of `vrest_5/run_all.sh` were run from here as committed.
+Every figure comes from ngspice 45 with the kit's `cornerMOSlv.lib` (and `mos_tt_mismatch` with seeds 1 to 40 for mismatch) at VDD 1.2 V. The decks and their `run_all.sh` scripts are in `doc/leak_bias/`, one folder per attempt (`reference_1` to `reference_3` for the current reference and its outputs, `vrest_1` to `vrest_5` for the `VREST` rail, `cell_1` for the whole cell), and each script reruns the figures of its attempt's own circuit into a `run/` folder. The exploration and variant decks are not kept, so a figure of a variant has no deck behind it; attempt 5 keeps its diagnosis decks. Run outputs are not kept. The scripts of attempts 1 to 3 were written in study folders beside the project and copied here with their include paths made relative, and only `vrest_4/run_all.sh`, the parts of `vrest_5/run_all.sh` and the steps of `cell_1/run_all.sh`, one at a time, were run from here as committed.
 
 ## What the devices allow
 

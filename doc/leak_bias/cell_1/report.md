@@ -1,6 +1,6 @@
 # The whole bias cell on the schematic, attempt 1
 
-`leak_bias.spice` (written by `gen_cell.py`) is the first netlist of the whole cell: the reference of attempt 3 with its `VBLEAK` loop, a new `VRFR` output for the revised neuron, and the `VREST` rail of attempt 5 fed from the reference. Only `VDD` and `VSS` are ideal. It is schematic only and not drawn. The decks run at the seven corners with `corners.sh` (one folder per corner under `run/`, cores from `CORES`), and the figures below are the tables that the runs wrote.
+`leak_bias.spice` (written by `gen_cell.py`) is the first netlist of the whole cell: the reference of attempt 3 with its `VBLEAK` loop, a new `VRFR` output for the revised neuron, and the `VREST` rail of attempt 5 fed from the reference. Only `VDD` and `VSS` are ideal. It is schematic only and not drawn. `run_all.sh` reruns every deck at the seven corners with `corners.sh` (one folder per corner under `run/`, cores from `CORES`) and tabulates them with `../vrest_5/table.py`; the figures below are the tables that the runs wrote.
 
 ## Circuit
 
@@ -112,4 +112,4 @@ With the bench's 0.56 nA replica the extracted neuron holds for 1.715 ms to 2.36
 | `gen_cell.py`, `leak_bias.spice` | the writer and the netlist it writes from `../reference_3/leak_bias_core.spice` and `../vrest_5/vrest_rail.spice` |
 | `dc.sp`, `startup_1us.sp`, `startup_10ms.sp`, `rheobase.sp`, `refractory.sp` | the corner decks |
 | `mismatch.sp`, `mismatch.sh` | one mismatch sample, and the 40 seeds with their statistics |
-| `corners.sh`, `table.py` | the corner runner and the table printer |
+| `corners.sh`, `run_all.sh` | the corner runner and the whole run |
