@@ -230,21 +230,22 @@ not simulated.
        strength and decoupling. The trip, rheobase and column benches take
        ``VREST`` from it, and only ``VDD``, ``VSS`` and the input current stay
        ideal.
-     - Not met yet. Rail attempt 5 (``doc/leak_bias/vrest_5``, run by the
-       parts of its ``run_all.sh`` on the commit that added the folder) puts
-       ten revised neurons on the rail's schematic and prints the rail's
-       level, its excursion and three crosstalk figures per corner through
-       ``python3 -m sugartile.crosstalk`` (tests in
-       ``tests/test_crosstalk.py``). On the rail alone ten crowbar peaks move
-       it by 1 mV to 11 mV and a load's end leaves 59 mV to 85 mV of
-       undershoot. Most ten-neuron runs stop at spike edges in ngspice (the
-       report traces this to the neuron's chargers on a shared node that is
-       not ideal): three figures are measured (no spike of the near neuron
-       at ``tt_hot``, of the idle and the near neuron at ``ss_hot``), and the
-       rate and the excursion at no corner. The two-neuron short
-       form runs in sign-off as the stretch rows ``rail_idle``, ``rail_near``
-       and ``rail_rate``. The trip and rheobase benches take ``VREST`` from
-       the drawn rail once the bias cell exists.
+     - Not met yet. Rail attempt 5 (``doc/leak_bias/vrest_5``) puts ten
+       revised neurons on the rail's schematic with ``ten.py``, which runs
+       every transient in segments through ``python3 -m sugartile.segments``
+       (tests in ``tests/test_segments.py``) because ngspice stops such runs
+       at spike edges, and prints the rail's level, its excursion and three
+       crosstalk figures per corner through ``python3 -m sugartile.crosstalk``
+       (tests in ``tests/test_crosstalk.py``); the run is ``ten.py`` with its
+       ``restart_check.py`` on the commit that added them, run one at a time
+       as ``run_all.sh`` lists them. At the seven
+       corners no idle or near-threshold neuron fires, the rate at 1 nA
+       moves by 3.3% to 10.7% (over 5% at ``tt_cold``, ``ff_cold`` and
+       ``ff_hot``), and nine resets lift ``VREST`` by 196 mV to 508 mV and
+       leave it 74 mV to 80 mV under rest. The two-neuron short form in
+       sign-off (stretch rows ``rail_idle``, ``rail_near``, ``rail_rate``)
+       still stops. The trip and rheobase benches take ``VREST`` from the
+       drawn rail once the bias cell exists.
    * - DR-12 nine idle synapse switches out-leak the leak
      - With the membrane at 0.55 V an off minimum PMOS switch passes 27.5 pA
        at ``tt_hot`` and 436 pA at ``ff_hot``. Nine of them leave a rheobase
@@ -362,10 +363,11 @@ seven corners) and the decks of attempt 2 in ``doc/refractory_adaptation/``.
        fires nor how far its rate moves.
      - Hides crosstalk through ``VREST``.
      - Ten neurons on one rail with four printed figures.
-     - The ten-neuron study of rail attempt 5 and the two-neuron short form
-       in sign-off (stretch rows ``rail_idle``, ``rail_near``, ``rail_rate``),
-       as for DR-11. Most runs stop at spike edges, so the finding stays
-       open.
+     - The ten-neuron study of rail attempt 5, run in segments, and the
+       two-neuron short form in sign-off (stretch rows ``rail_idle``,
+       ``rail_near``, ``rail_rate``), as for DR-11. The four figures are
+       printed at seven corners; the rate row is missed at three, so the
+       finding stays open.
        Attempts 4 and 5 have no plate onto the sink's gate; their plates on
        the rail go from ``VREST`` to ``VSS``, and attempt 5's new plate from
        the follower's drain to ``VSS``.

@@ -190,10 +190,15 @@ def test_rail_benches_are_generated():
     with open(os.path.join(BENCHES, "rail_pair.sp")) as handle:
         assert handle.read() == module.deck("rail_pair: two neurons on one VREST rail, crosstalk", 2, rail,
                                             module.PAIR_STOP, module.PAIR_MAX_STEP)
-    with open(os.path.join(ROOT, "doc", "leak_bias", "vrest_5", "ten.sp")) as handle:
+    folder = os.path.join(ROOT, "doc", "leak_bias", "vrest_5")
+    with open(os.path.join(folder, "ten_bias.sp")) as handle:
         text = handle.read()
-    assert text == module.deck("ten: ten neurons on one VREST rail, crosstalk", 10)
-    assert text.count(" lif\n") == 10 and text.count("wrdata ") == 4
+    assert text == module.ten_bias()
+    assert text.count(" lif\n") == 10 and text.count("Iin") == 10 and "meas dc swept_a" in text
+    with open(os.path.join(folder, "ten_base.sp")) as handle:
+        text = handle.read()
+    assert text == module.ten_base()
+    assert text.count(" lif\n") == 10 and "Iin" not in text and "{vbleak_v}" in text
 
 
 def test_rail_pair_post_reads_the_deck_window():

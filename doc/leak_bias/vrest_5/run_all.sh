@@ -12,7 +12,7 @@ python3 gen_rail.py --cascode --m1-width 5u --m1-fingers 2 --bias-count 5 --bias
 
 # BENCHES
 mkdir -p run
-for bench in dc pulse supply ten; do
+for bench in dc pulse supply; do
     echo "== $bench"
     ./corners.sh "$bench.sp" | ./table.py | column -t | tee "run/$bench.table"
 done
@@ -22,10 +22,15 @@ done
 ./shared.sh | tee run/shared.txt
 ./chargers.sh | tee run/chargers.txt
 
-# CROSSTALK
-# A corner whose ten-neuron run stopped has no full waveforms to read, and the script says so.
+# TEN NEURONS
+# Every run goes on in segments after a stop; the check reruns the busy run with a shorter step.
+python3 ten.py --cores "$(echo "${CORES:-2 3 4 5 6 7}" | tr ' ' ',')" | tee run/ten_segments.out
+./nan.sh | tee run/nan.txt
 for corner in typical tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot; do
-    echo "== crosstalk $corner"
-    (cd "$root" && python3 -m sugartile.crosstalk --folder "doc/leak_bias/vrest_5/run/ten/$corner" \
+    echo "== $corner"
+    (cd "$root" && python3 -m sugartile.crosstalk --folder "doc/leak_bias/vrest_5/run/ten_segments/$corner" \
         --stop 0.05 --start 0.001)
-done 2>&1 | tee run/crosstalk.txt
+done 2>&1 | tee run/crosstalk_segments.txt
+for corner in typical tt_cold ss_cold ff_cold ff_hot; do
+    ./restart_check.py "$corner" busy "$(echo "${CORES:-2}" | cut -d' ' -f1)"
+done | tee run/check.txt

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Ten neurons on one VREST rail at the seven corners: the default bias from ten_bias.sp, then the
+four crosstalk runs of ten_base.sp, each in segments (sugartile.segments).
+Usage: ten.py [--cores 1,2,3] [CORNER ...]"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from bisect import bisect_left
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
+sys.path.insert(0, ROOT)
+from sugartile import segments  # noqa: E402
+from sugartile.errors import DesignError  # noqa: E402
+
+PDK = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
+CORNERS = {
+    "typical": ("tt", 27, "typ"), "tt_cold": ("tt", 0, "typ"), "tt_hot": ("tt", 85, "typ"),
+    "ss_cold": ("ss", 0, "wcs"), "ss_hot": ("ss", 85, "wcs"), "ff_cold": ("ff", 0, "bcs"), "ff_hot": ("ff", 85, "bcs"),
+}
+START = 1e-3
+STOP = 50e-3
+SETTLE_S = 30e-3
+RUNS = {                        # neuron 1's input, and whether the nine neighbours fire at 5 nA
+    "idle": ("0", True),
+    "near": ("near", True),
+    "busy": ("1e-9", True),
+    "alone": ("1e-9", False),
+}
+OPTIONS = "klu abstol=1e-14 reltol=1e-4"
+MAX_STEP = 5e-6
+
+
+def header(title, corner):
+    section, temperature, cap = CORNERS[corner]
+    return [f"{title} {corner}", f".lib {PDK}/models/cornerMOSlv.lib mos_{section}",
+            f".lib {PDK}/models/cornerCAP.lib cap_{cap}", f".temp {temperature}", ".param vdd=1.2",
+            ".include vrest_rail.spice", ".include lif.spice"]
+
+
+def corner_deck(path, corner, extra=()):
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    return "\n".join(header(lines[0], corner) + list(extra) + lines[1:]) + "\n"
+
+
+def ngspice(folder, deck, core):
+    with open(os.path.join(folder, deck.replace(".sp", ".log")), "w") as log:
+        subprocess.run(["taskset", "-c", core, "ngspice", "-b", deck], cwd=folder, stdout=log,
+                       stderr=subprocess.STDOUT, check=False)
+    with open(os.path.join(folder, deck.replace(".sp", ".log"))) as handle:
+        return handle.read()
+
+
+def bias(folder, corner, core):
+    with open(os.path.join(folder, "bias.sp"), "w") as handle:
+        handle.write(corner_deck(os.path.join(HERE, "ten_bias.sp"), corner))
+    log = ngspice(folder, "bias.sp", core)
+    values = {}
+    for name in ("vbleak_v", "vrfr_v", "swept_a"):
+        found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+        if not found:
+            raise DesignError(f"{corner}: the bias run printed no {name}")
+        values[name] = float(found.group(1))
+    return values
+
+
+def settle(folder, core):
+    """The rail's rest state from a run without inputs. At ss_cold ngspice's operating point fails
+    and its transient fallback leaves VREST at about 1 mV, which takes some 20 ms to settle, so every
+    corner starts its runs from this state rather than from the operating point."""
+    sources = [(f"Iin{index}", "0", f"iin{index}", [(0, 0), (SETTLE_S, 0)]) for index in range(1, 11)]
+    with open(os.path.join(folder, "base.sp")) as handle:
+        base = handle.read()
+    _, last = segments.run(base, sources, SETTLE_S, os.path.join(folder, "settle.txt"), ["vrest", "replica_drain"],
+                           max_step=MAX_STEP, options=OPTIONS, command=("taskset", "-c", core, "ngspice", "-b"))
+    with open(os.path.join(folder, "settle.ic"), "w") as handle:
+        handle.write("\n".join(last) + "\n")
+    names, kinds, values = segments.read_raw(os.path.join(folder, "settle_segment.raw"))
+    time = values.column(0)
+    rail = values.column(names.index("vrest"))
+    drift = rail[-1] - rail[bisect_left(time, time[-1] - 5e-3)]
+    replica = -values.row(-1)[names.index("i(vreplica_drain)")]
+    return last, [f"settled VREST = {rail[-1] * 1e3:.3f} mV, moved {drift * 1e3:+.3f} mV in the last 5 ms",
+                  f"replica current at the settled VREST = {replica * 1e12:.2f} pA"]
+
+
+def crosstalk_run(folder, corner, name, values, core, start):
+    current, neighbours = RUNS[name]
+    level = 0.9 * values["swept_a"] if current == "near" else float(current)
+    sources = [("Iin1", "0", "iin1", [(0, 0), (START, 0), (START + 1e-6, level), (STOP, level)])]
+    busy = 5e-9 if neighbours else 0.0
+    for index in range(2, 11):
+        sources.append((f"Iin{index}", "0", f"iin{index}", [(0, 0), (START, 0), (START + 1e-6, busy), (STOP, busy)]))
+    with open(os.path.join(folder, "base.sp")) as handle:
+        base = handle.read()
+    return segments.run(base, sources, STOP, os.path.join(folder, f"{name}.txt"), ["vrest", "spike1", "spike2"],
+                        max_step=MAX_STEP, options=OPTIONS, command=("taskset", "-c", core, "ngspice", "-b"),
+                        start=start)[0]
+
+
+def corner_runs(corner, cores):
+    folder = os.path.join(HERE, "run", "ten_segments", corner)
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(os.path.join(PDK, ".spiceinit"), os.path.join(folder, ".spiceinit"))
+    with open(os.path.join(folder, ".spiceinit"), "a") as handle:
+        handle.write("set num_threads=1\n")
+    for name in ("vrest_rail.spice", "lif.spice"):
+        shutil.copy(os.path.join(HERE, name), folder)
+    values = bias(folder, corner, cores[0])
+    with open(os.path.join(folder, "base.sp"), "w") as handle:
+        handle.write(corner_deck(os.path.join(HERE, "ten_base.sp"), corner,
+                                 [f".param vbleak_v={values['vbleak_v']:.9g} vrfr_v={values['vrfr_v']:.9g}"]))
+    report = [f"{corner} vbleak_v = {values['vbleak_v']:.6g}", f"{corner} vrfr_v = {values['vrfr_v']:.6g}",
+              f"{corner} swept_a = {values['swept_a']:.6g}"]
+    try:
+        start, notes = settle(folder, cores[0])
+    except DesignError as error:
+        return report + [f"{corner} settle FAILED: {error}"]
+    report += [f"{corner} {note}" for note in notes]
+    for name in RUNS:
+        try:
+            starts = crosstalk_run(folder, corner, name, values, cores[0], start)
+        except DesignError as error:
+            report.append(f"{corner} {name} FAILED: {error}")
+            continue
+        report.append(f"{corner} {name} whole, segments from " + " ".join(f"{start * 1e3:.3f}" for start in starts)
+                      + " ms")
+    return report
+
+
+def main():
+    os.environ["PDK"] = "ihp-sg13g2"
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cores", default="1,2,3,4,5,6,7")
+    parser.add_argument("corners", nargs="*", default=list(CORNERS))
+    options = parser.parse_args()
+    cores = options.cores.split(",")
+    with ThreadPoolExecutor(max_workers=len(cores)) as pool:
+        jobs = [pool.submit(corner_runs, corner, [cores[index % len(cores)]])
+                for index, corner in enumerate(options.corners)]
+        for job in jobs:
+            print("\n".join(job.result()), flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -81,7 +81,7 @@ The test device is a copy of the neuron's leak (W 0.5 um, L 2 um, gate `VBLEAK`,
 | 2 | attempt 1 with a 20 x 20 um plate on the stand-in bias node (704 um² of plates), and the firing input raised from 1 nA to 3 nA after the precharge | unchanged | unchanged | dip unchanged (9.9 mV to 14.3 mV where the run completed); the quiet neuron tripped at tt_hot and ss_hot and held by 0.1 mV at ff_hot | no run completed | missed |
 | 3 | attempt 2's rail, with the stopped runs traced and one pull-down on the sink's gate tried | unchanged | unchanged | dip unchanged (13.8 mV at typical, 9.9 mV at ff_hot); the other corners' runs still stopped | no run completed | missed |
 | 4 | attempt 3 without the plate from the follower's drain to `VREST` and without the `IB` plate, with a PMOS clamp from `VREST` to `VSS`, for the revised neuron | 170.4 mV to 206.3 mV | 7.59 nA to 7.99 nA, 30.5 nA to 36.0 nA with the reference of attempt 3 | 5 pC lifts the rail alone to 0.90 V to 1.02 V, then 101 mV to 126 mV under rest | every run stops at the first output edge, also with one neuron; 1.85 uA of crowbar lifts the rail alone by 238 mV to 429 mV | missed |
-| 5 | attempt 4 with stacks of five and four devices, an 8 x 8 um plate from the follower's drain to `VSS` as the dominant pole, and the `VBLEAK` replica on the rail | 131.7 mV to 196.6 mV | 7.75 nA to 7.98 nA, 30.4 nA to 36.0 nA with the reference of attempt 3 | 5 pC as an ideal 20 uA lifts the rail alone by 771 mV to 824 mV, to 0.90 V to 1.02 V, then 30 mV to 51 mV under rest | 1.85 uA of crowbar lifts the rail alone by 1 mV to 11 mV, then 59 mV to 85 mV under rest when it ends; ten-neuron runs stop at spike edges (ngspice) | crowbar met, crosstalk not measured |
+| 5 | attempt 4 with stacks of five and four devices, an 8 x 8 um plate from the follower's drain to `VSS` as the dominant pole, and the `VBLEAK` replica on the rail | 131.7 mV to 196.6 mV | 7.75 nA to 7.98 nA, 30.4 nA to 36.0 nA with the reference of attempt 3 | 5 pC as an ideal 20 uA lifts the rail alone by 771 mV to 824 mV, to 0.90 V to 1.02 V, then 30 mV to 51 mV under rest | 1.85 uA of crowbar lifts the rail alone by 1 mV to 11 mV, then 59 mV to 85 mV under rest when it ends; ten neurons, run in segments: no spike of an idle or a near-threshold neuron, rate shift 3.3% to 10.7%, resets lift the rail by 196 mV to 508 mV and leave it 74 mV to 80 mV under rest | crowbar, idle and near met; rate missed at tt_cold, ff_cold and ff_hot |
 
 - The crowbar of one neuron moves `VREST` by 3.1 mV to 4.5 mV. Sinking 7 uA at DC lifts it by 1.7 mV to 10.7 mV.
 - The reset pushes about 21 uA into `VREST` for about 0.4 us. The rise does no harm, because it raises the quiet neuron's trip level too. The dip that follows does, because the sink's gate drains through only 2 nA and the sink keeps pulling `VREST` down.
@@ -104,7 +104,9 @@ Attempt 4 (`vrest_4/report.md`) is sized for the revised neuron, whose starved f
 
 Attempt 5 (`vrest_5/report.md`) shortens every stack to five devices or fewer and puts an 8 x 8 um plate from the follower's drain to `VSS`. The plate cures an oscillation: under a load of microamps the sink's gate was pulled up by the level-shift follower and down only by its 2 nA pull-down, and on the pulse bench `VREST` swung between 40 mV and 605 mV. Now ten crowbar peaks at ff_hot lift the rail by 1 mV to 11 mV, as at DC. The price is an undershoot of 59 mV to 85 mV when a load ends, and `VREST` 30 mV to 45 mV lower at the fast corners than with the 16-device stacks.
 
-Attempt 5 also finds why the runs with neurons on the rail stop, which attempt 4 put down to the follower. In our runs the stops needed two things: neurons that share a `VREST` node which is not an ideal source (ten neurons on an ideal source behind 10 kOhm stop too, with no rail at all), and the neuron's two PMOS chargers from `SPIKE`, whose source and drain sit within millivolts of each other at the start of each output edge (without them the same run completes). The 16-device stacks of attempts 1 to 4 add their own stop, even with one neuron. After a failed Newton step ngspice's built-in models restart from a prediction, but the OSDI device load, which runs the kit's PSP model, restarts from the failed iterate, so one failed step ends the run. A 50 ns step limit with backward Euler makes the failure rarer but does not remove it.
+Attempt 5 also finds why the runs with neurons on the rail stop, which attempt 4 put down to the follower. In our runs the stops needed two things: neurons that share a `VREST` node which is not an ideal source (ten neurons on an ideal source behind 10 kOhm stop too, with no rail at all), and the neuron's two PMOS chargers from `SPIKE`, whose source and drain sit within millivolts of each other at the start of each output edge (without them the same run completes). The 16-device stacks of attempts 1 to 4 add their own stop, even with one neuron. After a failed Newton step ngspice's built-in models restart from a prediction, but the OSDI device load, which runs the kit's PSP model, restarts from the failed iterate. A stopped run leaves NaN on every capacitor, so once an iterate holds NaN every retry fails. No option that we tried removed the stops.
+
+The ten-neuron study therefore runs each transient in segments (`python3 -m sugartile.segments`): a stopped segment is cut 20 us before its last accepted point, and the next starts there with every node voltage held by `.ic`. All 28 runs reached 50 ms, and a rerun with a fifth of the step limit and forced cuts every 10 ms agrees on every spike count, on the last spike within 0.25% and on the excursion within 0.9 mV at five corners. Neither an idle neuron nor one at 0.9 times its rheobase fires at any corner while nine neighbours fire at 5 nA. The rate at 1 nA moves by 3.4% at typical and misses the 5% at tt_cold (8.8%), ff_cold (7.0%) and ff_hot (10.7%). Each burst of nine resets lifts `VREST` by 196 mV to 508 mV, which is far from DR-11's 25 mV, and the likely cause of the rate's shift.
 
 ## The whole cell on the schematic
 

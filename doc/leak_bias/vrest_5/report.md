@@ -1,6 +1,6 @@
 # VREST rail, attempt 5
 
-Attempt 5 keeps the flipped voltage follower of attempt 4 and changes three things: every stack is five devices or fewer, a plate from the follower's drain `top` to `VSS` sets the loop's dominant pole, and the benches' `VBLEAK` replica sits on the rail's own `VREST`. It also finds why the runs of neurons on a shared rail stop. Everything is schematic, with ideal 2 nA stand-ins for the reference's two feeds, and is rerun by `run_all.sh` (corner runs on cores 2 to 7, one folder per corner; set `CORES` to choose others).
+Attempt 5 keeps the flipped voltage follower of attempt 4 and changes three things: every stack is five devices or fewer, a plate from the follower's drain `top` to `VSS` sets the loop's dominant pole, and the benches' `VBLEAK` replica sits on the rail's own `VREST`. It also finds why the runs of neurons on a shared rail stop, and measures the crosstalk of ten neurons on the rail by running each transient in segments. Everything is schematic, with ideal 2 nA stand-ins for the reference's two feeds, and is rerun by `run_all.sh` (corner runs on cores 2 to 7, one folder per corner; set `CORES` to choose others).
 
 ## Circuit
 
@@ -56,37 +56,51 @@ Most transients with more than one neuron on a `VREST` that is not an ideal sour
 2. Shared node (`shared.sh`, `run/shared.txt`): ten neurons, nine of them stepped to 5 nA, on an ideal 163.7 mV source behind a resistance, with no rail at all. Behind 1 mOhm the run completes; behind 10 kOhm it stops at 4.56 ms with gear and at 1.87 ms with the trapezoidal method, both at ngspice's default step limit. With the step held to 50 ns or 20 ns it completes, and the second spike of a busy neuron comes at 4.509 ms (gear), 4.421 ms and 4.422 ms (backward Euler). So the stops need neurons that share a node which is not ideal, and not the rail.
 3. The neuron's devices (`chargers.sh`, `run/chargers.txt`): in copies of the neuron on that 10 kOhm node (trapezoidal, default step limit, 50 ms), removing the refractory charger alone moved the stop from 1.87 ms to 2.39 ms and the adaptation pump alone to 4.73 ms, and removing both let the run reach 50 ms. Both are PMOS from `SPIKE` whose source and drain sit within millivolts of each other at the start of each output edge, the point where every stop happens. Naming their source and drain the other way round, which is the same circuit, moved the stop to 10.9 ms. Attempt 3 found the same point with the first neuron's diode chargers.
 
-We take the stops to be ngspice's rather than the circuit's, for this reason. Reading ngspice's source: when Newton's method fails at a time point, the transient loop cuts the step by 8 and retries in a mode in which SPICE's built-in device models start from values predicted from their history, not from the failed iterate. The OSDI device load, through which the kit's PSP model runs, ignores that mode and evaluates every device at the last iterate. Once one iteration has gone astray, every retry starts there, and the step falls to 6.25e-18 s or 6.25e-20 s; ngspice then reports the first node of the deck (here the stand-in `ib`), which is why earlier attempts blamed that node. A shorter step limit makes the first failure less likely, not impossible.
+4. What a stop leaves (`nan.sh`): ten neurons on the rail, nine at 5 nA, in one run with the settings of the ten-neuron study below. The run stops at 1.857 ms, and afterwards every capacitor of the circuit reports a current of NaN (54 of 54), so the last Newton iterate holds NaN.
 
-The ten-neuron deck therefore runs with backward Euler and a 50 ns step limit, the setting that completed on the 10 kOhm node and agrees within 0.1% between 20 ns and 50 ns there. The sign-off short form with two neurons uses 500 ns and 30 ms per run to stay within the sign-off budget, and stops more often: on the 10 kOhm node backward Euler at 500 ns stopped at 1.87 ms in the kept deck, though a 12 ms copy of it ran through in a scratch run with its second spike 0.2% from the 50 ns run's. The step limit caps only the slow parts of a run: at the spike's edges the truncation-error control takes steps of nanoseconds, which is why the spike's time moves so little with it. On the 10 kOhm node gear at 50 ns puts the second spike at 4.509 ms and backward Euler at 4.421 ms, 2% apart; both runs of the rate figure use the same setting, so that difference largely cancels in it.
+We take the stops to be ngspice's rather than the circuit's, for this reason. Reading ngspice's source: when Newton's method fails at a time point, the transient loop cuts the step by 8 and retries in a mode in which SPICE's built-in device models start from values predicted from their history, not from the failed iterate. The OSDI device load, through which the kit's PSP model runs, ignores that mode and evaluates every device at the last iterate. Once an iterate holds NaN, every retry starts from it, and the step falls to 6.25e-18 s; ngspice then names the first node of the deck (here the stand-in `ib`), which is why earlier attempts blamed that node. We did not find which device first returns NaN. No option removed the stops: in a reduced run that stops at 14.2 ms we tried `itl4=100`, `gmin=1e-15`, `rshunt=1e12`, `cshunt` of 0.1 fF and 1 fF, `trtol=1`, `chgtol=1e-17`, gear of order 2, and step limits from 5 us to 50 ns, and each run stopped somewhere between 1.9 ms and 28.8 ms. The KLU solver (`.option klu`) got the 10 kOhm node of step 2 through 6 ms, but not the rail.
+
+A stopped run can go on, however. `python3 -m sugartile.segments` runs a transient in segments. When a segment stops, it is cut 20 us before its last accepted point, and the next segment starts there, with every node voltage of that point held by `.ic` while the operating point settles only the devices' internal nodes. A stop within 40 us of the last one is the same hard point, and the segment after it runs to 0.5 ms past it with a fifth of the step limit. The ten-neuron study below uses KLU, `reltol=1e-4` and a 5 us step limit. On the 10 kOhm node that setting puts the second spike of a busy neuron at 4.511 ms, against 4.509 ms with gear and 4.507 ms with the trapezoidal method at 20 ns (step 2), and it runs ten neurons for 50 ms in under a minute a segment.
 
 ## Ten neurons on the rail
 
-`ten.sp` (written by `benches/make_rail_benches.py`) puts ten revised neurons on the rail. `VBLEAK` comes from a W 0.5 um, L 2 um replica with its source on the rail's `VREST`, set to 300 pA at 0.5 V on its drain, and `VRFR` from the neuron benches' discharge replica. Neuron 1 is under test and neurons 2 to 10 are its neighbours. The deck finds neuron 1's own rheobase on the rail (the rheobase bench's DC onset) and makes four 50 ms runs: neuron 1 without input, at 0.9 times its rheobase and at 1 nA with its nine neighbours stepped to 5 nA at 1 ms, and at 1 nA with its neighbours idle. `python3 -m sugartile.crosstalk` reads them.
+`ten.py` puts ten revised neurons on the rail. `ten_bias.sp` sets `VBLEAK` from a W 0.5 um, L 2 um replica with its source on the rail's `VREST`, at 300 pA with 0.5 V on its drain, and `VRFR` from the neuron benches' discharge replica at 0.56 nA, and finds neuron 1's own rheobase on the rail (the rheobase bench's DC onset). `ten_base.sp` is the circuit at that bias, with the `VBLEAK` replica's gate on `VBLEAK`. Both decks are written by `benches/make_rail_benches.py`. Every corner first runs 30 ms without input, because at ss_cold ngspice's operating point fails and its transient fallback leaves `VREST` at 1 mV, from where the rail takes about 20 ms to settle. The four runs start from that settled state: neuron 1 without input, at 0.9 times its rheobase and at 1 nA while neurons 2 to 10 step to 5 nA at 1 ms, and at 1 nA with the neighbours idle, each 50 ms in segments. `python3 -m sugartile.crosstalk` reads them (`run/ten_segments/`, `run/ten_segments.out`, `run/crosstalk_segments.txt`). All 28 runs reached 50 ms, in 1 to 23 segments. Two runs of `ten.py` with the same decks stopped at different points in some runs, so their segments differ, and the figures moved between the two by at most 0.3 mV and 0.03 Hz; the table is the second.
 
-The runs of `run_all.sh`'s ten-neuron step (`run/ten/`, `run/crosstalk.txt`). A run is whole if it reaches 50 ms; otherwise the table gives where it stopped.
+| corner | `VBLEAK` (mV) | rheobase on the rail (pA) | settled `VREST` (mV) | replica at settled `VREST` (pA) | idle, spikes | near, spikes | neighbour's spikes, least | rate alone (Hz) | rate busy (Hz) | rate shift (%) | rise (mV) | dip (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 230.1 | 298.2 | 163.75 | 300.6 | 0 | 0 | 20 | 124.02 | 119.79 | 3.41 | 279.8 | 79.5 |
+| tt_cold | 256.3 | 308.1 | 155.57 | 300.5 | 0 | 0 | 19 | 113.90 | 103.87 | 8.81 | 308.3 | 78.7 |
+| tt_hot | 165.7 | 322.3 | 177.87 | 300.2 | 0 | 0 | 21 | 138.49 | 143.44 | 3.57 | 220.9 | 79.0 |
+| ss_cold | 327.9 | 320.3 | 171.12 | 299.9 | 0 | 0 | 14 | 97.70 | 92.93 | 4.89 | 508.2 | 73.9 |
+| ss_hot | 241.8 | 318.9 | 196.65 | 300.4 | 0 | 0 | 18 | 117.67 | 121.55 | 3.30 | 278.8 | 79.4 |
+| ff_cold | 178.0 | 295.0 | 131.80 | 300.7 | 0 | 0 | 22 | 113.63 | 105.68 | 6.99 | 243.6 | 77.7 |
+| ff_hot | 81.1 | 430.3 | 149.62 | 298.0 | 0 | 0 | 24 | 143.40 | 158.73 | 10.69 | 195.6 | 77.0 |
+| limit | | | | | 0 | 0 | | | | at most 5 | | |
 
-| corner | rheobase on the rail (pA) | `VREST` with ten neurons (mV) | idle run | near run | busy run | alone run | figures |
-|---|---|---|---|---|---|---|---|
-| typical | 298.2 | 163.7 | stopped at 7.11 ms | stopped at 6.79 ms | stopped at 37.75 ms | whole | none |
-| tt_cold | 302.3 | 155.5 | stopped at 4.60 ms | stopped at 10.07 ms | stopped at 1.91 ms | whole | none |
-| tt_hot | 322.3 | 177.8 | stopped at 12.12 ms | whole | stopped at 18.00 ms | whole | near: 0 spikes |
-| ss_cold | not reached | | | | | | none |
-| ss_hot | 318.9 | 196.6 | whole | whole | stopped at 4.43 ms | whole | idle: 0 spikes, near: 0 spikes |
-| ff_cold | 295.0 | 131.8 | stopped at 13.91 ms | stopped at 1.72 ms | stopped at 16.77 ms | whole | none |
-| ff_hot | 430.3 | 149.6 | stopped at 1.59 ms | stopped at 3.79 ms | stopped at 3.78 ms | whole | none |
+- Neither the idle neuron nor the neuron at 0.9 times its rheobase fires at any corner while its nine neighbours fire 14 to 24 times.
+- The rate at 1 nA moves by 3.3% to 10.7%. It misses the 5% at tt_cold (8.81%), ff_cold (6.99%) and ff_hot (10.69%). The neighbours slow the neuron at the cold corners and speed it up at the hot ones.
+- The nine resets lift `VREST` by 196 mV to 508 mV above its level, most at ss_cold, where the sink is weakest, and the rail then falls 74 mV to 80 mV under it. The rise is far beyond the 25 mV that DR-11 aims at, and is the likely cause of the rate's shift.
+- The replica carries 298.0 pA to 300.7 pA at the settled rail, so `VBLEAK` is set at the level the neurons see. `VREST` settles within 0.6 mV of the rail's own DC level in the table above at every corner but ff_hot (149.6 mV against 142.6 mV), where the neurons' leakage into the rail is largest and lifts it.
 
-- With the `VBLEAK` replica on the rail, neuron 1's own rheobase on the rail is 295 pA to 430 pA, against 258 pA to 977 pA in attempt 4, where the replica sat on an ideal 0.2 V.
-- Three figures are measured: at tt_hot the neuron at 0.9 times its rheobase does not fire in 50 ms, and at ss_hot neither it nor the idle neuron fires, while the nine neighbours fire 16 to 18 times. The rate figure and the rail's excursion need the busy run, which stopped at every corner.
-- In those whole runs the nine neighbours' resets lift the rail by 206 mV to 263 mV from its level, and it then falls 73 mV to 76 mV under it. Neither the idle nor the near neuron fired on that undershoot at tt_hot and ss_hot.
-- At ss_cold every point of the ten-neuron DC sweeps falls back to a transient operating point, and after 65 minutes the run was still in the sweeps that set `VBLEAK` and `VRFR` (1,172 transient operating points), so we ended it.
-- The rail's step for a short charge keeps its hand comparison from the pulse bench above. The ten-neuron excursion has no hand value of its own yet.
+### Second simulation
+
+`restart_check.py` reruns the busy run with a fifth of the step limit (1 us), cut into 10 ms pieces that each start from the last point of the one before, at five corners (`run/check.txt`).
+
+| corner | spikes of neuron 1, both runs | last spike of neuron 1 (ms), study / check | neighbour's spikes, both runs | rise (mV), study / check | dip (mV), study / check |
+|---|---|---|---|---|---|
+| typical | 6 | 48.4286 / 48.4259 | 20 | 279.78 / 279.74 | 79.43 / 78.97 |
+| tt_cold | 5 | 45.4723 / 45.4805 | 19 | 308.31 / 307.86 | 78.66 / 77.74 |
+| ss_cold | 4 | 40.8778 / 40.9781 | 14 | 508.24 / 508.22 | 73.65 / 73.89 |
+| ff_cold | 5 | 43.7383 / 43.7316 | 22 | 243.61 / 243.83 | 77.59 / 77.26 |
+| ff_hot | 8 | 49.5037 / 49.5010 | 24 | 195.61 / 195.79 | 76.73 / 76.51 |
+
+The spike counts agree, the last spike moves by at most 0.25%, and the excursion by at most 0.9 mV, so neither the cuts nor the step limit set the figures. The earlier runs of this study with backward Euler at 50 ns, which reached 50 ms only in a few runs, agree on the rail's level (within 0.07 mV) and on neuron 1's rate alone within 1.1% to 1.3%, but count fewer spikes of the busy neighbours (16 against 18 at ss_hot, 18 against 21 at tt_hot) and a smaller rise (262 mV against 279 mV at ss_hot). Backward Euler damps the spike's fast edges, so we take the trapezoidal runs. The rail's step for a short charge keeps its hand comparison from the pulse bench above.
 
 ## What missed
 
-- The idle, near-threshold and rate figures and the rail's excursion with ten neurons, at every corner where their runs stopped: only three of the 28 figures are measured. The crosstalk script takes each figure from its own runs and fails the rest. The two-neuron rows in `signoff/lif.toml` are stretch rows for the same reason.
+- The rate shift of ten neurons at tt_cold, ff_cold and ff_hot (8.81%, 6.99% and 10.69% against 5%). The rail's rise of 196 mV to 508 mV at each burst of resets is the likely cause, and a rail that holds a reset within tens of millivolts needs a far stronger or far better decoupled sink than the 8 nA that the supply budget leaves.
+- The two-neuron short form in sign-off (`rail_pair`, stretch rows `rail_idle`, `rail_near`, `rail_rate`) still stops at spike edges and gives no figure, because sign-off runs a deck in one piece. With KLU, `reltol=1e-4` and a 5 us step limit in a scratch copy it stopped at all seven corners.
 - `VREST` at the fast corners is 30 mV to 45 mV below attempt 4's.
-- The undershoot after a load, 30 mV to 85 mV on the rail alone, is not yet judged by a neighbour's behaviour.
 - Not run: mismatch, supply crossings, start-up, and the reference's real feeds in place of the stand-ins.
 
 ## Files
@@ -99,6 +113,8 @@ The runs of `run_all.sh`'s ten-neuron step (`run/ten/`, `run/crosstalk.txt`). A 
 | `one.sp`, `stacks.sh` | one neuron on rails with stacks of 16 to 4 devices |
 | `shared.sp`, `shared.sh` | ten neurons on an ideal source behind a resistance, by method and step limit |
 | `chargers.sh` | the same deck with copies of the neuron without its chargers, or with their terminals named the other way round |
-| `ten.sp` | the ten-neuron study, written by `benches/make_rail_benches.py` |
+| `nan.sh` | one ten-neuron run without segments, and the NaN that its stop leaves |
+| `ten_bias.sp`, `ten_base.sp` | the ten-neuron study's bias deck and circuit, written by `benches/make_rail_benches.py` |
+| `ten.py`, `restart_check.py` | the ten-neuron study at the seven corners, and its second simulation |
 | `corners.sh`, `table.py`, `run_all.sh` | the corner runner, the table printer and the whole run |
 | `lif.spice` | copy of the revised neuron's schematic netlist |
