@@ -242,10 +242,13 @@ not simulated.
        corners no idle or near-threshold neuron fires, the rate at 1 nA
        moves by 3.3% to 10.7% (over 5% at ``tt_cold``, ``ff_cold`` and
        ``ff_hot``), and nine resets lift ``VREST`` by 196 mV to 508 mV and
-       leave it 74 mV to 80 mV under rest. The two-neuron short form in
-       sign-off (stretch rows ``rail_idle``, ``rail_near``, ``rail_rate``)
-       still stops. The trip and rheobase benches take ``VREST`` from the
-       drawn rail once the bias cell exists.
+       leave it 74 mV to 80 mV under rest. The two-neuron short form on the
+       extracted neuron is the sign-off bench ``rail_pair``, a command
+       (``benches/rail_pair.py``) that runs in segments too: ``rail_idle``
+       and ``rail_near`` are met at seven corners and gate sign-off, and the
+       stretch row ``rail_rate`` misses at ``ss_cold`` (6.80%). The trip and
+       rheobase benches take ``VREST`` from the drawn rail once the bias cell
+       exists.
    * - DR-12 nine idle synapse switches out-leak the leak
      - With the membrane at 0.55 V an off minimum PMOS switch passes 27.5 pA
        at ``tt_hot`` and 436 pA at ``ff_hot``. Nine of them leave a rheobase
@@ -364,10 +367,11 @@ seven corners) and the decks of attempt 2 in ``doc/refractory_adaptation/``.
      - Hides crosstalk through ``VREST``.
      - Ten neurons on one rail with four printed figures.
      - The ten-neuron study of rail attempt 5, run in segments, and the
-       two-neuron short form in sign-off (stretch rows ``rail_idle``,
-       ``rail_near``, ``rail_rate``), as for DR-11. The four figures are
-       printed at seven corners; the rate row is missed at three, so the
-       finding stays open.
+       two-neuron short form in sign-off (rows ``rail_idle`` and
+       ``rail_near``, stretch row ``rail_rate``), as for DR-11. The four
+       figures are printed at seven corners; the rate is missed at three
+       corners with ten neurons and at one with two, so the finding stays
+       open.
        Attempts 4 and 5 have no plate onto the sink's gate; their plates on
        the rail go from ``VREST`` to ``VSS``, and attempt 5's new plate from
        the follower's drain to ``VSS``.

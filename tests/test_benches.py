@@ -6,6 +6,7 @@ import subprocess
 import pytest
 
 from sugartile.cell import ROOT
+from sugartile.errors import DesignError
 
 BENCHES = os.path.join(ROOT, "benches")
 CASES = os.path.join(ROOT, "tests", "cases", "benches")
@@ -180,16 +181,26 @@ def test_replica_values_garbled():
 
 
 # RAIL BENCHES
-def test_rail_benches_are_generated():
+def rail_module(name):
     import importlib.util
-    spec = importlib.util.spec_from_file_location("make_rail_benches", os.path.join(BENCHES, "make_rail_benches.py"))
+    spec = importlib.util.spec_from_file_location(name, os.path.join(BENCHES, f"{name}.py"))
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
+    return module
+
+
+def test_rail_benches_are_generated():
+    module = rail_module("make_rail_benches")
     with open(module.RAIL) as handle:
         rail = "\n".join(line for line in handle.read().splitlines() if line.strip())
-    with open(os.path.join(BENCHES, "rail_pair.sp")) as handle:
-        assert handle.read() == module.deck("rail_pair: two neurons on one VREST rail, crosstalk", 2, rail,
-                                            module.PAIR_STOP, module.PAIR_MAX_STEP)
+    with open(os.path.join(BENCHES, "rail_pair_bias.sp")) as handle:
+        text = handle.read()
+    assert text == module.ten_bias("rail_pair_bias: default bias of two neurons on one VREST rail", 2, rail, klu=False)
+    assert text.count(" lif\n") == 2 and ".subckt vrest_rail" in text and ".option klu" not in text
+    with open(os.path.join(BENCHES, "rail_pair_base.sp")) as handle:
+        text = handle.read()
+    assert text == module.ten_base("rail_pair_base: two neurons on one VREST rail, crosstalk", 2, rail)
+    assert text.count(" lif\n") == 2 and "Iin" not in text
     folder = os.path.join(ROOT, "doc", "leak_bias", "vrest_5")
     with open(os.path.join(folder, "ten_bias.sp")) as handle:
         text = handle.read()
@@ -199,17 +210,41 @@ def test_rail_benches_are_generated():
         text = handle.read()
     assert text == module.ten_base()
     assert text.count(" lif\n") == 10 and "Iin" not in text and "{vbleak_v}" in text
+    cell = os.path.join(ROOT, "doc", "leak_bias", "cell_1")
+    with open(os.path.join(cell, "ten_bias.sp")) as handle:
+        assert handle.read() == module.ten_cell_bias()
+    with open(os.path.join(cell, "ten_base.sp")) as handle:
+        text = handle.read()
+    assert text == module.ten_cell_base()
+    assert text.count(" lif\n") == 10 and text.count(" leak_bias\n") == 1 and "Iin" not in text
 
 
-def test_rail_pair_post_reads_the_deck_window():
-    # The crosstalk post must read the window that the pair deck runs, or every run reads as short.
-    import importlib.util
+def test_rail_pair_reads_its_bias():
+    module = rail_module("rail_pair")
+    log = "vbleak_v            =  2.300106e-01\nvrfr_v = 2.0e-01\nswept_a = 2.96e-10\n"
+    assert module.bias_values(log) == {"vbleak_v": 0.2300106, "vrfr_v": 0.2, "swept_a": 2.96e-10}
+
+
+@pytest.mark.parametrize("log", [
+    "vbleak_v = 0.23\nvrfr_v = 0.2\n",
+    "vbleak_v = 0.23\nvrfr_v = 0.2\nswept_a = 3e-10\nswept_a = 4e-10\n",
+    "vbleak_v = 0.23\nvrfr_v = nan0.2x\nswept_a = 3e-10\n",
+    "",
+])
+def test_rail_pair_bias_that_is_missing_or_garbled_fails(log):
+    module = rail_module("rail_pair")
+    with pytest.raises(DesignError):
+        module.bias_values(log)
+
+
+def test_rail_pair_runs_the_window_the_rows_name():
+    # The rows speak of 30 ms runs with the input stepped at 1 ms.
     import tomllib
-    spec = importlib.util.spec_from_file_location("make_rail_benches", os.path.join(BENCHES, "make_rail_benches.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = rail_module("rail_pair")
+    assert module.STOP == 30e-3 and module.START == 1e-3
     with open(os.path.join(ROOT, "signoff", "lif.toml"), "rb") as handle:
-        benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
-    words = benches["rail_pair"]["post"].split()
-    assert float(words[words.index("--stop") + 1]) == module.PAIR_STOP
-    assert float(words[words.index("--start") + 1]) == module.START
+        config = tomllib.load(handle)
+    rows = {row["name"]: row for row in config["spec"]}
+    assert "in 30 ms" in rows["rail_idle"]["about"] and "in 30 ms" in rows["rail_near"]["about"]
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    assert benches["rail_pair"]["command"] == "python3 benches/rail_pair.py"

@@ -17,3 +17,7 @@ mkdir -p run
 
 # MISMATCH
 ./mismatch.sh | tee run/mismatch_summary.txt
+
+# RUNS IN SEGMENTS
+./segmented.py --cores "$(echo "${CORES:-2 3 4 5 6 7}" | tr ' ' ',')" | tee run/segmented.out
+../vrest_5/ten.py --cell --cores "$(echo "${CORES:-2 3 4 5 6 7}" | tr ' ' ',')" | tee run/ten_cell.out

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Ten neurons on one VREST rail at the seven corners: the default bias from ten_bias.sp, then the
-four crosstalk runs of ten_base.sp, each in segments (sugartile.segments).
-Usage: ten.py [--cores 1,2,3] [CORNER ...]"""
+four crosstalk runs of ten_base.sp, each in segments (sugartile.segments). With --cell the neurons sit
+on the whole bias cell (../cell_1), whose decks of the same names take the rail's and the replicas' place.
+Usage: ten.py [--cores 1,2,3] [--cell] [CORNER ...]"""
 import argparse
 import os
 import re
@@ -12,6 +13,11 @@ from bisect import bisect_left
 from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+SETUPS = {                      # decks, the netlist they include, and the runs' folder
+    "rail": (HERE, os.path.join(HERE, "vrest_rail.spice"), os.path.join(HERE, "run", "ten_segments")),
+    "cell": (os.path.join(HERE, "..", "cell_1"), os.path.join(HERE, "..", "cell_1", "leak_bias.spice"),
+             os.path.join(HERE, "run", "ten_cell")),
+}
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
 sys.path.insert(0, ROOT)
 from sugartile import segments  # noqa: E402
@@ -33,19 +39,20 @@ RUNS = {                        # neuron 1's input, and whether the nine neighbo
 }
 OPTIONS = "klu abstol=1e-14 reltol=1e-4"
 MAX_STEP = 5e-6
+MOST_SEGMENTS = 200             # the whole cell stops at most spike edges, a few segments each
 
 
-def header(title, corner):
+def header(title, corner, netlist):
     section, temperature, cap = CORNERS[corner]
     return [f"{title} {corner}", f".lib {PDK}/models/cornerMOSlv.lib mos_{section}",
-            f".lib {PDK}/models/cornerCAP.lib cap_{cap}", f".temp {temperature}", ".param vdd=1.2",
-            ".include vrest_rail.spice", ".include lif.spice"]
+            f".lib {PDK}/models/cornerCAP.lib cap_{cap}", f".temp {temperature}", ".param vdd=1.2 seed=1",
+            f".include {os.path.basename(netlist)}", ".include lif.spice"]
 
 
-def corner_deck(path, corner, extra=()):
+def corner_deck(path, corner, netlist, extra=()):
     with open(path) as handle:
         lines = handle.read().splitlines()
-    return "\n".join(header(lines[0], corner) + list(extra) + lines[1:]) + "\n"
+    return "\n".join(header(lines[0], corner, netlist) + list(extra) + lines[1:]) + "\n"
 
 
 def ngspice(folder, deck, core):
@@ -56,10 +63,17 @@ def ngspice(folder, deck, core):
         return handle.read()
 
 
-def bias(folder, corner, core):
+def bias(folder, corner, core, setup):
+    decks, netlist, _ = SETUPS[setup]
     with open(os.path.join(folder, "bias.sp"), "w") as handle:
-        handle.write(corner_deck(os.path.join(HERE, "ten_bias.sp"), corner))
-    log = ngspice(folder, "bias.sp", core)
+        handle.write(corner_deck(os.path.join(decks, "ten_bias.sp"), corner, netlist))
+    # A rerun of some runs keeps the bias and the settled state of the first.
+    logged = os.path.join(folder, "bias.log")
+    if os.path.exists(logged) and os.path.exists(os.path.join(folder, "settle.ic")):
+        with open(logged) as handle:
+            log = handle.read()
+    else:
+        log = ngspice(folder, "bias.sp", core)
     values = {}
     for name in ("vbleak_v", "vrfr_v", "swept_a"):
         found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
@@ -76,7 +90,7 @@ def settle(folder, core):
     sources = [(f"Iin{index}", "0", f"iin{index}", [(0, 0), (SETTLE_S, 0)]) for index in range(1, 11)]
     with open(os.path.join(folder, "base.sp")) as handle:
         base = handle.read()
-    _, last = segments.run(base, sources, SETTLE_S, os.path.join(folder, "settle.txt"), ["vrest", "replica_drain"],
+    _, last = segments.run(base, sources, SETTLE_S, os.path.join(folder, "settle.txt"), ["vrest"],
                            max_step=MAX_STEP, options=OPTIONS, command=("taskset", "-c", core, "ngspice", "-b"))
     with open(os.path.join(folder, "settle.ic"), "w") as handle:
         handle.write("\n".join(last) + "\n")
@@ -84,9 +98,11 @@ def settle(folder, core):
     time = values.column(0)
     rail = values.column(names.index("vrest"))
     drift = rail[-1] - rail[bisect_left(time, time[-1] - 5e-3)]
-    replica = -values.row(-1)[names.index("i(vreplica_drain)")]
-    return last, [f"settled VREST = {rail[-1] * 1e3:.3f} mV, moved {drift * 1e3:+.3f} mV in the last 5 ms",
-                  f"replica current at the settled VREST = {replica * 1e12:.2f} pA"]
+    notes = [f"settled VREST = {rail[-1] * 1e3:.3f} mV, moved {drift * 1e3:+.3f} mV in the last 5 ms"]
+    if "i(vreplica_drain)" in names:
+        replica = -values.row(-1)[names.index("i(vreplica_drain)")]
+        notes.append(f"replica current at the settled VREST = {replica * 1e12:.2f} pA")
+    return last, notes
 
 
 def crosstalk_run(folder, corner, name, values, core, start):
@@ -100,29 +116,34 @@ def crosstalk_run(folder, corner, name, values, core, start):
         base = handle.read()
     return segments.run(base, sources, STOP, os.path.join(folder, f"{name}.txt"), ["vrest", "spike1", "spike2"],
                         max_step=MAX_STEP, options=OPTIONS, command=("taskset", "-c", core, "ngspice", "-b"),
-                        start=start)[0]
+                        start=start, most=MOST_SEGMENTS)[0]
 
 
-def corner_runs(corner, cores):
-    folder = os.path.join(HERE, "run", "ten_segments", corner)
+def corner_runs(corner, cores, setup, runs=tuple(RUNS)):
+    decks, netlist, top = SETUPS[setup]
+    folder = os.path.join(top, corner)
     os.makedirs(folder, exist_ok=True)
     shutil.copy(os.path.join(PDK, ".spiceinit"), os.path.join(folder, ".spiceinit"))
     with open(os.path.join(folder, ".spiceinit"), "a") as handle:
         handle.write("set num_threads=1\n")
-    for name in ("vrest_rail.spice", "lif.spice"):
-        shutil.copy(os.path.join(HERE, name), folder)
-    values = bias(folder, corner, cores[0])
+    for name in (netlist, os.path.join(HERE, "lif.spice")):
+        shutil.copy(name, folder)
+    values = bias(folder, corner, cores[0], setup)
     with open(os.path.join(folder, "base.sp"), "w") as handle:
-        handle.write(corner_deck(os.path.join(HERE, "ten_base.sp"), corner,
+        handle.write(corner_deck(os.path.join(decks, "ten_base.sp"), corner, netlist,
                                  [f".param vbleak_v={values['vbleak_v']:.9g} vrfr_v={values['vrfr_v']:.9g}"]))
     report = [f"{corner} vbleak_v = {values['vbleak_v']:.6g}", f"{corner} vrfr_v = {values['vrfr_v']:.6g}",
               f"{corner} swept_a = {values['swept_a']:.6g}"]
-    try:
-        start, notes = settle(folder, cores[0])
-    except DesignError as error:
-        return report + [f"{corner} settle FAILED: {error}"]
-    report += [f"{corner} {note}" for note in notes]
-    for name in RUNS:
+    if os.path.exists(os.path.join(folder, "settle.ic")) and set(runs) != set(RUNS):
+        with open(os.path.join(folder, "settle.ic")) as handle:
+            start = handle.read().split("\n")[:-1]
+    else:
+        try:
+            start, notes = settle(folder, cores[0])
+        except DesignError as error:
+            return report + [f"{corner} settle FAILED: {error}"]
+        report += [f"{corner} {note}" for note in notes]
+    for name in runs:
         try:
             starts = crosstalk_run(folder, corner, name, values, cores[0], start)
         except DesignError as error:
@@ -137,11 +158,14 @@ def main():
     os.environ["PDK"] = "ihp-sg13g2"
     parser = argparse.ArgumentParser()
     parser.add_argument("--cores", default="1,2,3,4,5,6,7")
+    parser.add_argument("--cell", action="store_true", help="the neurons on the whole bias cell")
+    parser.add_argument("--runs", default=",".join(RUNS), help="which of the four runs")
     parser.add_argument("corners", nargs="*", default=list(CORNERS))
     options = parser.parse_args()
     cores = options.cores.split(",")
     with ThreadPoolExecutor(max_workers=len(cores)) as pool:
-        jobs = [pool.submit(corner_runs, corner, [cores[index % len(cores)]])
+        jobs = [pool.submit(corner_runs, corner, [cores[index % len(cores)]], "cell" if options.cell else "rail",
+                            options.runs.split(","))
                 for index, corner in enumerate(options.corners)]
         for job in jobs:
             print("\n".join(job.result()), flush=True)

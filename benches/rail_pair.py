@@ -1,0 +1,96 @@
+"""Sign-off bench: two extracted neurons on the VREST rail of attempt 5, the short form of the
+ten-neuron study in doc/leak_bias/vrest_5. Each 30 ms run goes on in segments after a stop
+(sugartile.segments), and sugartile.crosstalk prints the figures."""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from sugartile import crosstalk, segments  # noqa: E402
+from sugartile.errors import DesignError  # noqa: E402
+
+START = 1e-3
+STOP = 30e-3
+SETTLE_S = 30e-3
+BUSY = 5e-9
+RATE = 1e-9
+OPTIONS = "klu abstol=1e-14 reltol=1e-4"
+MAX_STEP = 5e-6
+MOST_SEGMENTS = 100
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+
+def bias_values(log):
+    """VBLEAK, VRFR and neuron 1's DC onset from the bias run's log."""
+    values = {}
+    for name in ("vbleak_v", "vrfr_v", "swept_a"):
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+        if len(found) != 1:
+            raise DesignError(f"the bias run printed {len(found)} values of {name}, not one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise DesignError(f"the bias run printed {name} = {found[0]}") from None
+    return values
+
+
+def deck(path, extra=()):
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return "\n".join(lines[:1] + includes + list(extra) + lines[1:]) + "\n"
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\n")
+        handle.write("".join(f"osdi {os.path.join(kit, name)}.osdi\n" for name in OSDI))
+    command = ("ngspice", "-b")
+
+    # DEFAULT BIAS
+    with open(os.path.join(folder, "bias.sp"), "w") as handle:
+        handle.write(deck(os.path.join(ROOT, "benches", "rail_pair_bias.sp")))
+    with open(os.path.join(folder, "bias.log"), "w") as log:
+        subprocess.run(list(command) + ["bias.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=False)
+    with open(os.path.join(folder, "bias.log")) as handle:
+        values = bias_values(handle.read())
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    with open(os.path.join(folder, "base.sp"), "w") as handle:
+        handle.write(deck(os.path.join(ROOT, "benches", "rail_pair_base.sp"),
+                          [f".param vbleak_v={values['vbleak_v']:.9g} vrfr_v={values['vrfr_v']:.9g}"]))
+    with open(os.path.join(folder, "base.sp")) as handle:
+        base = handle.read()
+
+    # SETTLED START
+    # The runs start from the rail settled without input, since an operating point that falls back
+    # to a transient one can leave VREST far from its level.
+    quiet = [(f"Iin{index}", "0", f"iin{index}", [(0, 0), (SETTLE_S, 0)]) for index in (1, 2)]
+    _, start = segments.run(base, quiet, SETTLE_S, os.path.join(folder, "settle.txt"), ["vrest"],
+                            max_step=MAX_STEP, options=OPTIONS, command=command)
+
+    # RUNS
+    near = 0.9 * values["swept_a"]
+    for name, current, neighbour in (("idle", 0.0, BUSY), ("near", near, BUSY), ("busy", RATE, BUSY),
+                                     ("alone", RATE, 0.0)):
+        sources = [(f"Iin{index}", "0", f"iin{index}", [(0, 0), (START, 0), (START + 1e-6, level), (STOP, level)])
+                   for index, level in ((1, current), (2, neighbour))]
+        starts, _ = segments.run(base, sources, STOP, os.path.join(folder, f"{name}.txt"),
+                                 ["vrest", "spike1", "spike2"], max_step=MAX_STEP, options=OPTIONS,
+                                 command=command, start=start, most=MOST_SEGMENTS)
+        print(f"{name}_segments = {len(starts)}")
+
+    # FIGURES
+    return crosstalk.main(["--folder", folder, "--stop", str(STOP), "--start", str(START)])
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except DesignError as error:
+        print(f"rail_pair: {error}")
+        sys.exit(1)

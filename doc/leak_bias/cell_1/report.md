@@ -99,6 +99,24 @@ The cell starts at every corner on both ramps, and on the 10 ms ramp it follows 
 
 With the bench's 0.56 nA replica the extracted neuron holds for 1.715 ms to 2.360 ms. The cell's discharge follows the core current and the replica's drain, so the hold spreads from 1.18 ms to 3.21 ms: long at ss_cold, where the discharge is least (0.43 nA), and short at ff_hot, where the replica's drain sits at 324 mV and the copy at 0.5 V carries 27% more than its feed. A replica drain held nearer 0.5 V at ff_hot is the lever for the short end; the mismatch spread of the discharge above is the larger problem. With a 12th of the core current (the first netlist) the holds were 0.91 ms to 1.61 ms where the runs completed.
 
+## Rheobase and hold with runs in segments
+
+`segmented.py` repeats both benches with every transient in segments (`python3 -m sugartile.segments`, as in the rail study of `../vrest_5/report.md`), so that a stop at a spike edge no longer ends a run: KLU, `reltol=1e-4`, a 20 us step limit for the 250 ms confirmations and 1 us for the hold. Each corner first settles 30 ms without input, and its runs start from that state. The DC onset keeps the default solver, because with KLU every point of the cell's sweep at the cold corners fell back to a transient operating point; it sweeps 0 to 2 nA in 2 pA steps (to 0.6 nA at ss_cold, where every point falls back even so). Figures from this study's runs, `run/segmented_*.out` (`run_all.sh` writes them as one `run/segmented.out`).
+
+| corner | DC onset (pA) | 0.9 times, spikes in 250 ms | 1.1 times, first spike (ms) | rheobase | hold (ms) | hold row, 1.4 ms to 2.6 ms |
+|---|---|---|---|---|---|---|
+| typical | 326.2 | 0 | 41.01 | 326.2 pA | 1.925 | met |
+| tt_cold | 300.4 | 0 | 58.88 | 300.4 pA | 2.061 | met |
+| tt_hot | 386.3 | 0 | 39.16 | 386.3 pA | 1.623 | met |
+| ss_cold | 412.2 | 4, first at 47.04 ms | 26.27 | not confirmed | 3.187 | missed |
+| ss_hot | 353.4 | 0 | 55.72 | 353.4 pA | 2.084 | met |
+| ff_cold | 312.5 | 0 | 44.42 | 312.5 pA | 1.665 | met |
+| ff_hot | 571.8 | 0 | 20.94 | 571.8 pA | 1.193 | missed |
+
+- The rheobase at the cell's bias is confirmed at six corners, from 300 pA to 572 pA, inside the row's 100 pA to 2 nA. At ss_cold the neuron fires at 0.9 times the sweep's onset, so 412.2 pA is not its least firing current: every point of that sweep fell back to a transient operating point, which leaves the cell's slow nodes where the fallback stops, so the onset is not a DC figure there. The least current lies below 371 pA at ss_cold, and a search by transient runs is what would find it.
+- The onsets differ from the single runs above by 1% to 2% where both exist (326.2 pA against 331.5 pA at typical), which is the sweep's step: the onset is read between points of the sweep's derivative. At tt_cold the onset is 300.4 pA against 345.3 pA; that earlier sweep fell back to transient operating points 18 times, and the new one is confirmed on both sides.
+- The holds agree with the single runs within 1.7% where those ran (1.925 ms against 1.955 ms at typical, 1.193 ms against 1.176 ms at ff_hot, 3.187 ms against 3.213 ms at ss_cold). ss_cold and ff_hot miss the row as before, and the hold spans 1.19 ms to 3.19 ms over the corners.
+
 ## Not run yet
 
 - The neuron's adaptation, kick, trip and rest benches on this cell, and the ten-neuron rail study with the cell's own feeds.
@@ -112,4 +130,6 @@ With the bench's 0.56 nA replica the extracted neuron holds for 1.715 ms to 2.36
 | `gen_cell.py`, `leak_bias.spice` | the writer and the netlist it writes from `../reference_3/leak_bias_core.spice` and `../vrest_5/vrest_rail.spice` |
 | `dc.sp`, `startup_1us.sp`, `startup_10ms.sp`, `rheobase.sp`, `refractory.sp` | the corner decks |
 | `mismatch.sp`, `mismatch.sh` | one mismatch sample, and the 40 seeds with their statistics |
+| `segmented.py` | the rheobase confirmations and the hold at the seven corners, run in segments |
+| `ten_bias.sp`, `ten_base.sp` | ten neurons on the cell, written by `benches/make_rail_benches.py` and run by `../vrest_5/ten.py --cell` |
 | `corners.sh`, `run_all.sh` | the corner runner and the whole run |

@@ -96,10 +96,27 @@ A stopped run can go on, however. `python3 -m sugartile.segments` runs a transie
 
 The spike counts agree, the last spike moves by at most 0.25%, and the excursion by at most 0.9 mV, so neither the cuts nor the step limit set the figures. The earlier runs of this study with backward Euler at 50 ns, which reached 50 ms only in a few runs, agree on the rail's level (within 0.07 mV) and on neuron 1's rate alone within 1.1% to 1.3%, but count fewer spikes of the busy neighbours (16 against 18 at ss_hot, 18 against 21 at tt_hot) and a smaller rise (262 mV against 279 mV at ss_hot). Backward Euler damps the spike's fast edges, so we take the trapezoidal runs. The rail's step for a short charge keeps its hand comparison from the pulse bench above.
 
+### Short form in sign-off
+
+The sign-off bench `rail_pair` is the same study with two extracted neurons, 30 ms per run. Since sign-off runs a deck in one piece, and a deck stops at spike edges (with KLU, `reltol=1e-4` and a 5 us step limit it stopped at all seven corners), the bench is a command, `benches/rail_pair.py`, that sign-off runs once per corner with its models and extracted netlist. It sets the bias from `benches/rail_pair_bias.sp` (the default solver, because with KLU the sweep at ss_cold met a singular matrix and gave no onset), settles 30 ms, and runs `benches/rail_pair_base.sp` in segments. A run of it with `signoff sim signoff/lif.toml rail_pair` took 2 minutes on two cores:
+
+| corner | `VREST` (mV) | idle, spikes | near, spikes | neighbour's spikes | rate alone (Hz) | rate busy (Hz) | rate shift (%) | rise (mV) | dip (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 163.71 | 0 | 0 | 10 | 119.49 | 120.77 | 1.07 | 375.3 | 75.9 |
+| tt_cold | 155.54 | 0 | 0 | 9 | 109.34 | 113.67 | 3.96 | 414.6 | 74.7 |
+| tt_hot | 177.58 | 0 | 0 | 10 | 131.52 | 130.68 | 0.64 | 299.9 | 75.7 |
+| ss_cold | 171.02 | 0 | 0 | 8 | 97.78 | 104.43 | 6.80 | 467.2 | 69.7 |
+| ss_hot | 196.63 | 0 | 0 | 8 | 109.36 | 109.56 | 0.18 | 376.4 | 73.7 |
+| ff_cold | 131.73 | 0 | 0 | 11 | 114.52 | 115.84 | 1.15 | 333.8 | 76.2 |
+| ff_hot | 147.09 | 0 | 0 | 12 | 139.60 | 141.85 | 1.61 | 261.7 | 74.3 |
+
+- `rail_idle` and `rail_near` are met at every corner and now gate sign-off. `rail_rate` misses at ss_cold (6.80%) and stays a stretch row. An earlier run, whose bias deck used KLU and set the same bias at tt_cold, gave 4.15% there where this one gives 3.96%, because its runs stopped, and were cut, at other points.
+- One neighbour's reset lifts the rail by 262 mV to 467 mV, more than nine schematic neighbours in the study (196 mV to 508 mV, but 280 mV against 375 mV at typical). We have not traced why the extracted neuron's reset lifts the rail further.
+
 ## What missed
 
 - The rate shift of ten neurons at tt_cold, ff_cold and ff_hot (8.81%, 6.99% and 10.69% against 5%). The rail's rise of 196 mV to 508 mV at each burst of resets is the likely cause, and a rail that holds a reset within tens of millivolts needs a far stronger or far better decoupled sink than the 8 nA that the supply budget leaves.
-- The two-neuron short form in sign-off (`rail_pair`, stretch rows `rail_idle`, `rail_near`, `rail_rate`) still stops at spike edges and gives no figure, because sign-off runs a deck in one piece. With KLU, `reltol=1e-4` and a 5 us step limit in a scratch copy it stopped at all seven corners.
+- The rate shift of the two-neuron short form at ss_cold (6.80%, above).
 - `VREST` at the fast corners is 30 mV to 45 mV below attempt 4's.
 - Not run: mismatch, supply crossings, start-up, and the reference's real feeds in place of the stand-ins.
 
