@@ -248,3 +248,51 @@ def test_rail_pair_runs_the_window_the_rows_name():
     assert "in 30 ms" in rows["rail_idle"]["about"] and "in 30 ms" in rows["rail_near"]["about"]
     benches = {bench["name"]: bench for bench in config["bench"]}
     assert benches["rail_pair"]["command"] == "python3 benches/rail_pair.py"
+
+
+# F-I
+# Each stand-in's train runs whatever the input, so every input gives the train's own rate, taken
+# from the second edge to the last.
+@pytest.mark.parametrize("standin, rate", [("spike_train.spice", 100.0), ("train_4.spice", 1 / 60e-3),
+                                           ("train_119.spice", 1 / 1.68e-3)])
+def test_fi_rates(tmp_path, standin, rate):
+    status, figures, output = run("fi", standin, tmp_path)
+    assert status == 0, output
+    for current in (500, 1000, 2000, 5000):
+        assert figures[f"rate_{current}pa_hz"] == [pytest.approx(rate, rel=1e-3)]
+
+
+@pytest.mark.parametrize("standin, message", [("train_3.spice", "too few for a rate"), ("silent.spice", "too few"),
+                                              ("train_120.spice", "past the count")])
+def test_fi_without_a_rate_fails(tmp_path, standin, message):
+    status, figures, output = run("fi", standin, tmp_path)
+    assert status != 0
+    assert message in output
+    assert not any(name.startswith("rate_") for name in figures)
+
+
+# ENERGY
+def test_energy_counts_each_current_once(tmp_path):
+    # VDD delivers 2 nA at 1.2 V over each 10 ms period, 24 pJ; the VREST source takes 1 nA at 0.2 V,
+    # -2 pJ. Counting VREST's share into the supply's would give 22 pJ or 26 pJ.
+    status, figures, output = run("energy", "energy_train.spice", tmp_path)
+    assert status == 0, output
+    assert figures["per_spike_pj"] == [pytest.approx(24.0, rel=1e-3)]
+    assert figures["vrest_per_spike_pj"] == [pytest.approx(-2.0, rel=1e-3)]
+    assert figures["period_ms"] == [pytest.approx(10.0, rel=1e-4)] and figures["periods"] == [18]
+
+
+@pytest.mark.parametrize("standin, periods", [("train_4.spice", 2), ("train_59.spice", 57)])
+def test_energy_at_the_count_limits(tmp_path, standin, periods):
+    status, figures, output = run("energy", standin, tmp_path)
+    assert status == 0, output
+    assert figures["periods"] == [periods]
+
+
+@pytest.mark.parametrize("standin, message", [("train_3.spice", "too few for whole periods"),
+                                              ("silent.spice", "too few"), ("train_60.spice", "past the count")])
+def test_energy_without_whole_periods_fails(tmp_path, standin, message):
+    status, figures, output = run("energy", standin, tmp_path)
+    assert status != 0
+    assert message in output
+    assert "per_spike_pj" not in figures

@@ -41,7 +41,7 @@ make klayout-lvs   # the kit's KLayout LVS deck on every drawn cell, one line pe
 
 ## Tools
 
-The project needs KLayout, Magic, Netgen, ngspice and the machine's sign-off command `signoff`. `signoff run signoff/lif.toml` runs the kit's DRC deck, LVS, RC extraction and our benches at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. A row of `signoff/pending` under `lif` that is still open turns the last line into `SIGNOFF OPEN`. The rows under `release-0.1` and later list parts of a release that are not built yet (the bias cell, the f-I and energy benches, the behavioural model), which `signoff run signoff/lif.toml` does not judge, and no release is cut while any of them stays.
+The project needs KLayout, Magic, Netgen, ngspice and the machine's sign-off command `signoff`. `signoff run signoff/lif.toml` runs the kit's DRC deck, LVS, RC extraction and our benches at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. A row of `signoff/pending` under `lif` that is still open turns the last line into `SIGNOFF OPEN`. The rows under `release-0.1` and later list parts of a release that are not built yet (the drawn bias cell, the behavioural model) and stretch rows that are missed, which `signoff run signoff/lif.toml` does not judge, and no release is cut while any of them stays.
 
 Sign-off matches layouts with Magic and Netgen. The specification also names the kit's KLayout LVS deck, which sign-off does not run on our cells, so `make klayout-lvs` runs it (`run_lvs.py` under `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs`) on each drawn cell against `build/lvs/CELL.cdl`. That view is written from the same description as the simulation netlist, in the form that the deck reads: `M` lines with the total width, each row's two dummy fingers as devices with gate, source and drain on the row's source, each `ptap1` or `ntap1` tie as a device from its pin to the bulk net under it with the area and perimeter of its diffusion (from the tiler's record of the ring or strap), and `C` lines for the plates. The command fails on any mismatch and on a run that stops or gives no verdict. This stand-in keeps the `tool:` row `release-0.1:lvs:kit_deck` open in `signoff/pending`.
 
@@ -50,12 +50,15 @@ Sign-off matches layouts with Magic and Netgen. The specification also names the
 - `python3 -m sugartile.checks.footprint build/gds/lif.gds` prints the bounding box, the drawn MIM area and their ratio. Sign-off runs it as the `footprint` bench.
 - `make handvalues` (part of `make check`, after sign-off) compares four figures of the sign-off run at the typical corner with hand values from `python3 -m sugartile.sizing lif`: the mean kick with VDD·Cfb/(Cmem+Cfb) (109.1 mV), within 0.80 to 1.02 of it; ½·C·VDD² (7.2 pJ) with C summed from the `cap_cmim` devices between the membrane (`IIN`) and `VSS` in the extracted netlist, within 0.90 to 1.10; the firing bench's crowbar current with the first inverter's peak current below its trip level in a DC sweep (85.3 nA), within 0.80 to 1.25; and the refractory bench's hold with the drawn hold plate integrated over the refractory discharge's DC current from the node's extracted peak down to the reset's release level, within 0.80 to 1.25. Every band catches a factor of 2.
 - `make picture` draws the layout pictures of the datasheet from the GDS.
+- `benches/rail_pair.py` is the sign-off bench of two extracted neurons on one `VREST` rail. ngspice ends such runs at spike edges, so it runs each transient in segments with `python3 -m sugartile.segments`, which starts each segment from the last accepted state of the one before, and reads the crosstalk figures with `python3 -m sugartile.crosstalk`.
+- `doc/fi_plot.py` draws the datasheet's f-I curve from a sign-off run of the `fi` bench.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
 - `doc/mirror_match.md`: the mirrors at 300 pA over the corners.
-- `doc/lif_datasheet.md`: the neuron's pins, default biases, sizes, layout and figures at every corner, after extraction and on the schematic.
+- `doc/lif_datasheet.md`: the neuron's pins, default biases, sizes, layout and figures at every corner, after extraction and on the schematic, with its f-I curve and energy per spike.
+- `doc/energy.md`: the energy per spike, its hand model and the attempts at the 10 pJ row.
 - `doc/bias_study.md` and `doc/refractory_adaptation.md`: the leak bias study and the attempts at the refractory and adaptation rows.
 - `doc/layout_margins.md`: the guard ring check and its margins, and the footprint measurement.
 - `doc/klayout_lvs.md`: the kit's KLayout LVS deck on our cells.

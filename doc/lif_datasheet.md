@@ -131,6 +131,41 @@ The trip level's sigma over 40 fixed-seed mismatch samples at typical is 11.875 
 - Spikes within 100 ms at 1 nA, and at 5 nA within 20 ms at ss_cold. A count in a fixed window moves by one when the last spike moves across its end, and the longer extracted hold moves every spike later. The counts keep twice the row's 5 and 3 at every corner.
 - Sink margin. The adaptation node rests where the chargers' n-well leakage balances the PMOS leak's subthreshold current, so a few picoamps either way move it by millivolts. The extracted node rests 2 mV to 10 mV lower than the schematic's, which we did not trace. The smallest margin, 11.9 mV on the schematic at ss_cold, is the one to watch.
 
+## Spike rate against input current
+
+The `fi` bench steps the input from rest to 0.5, 1, 2 and 5 nA and takes the rate from the second rising edge of `SPIKE` to the last within 200 ms, which leaves out the first interval. It is the curve that the behavioural model will track, and no row judges it yet. Figures from `signoff sim signoff/lif.toml fi` on the extracted neuron, on the commit that added the bench; `doc/fi_plot.py` draws `fi.svg` and writes `fi.csv` from that run.
+
+![spike rate against input current at the seven corners](fi.svg)
+
+| corner | 0.5 nA (Hz) | 1 nA (Hz) | 2 nA (Hz) | 5 nA (Hz) |
+|---|---|---|---|---|
+| typical | 49.04 | 125.12 | 215.51 | 329.26 |
+| tt_cold | 46.63 | 122.08 | 214.49 | 334.75 |
+| tt_hot | 52.86 | 131.19 | 216.59 | 315.68 |
+| ss_cold | 37.47 | 103.22 | 186.30 | 298.87 |
+| ss_hot | 41.86 | 109.41 | 187.03 | 281.94 |
+| ff_cold | 61.08 | 149.42 | 254.05 | 385.93 |
+| ff_hot | 70.37 | 162.85 | 258.10 | 364.66 |
+
+The curve bends over above 2 nA, where the refractory hold (1.7 ms to 2.3 ms extracted) takes most of each period.
+
+## Energy per spike
+
+The `energy` bench integrates the power that `VDD` delivers at 1 nA of input over whole periods, from the second rising edge of `SPIKE` to the last within 200 ms, and divides by the number of periods. The `VREST` source's share is printed apart (negative: it takes charge back). Figures from `signoff sim signoff/lif.toml energy` on the extracted neuron, on the commit that added the bench.
+
+| corner | energy per spike (pJ) | `VREST` source (pJ) | period (ms) |
+|---|---|---|---|
+| typical | 146.7 | -15.4 | 7.99 |
+| tt_cold | 116.7 | -13.2 | 8.19 |
+| tt_hot | 254.9 | -21.2 | 7.62 |
+| ss_cold | 47.1 | -6.1 | 9.69 |
+| ss_hot | 114.8 | -11.5 | 9.14 |
+| ff_cold | 230.1 | -23.3 | 6.69 |
+| ff_hot | 561.6 | -32.0 | 6.14 |
+| limit | at most 10 (stretch) | | |
+
+The stretch row misses by 5 to 56 times. `doc/energy.md` gives the hand model and where the energy goes.
+
 ## Earlier figures
 
 ### The cell before attempt 2
