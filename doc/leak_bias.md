@@ -115,11 +115,12 @@ The ten-neuron study therefore runs each transient in segments (`python3 -m suga
 - DC at the seven corners: the leak copy carries 284 pA to 426 pA, the discharge copy 0.43 nA to 0.70 nA (0.56 nA in the neuron's benches), `VREST` sits at 131 mV to 196 mV, and the supply is 28.0 nA to 35.4 nA, so one cell serves ten neurons within the 5 nA budget (4.87 nA per neuron at ff_hot).
 - The cell starts from 0 V at every corner on 1 us and 10 ms ramps (settled in 86 us to 189 us, and before the 10 ms ramp ends), and the start-up device leaves 0.77 pA at ff_hot, 0.009% of the core current.
 - Over 40 mismatch samples at typical the leak copy spreads 24% (sigma) and stays in the rheobase range, `VREST` by 14 mV, and the discharge copy over more than two decades (0.03 nA to 7.9 nA), because the discharge and its replica are minimum devices in weak inversion. One sample draws 37.05 nA, above the budget that ten neurons leave.
-- The refractory hold of the revised neuron on the cell's `VRFR` (schematic, `refractory.sp`, with a 16th of the core current): 1.18 ms to 3.21 ms at the five corners that ran, met at typical, tt_cold and tt_hot, missed at ss_cold and ff_hot; at ss_hot and ff_cold the run stopped with a time step too small.
-- The rheobase of the revised neuron biased by the cell alone (schematic, `rheobase.sp`): DC onsets of 311 pA to 567 pA where the sweeps finished, confirmed at typical, tt_hot, ff_cold and ff_hot (331.5 pA, 382.2 pA, 311.1 pA, 567.2 pA); at tt_cold and ss_hot a run with the single neuron on the cell's rail stopped with a time step too small, and at ss_cold the DC sweep did not finish within 15 minutes.
+- The refractory hold of the revised neuron on the cell's `VRFR`, with every run in segments (`segmented.py`): 1.19 ms to 3.19 ms at the seven corners, met at five, missed at ss_cold (3.19 ms) and ff_hot (1.19 ms).
+- The rheobase of the revised neuron biased by the cell alone, with the confirmations in segments: 300 pA to 572 pA, confirmed at six corners. At ss_cold every point of the DC sweep falls back to a transient operating point, and the neuron fires at 0.9 times the sweep's 412 pA onset, so the onset is not the rheobase there.
+- Ten neurons on the cell (`vrest_5/ten.py --cell`), with only `VDD`, `VSS` and the inputs ideal: no idle or near-threshold neuron fires at the six corners that ran, and the rate at 1 nA moves by 0.5% to 9.2%, over 5% at typical, tt_hot, ff_cold and ff_hot. ss_cold's DC sweep did not finish in an hour.
 
 ## Status
 
-- The reference core of attempt 3 meets the corners, mismatch at typical and the supply budget on the schematic. Mismatch at the other corners, the `VBLEAK` loop with ten neurons' gates on it, and supply dips are not run. The `VREST` rail of attempt 5 meets its DC level, its quiescent current, the supply budget of ten neurons with the reference, and ten neurons' crowbar current; a reset still lifts it by hundreds of millivolts and every load leaves an undershoot of 30 mV to 85 mV. Whether that undershoot trips a neighbour is not measured, because runs of several neurons on a shared `VREST` stop in ngspice at a spike edge.
-- The cell is not drawn, so `release-0.1:cell:leak_bias` stays listed, and the neuron's sign-off benches still bias the neuron with an ideal `VREST` and the replica loop of the bench. The whole cell exists on the schematic (`cell_1`). A drawn rail will make the neuron's own benches share a non-ideal `VREST` too; with one neuron on the rail the runs we made completed.
+- The reference core of attempt 3 meets the corners, mismatch at typical and the supply budget on the schematic. Mismatch at the other corners, the `VBLEAK` loop with ten neurons' gates on it, and supply dips are not run. The `VREST` rail of attempt 5 meets its DC level, its quiescent current, the supply budget of ten neurons with the reference, and ten neurons' crowbar current; a reset still lifts it by hundreds of millivolts and every load leaves an undershoot of 30 mV to 85 mV. With runs in segments, ten neurons on it show no spike of an idle or near-threshold neighbour, but a neuron's rate moves by more than 5% at three or four corners.
+- The cell is not drawn, so `release-0.1:cell:leak_bias` stays listed, and the neuron's sign-off benches still bias the neuron with an ideal `VREST` and the replica loop of the bench. The whole cell exists on the schematic (`cell_1`). A drawn rail will make the neuron's own benches share a non-ideal `VREST` too, and those runs then stop at spike edges as the cell's do, so those benches will need the segments of the rail bench. The tiler draws one row of single-finger devices without plates: the cell's 222 PMOS fingers of the reference alone, each W 0.3 um and L 2 um, would make that row several hundred micrometres long. Drawing the cell needs multi-finger devices (`ng`) in the tiler and a placement in several rows with its plates.
 - The netlister and tiler of the cell exist (`sugartile/bias/`). They take a device list and draw it with the neuron's device block, and a small stand-in cell passed sign-off's DRC, LVS and extraction and the kit's LVS deck in a copy of the project.

@@ -117,9 +117,28 @@ With the bench's 0.56 nA replica the extracted neuron holds for 1.715 ms to 2.36
 - The onsets differ from the single runs above by 1% to 2% where both exist (326.2 pA against 331.5 pA at typical), which is the sweep's step: the onset is read between points of the sweep's derivative. At tt_cold the onset is 300.4 pA against 345.3 pA; that earlier sweep fell back to transient operating points 18 times, and the new one is confirmed on both sides.
 - The holds agree with the single runs within 1.7% where those ran (1.925 ms against 1.955 ms at typical, 1.193 ms against 1.176 ms at ff_hot, 3.187 ms against 3.213 ms at ss_cold). ss_cold and ff_hot miss the row as before, and the hold spans 1.19 ms to 3.19 ms over the corners.
 
+## Ten neurons on the cell
+
+`../vrest_5/ten.py --cell` repeats the rail study's ten-neuron runs on this netlist: `VREST`, `VBLEAK` and `VRFR` all come from the cell, so only `VDD`, `VSS` and the inputs are ideal. The decks are `ten_bias.sp` (the cell's outputs and neuron 1's DC onset, default solver) and `ten_base.sp`, and every run goes in segments; the cell stops at most spike edges, so a run with busy neighbours takes up to about 40 segments, and runs that hit the first limit of 40 segments were run again with 200 (`ten.py --runs`). Figures from `../vrest_5/run/ten_cell/` read by `python3 -m sugartile.crosstalk` (`../vrest_5/run/crosstalk_cell.txt`).
+
+| corner | rheobase on the cell (pA) | `VREST` (mV) | idle, spikes | near, spikes | neighbour's spikes, least | rate alone (Hz) | rate busy (Hz) | rate shift (%) | rise / dip (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 330.6 | 163.33 | 0 | 0 | 18 | 118.62 | 125.48 | 5.78 | 272.4 / 81.4 |
+| tt_cold | 300.4 | 155.24 | 0 | 0 | 17 | 117.58 | 116.41 | 0.99 | 310.7 / 80.2 |
+| tt_hot | 386.3 | 177.64 | 0 | 0 | 21 | 130.81 | 140.60 | 7.49 | 221.3 / 80.4 |
+| ss_cold | the DC sweep of ten neurons on the cell fell back to transient operating points at every point and had not finished after an hour | | | | | | | | |
+| ss_hot | 353.4 | 196.25 | 0 | 0 | 17 | 111.35 | 111.91 | 0.50 | 285.7 / 80.8 |
+| ff_cold | 316.6 | 131.49 | 0 | 0 | 20 | 111.78 | 104.79 | 6.25 | 243.5 / 80.2 |
+| ff_hot | 571.5 | 150.14 | 0 | 0 | 27 | 126.32 | 137.99 | 9.24 | 175.6 / 77.4 |
+| limit | | | 0 | 0 | | | | at most 5 | |
+
+- No idle or near-threshold neuron fires at the six corners that ran.
+- The rate shift misses the 5% at typical (5.78%), tt_hot (7.49%), ff_cold (6.25%) and ff_hot (9.24%). With the rail's stand-ins it missed at tt_cold, ff_cold and ff_hot instead (`../vrest_5/report.md`), 8.81% at tt_cold against 0.99% here. The figure rests on five to seven spikes of neuron 1 in 50 ms, whose rate moves with where the neighbours' bursts of resets fall in its own ramp, so a few percent of it is that phase rather than the rail. A longer window would settle how much.
+- The resets lift `VREST` by 176 mV to 311 mV and leave it 77 mV to 81 mV under rest, as on the rail with stand-ins.
+
 ## Not run yet
 
-- The neuron's adaptation, kick, trip and rest benches on this cell, and the ten-neuron rail study with the cell's own feeds.
+- The neuron's adaptation, kick, trip and rest benches on this cell, and the ten-neuron study at ss_cold.
 - Mismatch at the other corners, and the supply crossings.
 - The drawing: the cell's 346 transistors and five plates are not laid out, so nothing here has been through DRC, LVS or extraction.
 
