@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """The rheobase confirmations and the refractory hold of the revised neuron biased by the cell, with
 every transient run in segments (sugartile.segments), since single runs stop at spike edges.
-Usage: segmented.py [--cores 1,2,3] [CORNER ...]"""
+Usage: segmented.py [--cores 1,2,3] [CORNER ...]
+       segmented.py --probe 250,300,350 --cores 1,2,3 CORNER   (spikes in 250 ms at each input in pA)"""
 import argparse
 import os
 import re
@@ -53,6 +54,45 @@ def read_columns(path):
     return [list(column) for column in zip(*rows)]
 
 
+def settle(folder, base, command):
+    _, start = segments.run(base, [("Iin", "0", "iin", [(0, 0), (SETTLE_S, 0)])], SETTLE_S,
+                            os.path.join(folder, "settle.txt"), ["vrest"], max_step=CONFIRM_STEP,
+                            options=OPTIONS, command=command)
+    with open(os.path.join(folder, "settle.ic"), "w") as handle:
+        handle.write("\n".join(start) + "\n")
+    return start
+
+
+def probe(corner, inputs_pa, cores):
+    """Spikes within 250 ms at each input, from the settled state of an earlier run at the corner."""
+    folder = os.path.join(HERE, "run", "segmented", corner)
+    with open(os.path.join(folder, "base.sp")) as handle:
+        base = handle.read()
+    if os.path.exists(os.path.join(folder, "settle.ic")):
+        with open(os.path.join(folder, "settle.ic")) as handle:
+            start = handle.read().split("\n")[:-1]
+    else:
+        start = settle(folder, base, ("taskset", "-c", cores[0], "ngspice", "-b"))
+
+    def one(index):
+        level = inputs_pa[index] * 1e-12
+        name = f"probe_{inputs_pa[index]:g}pa"
+        try:
+            parts = segments.run(base, [("Iin", "0", "iin", [(0, 0), (1e-6, 0), (2e-6, level), (CONFIRM_S, level)])],
+                                 CONFIRM_S, os.path.join(folder, f"{name}.txt"), ["spike"], max_step=CONFIRM_STEP,
+                                 options=OPTIONS, start=start,
+                                 command=("taskset", "-c", cores[index % len(cores)], "ngspice", "-b"))[0]
+        except DesignError as error:
+            return f"{corner} {name} FAILED: {error}"
+        time, spike = read_columns(os.path.join(folder, f"{name}.txt"))
+        edges = crosstalk.rising_edges(time, spike, 0.6)
+        first = f"{edges[0] * 1e3:.2f}" if edges else "none"
+        return f"{corner} {name}: {len(edges)} spikes, first at {first} ms ({len(parts)} segments)"
+
+    with ThreadPoolExecutor(max_workers=len(cores)) as pool:
+        return list(pool.map(one, range(len(inputs_pa))))
+
+
 def corner_runs(corner, core):
     folder = os.path.join(HERE, "run", "segmented", corner)
     os.makedirs(folder, exist_ok=True)
@@ -83,9 +123,7 @@ def corner_runs(corner, core):
 
     # SETTLED START
     try:
-        _, start = segments.run(base, [("Iin", "0", "iin", [(0, 0), (SETTLE_S, 0)])], SETTLE_S,
-                                os.path.join(folder, "settle.txt"), ["vrest"], max_step=CONFIRM_STEP,
-                                options=OPTIONS, command=command)
+        start = settle(folder, base, command)
     except DesignError as error:
         return report + [f"{corner} settle FAILED: {error}"]
 
@@ -127,9 +165,14 @@ def main():
     os.environ["PDK"] = "ihp-sg13g2"
     parser = argparse.ArgumentParser()
     parser.add_argument("--cores", default="1,2,3,4,5,6,7")
+    parser.add_argument("--probe", help="input currents in pA, separated by commas")
     parser.add_argument("corners", nargs="*", default=list(CORNERS))
     options = parser.parse_args()
     cores = options.cores.split(",")
+    if options.probe:
+        for corner in options.corners:
+            print("\n".join(probe(corner, [float(value) for value in options.probe.split(",")], cores)), flush=True)
+        return
     with ThreadPoolExecutor(max_workers=len(cores)) as pool:
         jobs = [pool.submit(corner_runs, corner, cores[index % len(cores)])
                 for index, corner in enumerate(options.corners)]

@@ -105,21 +105,22 @@ def settle(folder, core):
     return last, notes
 
 
-def crosstalk_run(folder, corner, name, values, core, start):
+def crosstalk_run(folder, corner, name, values, core, start, stop=STOP):
     current, neighbours = RUNS[name]
     level = 0.9 * values["swept_a"] if current == "near" else float(current)
-    sources = [("Iin1", "0", "iin1", [(0, 0), (START, 0), (START + 1e-6, level), (STOP, level)])]
+    sources = [("Iin1", "0", "iin1", [(0, 0), (START, 0), (START + 1e-6, level), (stop, level)])]
     busy = 5e-9 if neighbours else 0.0
     for index in range(2, 11):
-        sources.append((f"Iin{index}", "0", f"iin{index}", [(0, 0), (START, 0), (START + 1e-6, busy), (STOP, busy)]))
+        sources.append((f"Iin{index}", "0", f"iin{index}", [(0, 0), (START, 0), (START + 1e-6, busy), (stop, busy)]))
     with open(os.path.join(folder, "base.sp")) as handle:
         base = handle.read()
-    return segments.run(base, sources, STOP, os.path.join(folder, f"{name}.txt"), ["vrest", "spike1", "spike2"],
+    suffix = "" if stop == STOP else f"_{stop * 1e3:g}ms"
+    return segments.run(base, sources, stop, os.path.join(folder, f"{name}{suffix}.txt"), ["vrest", "spike1", "spike2"],
                         max_step=MAX_STEP, options=OPTIONS, command=("taskset", "-c", core, "ngspice", "-b"),
                         start=start, most=MOST_SEGMENTS)[0]
 
 
-def corner_runs(corner, cores, setup, runs=tuple(RUNS)):
+def corner_runs(corner, cores, setup, runs=tuple(RUNS), stop=STOP):
     decks, netlist, top = SETUPS[setup]
     folder = os.path.join(top, corner)
     os.makedirs(folder, exist_ok=True)
@@ -128,7 +129,10 @@ def corner_runs(corner, cores, setup, runs=tuple(RUNS)):
         handle.write("set num_threads=1\n")
     for name in (netlist, os.path.join(HERE, "lif.spice")):
         shutil.copy(name, folder)
-    values = bias(folder, corner, cores[0], setup)
+    try:
+        values = bias(folder, corner, cores[0], setup)
+    except DesignError as error:
+        return [f"{corner} bias FAILED: {error}"]
     with open(os.path.join(folder, "base.sp"), "w") as handle:
         handle.write(corner_deck(os.path.join(decks, "ten_base.sp"), corner, netlist,
                                  [f".param vbleak_v={values['vbleak_v']:.9g} vrfr_v={values['vrfr_v']:.9g}"]))
@@ -145,7 +149,7 @@ def corner_runs(corner, cores, setup, runs=tuple(RUNS)):
         report += [f"{corner} {note}" for note in notes]
     for name in runs:
         try:
-            starts = crosstalk_run(folder, corner, name, values, cores[0], start)
+            starts = crosstalk_run(folder, corner, name, values, cores[0], start, stop)
         except DesignError as error:
             report.append(f"{corner} {name} FAILED: {error}")
             continue
@@ -160,12 +164,14 @@ def main():
     parser.add_argument("--cores", default="1,2,3,4,5,6,7")
     parser.add_argument("--cell", action="store_true", help="the neurons on the whole bias cell")
     parser.add_argument("--runs", default=",".join(RUNS), help="which of the four runs")
+    parser.add_argument("--stop-ms", type=float, default=STOP * 1e3,
+                        help="length of the runs; other than 50 ms, their files are named NAME_<ms>ms.txt")
     parser.add_argument("corners", nargs="*", default=list(CORNERS))
     options = parser.parse_args()
     cores = options.cores.split(",")
     with ThreadPoolExecutor(max_workers=len(cores)) as pool:
         jobs = [pool.submit(corner_runs, corner, [cores[index % len(cores)]], "cell" if options.cell else "rail",
-                            options.runs.split(","))
+                            options.runs.split(","), options.stop_ms * 1e-3)
                 for index, corner in enumerate(options.corners)]
         for job in jobs:
             print("\n".join(job.result()), flush=True)

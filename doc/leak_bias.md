@@ -106,7 +106,7 @@ Attempt 5 (`vrest_5/report.md`) shortens every stack to five devices or fewer an
 
 Attempt 5 also finds why the runs with neurons on the rail stop, which attempt 4 put down to the follower. In our runs the stops needed two things: neurons that share a `VREST` node which is not an ideal source (ten neurons on an ideal source behind 10 kOhm stop too, with no rail at all), and the neuron's two PMOS chargers from `SPIKE`, whose source and drain sit within millivolts of each other at the start of each output edge (without them the same run completes). The 16-device stacks of attempts 1 to 4 add their own stop, even with one neuron. After a failed Newton step ngspice's built-in models restart from a prediction, but the OSDI device load, which runs the kit's PSP model, restarts from the failed iterate. A stopped run leaves NaN on every capacitor, so once an iterate holds NaN every retry fails. No option that we tried removed the stops.
 
-The ten-neuron study therefore runs each transient in segments (`python3 -m sugartile.segments`): a stopped segment is cut 20 us before its last accepted point, and the next starts there with every node voltage held by `.ic`. All 28 runs reached 50 ms, and a rerun with a fifth of the step limit and forced cuts every 10 ms agrees on every spike count, on the last spike within 0.25% and on the excursion within 0.9 mV at five corners. Neither an idle neuron nor one at 0.9 times its rheobase fires at any corner while nine neighbours fire at 5 nA. The rate at 1 nA moves by 3.4% at typical and misses the 5% at tt_cold (8.8%), ff_cold (7.0%) and ff_hot (10.7%). Each burst of nine resets lifts `VREST` by 196 mV to 508 mV, which is far from DR-11's 25 mV, and the likely cause of the rate's shift. The sign-off bench `rail_pair` runs the two-neuron short form on the extracted neuron the same way, as a command: no idle or near-threshold spike at seven corners, and a rate shift of 0.2% to 6.8%, over 5% at ss_cold.
+The ten-neuron study therefore runs each transient in segments (`python3 -m sugartile.segments`): a stopped segment is cut 20 us before its last accepted point, and the next starts there with every node voltage held by `.ic`. All 28 runs reached 50 ms, and a rerun with a fifth of the step limit and forced cuts every 10 ms agrees on every spike count, on the last spike within 0.25% and on the excursion within 0.9 mV at five corners. Neither an idle neuron nor one at 0.9 times its rheobase fires at any corner while nine neighbours fire at 5 nA. The rate at 1 nA moves by 3.4% at typical and misses the 5% at tt_cold (8.8%), ff_cold (7.0%) and ff_hot (10.7%). Over 200 ms the shift grows, to 4.2% at typical and 8.4% to 11.9% at the three others. Each burst of nine resets lifts `VREST` by 196 mV to 508 mV, which is far from DR-11's 25 mV, and the likely cause of the rate's shift. The sign-off bench `rail_pair` runs the two-neuron short form on the extracted neuron the same way, as a command: no idle or near-threshold spike at seven corners, and a rate shift of 0.2% to 6.8%, over 5% at ss_cold.
 
 ## The whole cell on the schematic
 
@@ -116,7 +116,7 @@ The ten-neuron study therefore runs each transient in segments (`python3 -m suga
 - The cell starts from 0 V at every corner on 1 us and 10 ms ramps (settled in 86 us to 189 us, and before the 10 ms ramp ends), and the start-up device leaves 0.77 pA at ff_hot, 0.009% of the core current.
 - Over 40 mismatch samples at typical the leak copy spreads 24% (sigma) and stays in the rheobase range, `VREST` by 14 mV, and the discharge copy over more than two decades (0.03 nA to 7.9 nA), because the discharge and its replica are minimum devices in weak inversion. One sample draws 37.05 nA, above the budget that ten neurons leave.
 - The refractory hold of the revised neuron on the cell's `VRFR`, with every run in segments (`segmented.py`): 1.19 ms to 3.19 ms at the seven corners, met at five, missed at ss_cold (3.19 ms) and ff_hot (1.19 ms).
-- The rheobase of the revised neuron biased by the cell alone, with the confirmations in segments: 300 pA to 572 pA, confirmed at six corners. At ss_cold every point of the DC sweep falls back to a transient operating point, and the neuron fires at 0.9 times the sweep's 412 pA onset, so the onset is not the rheobase there.
+- The rheobase of the revised neuron biased by the cell alone, with the confirmations in segments: 300 pA to 572 pA at the seven corners. At ss_cold every point of the DC sweep falls back to a transient operating point and its 412 pA onset is wrong (the neuron fires at 0.9 times it), so 250 ms runs searched it instead: silent at 310 pA, firing at 320 pA.
 - Ten neurons on the cell (`vrest_5/ten.py --cell`), with only `VDD`, `VSS` and the inputs ideal: no idle or near-threshold neuron fires at the six corners that ran, and the rate at 1 nA moves by 0.5% to 9.2%, over 5% at typical, tt_hot, ff_cold and ff_hot. ss_cold's DC sweep did not finish in an hour.
 
 ## Status

@@ -108,12 +108,12 @@ With the bench's 0.56 nA replica the extracted neuron holds for 1.715 ms to 2.36
 | typical | 326.2 | 0 | 41.01 | 326.2 pA | 1.925 | met |
 | tt_cold | 300.4 | 0 | 58.88 | 300.4 pA | 2.061 | met |
 | tt_hot | 386.3 | 0 | 39.16 | 386.3 pA | 1.623 | met |
-| ss_cold | 412.2 | 4, first at 47.04 ms | 26.27 | not confirmed | 3.187 | missed |
+| ss_cold | 412.2 | 4, first at 47.04 ms | 26.27 | 320 pA by search (below) | 3.187 | missed |
 | ss_hot | 353.4 | 0 | 55.72 | 353.4 pA | 2.084 | met |
 | ff_cold | 312.5 | 0 | 44.42 | 312.5 pA | 1.665 | met |
 | ff_hot | 571.8 | 0 | 20.94 | 571.8 pA | 1.193 | missed |
 
-- The rheobase at the cell's bias is confirmed at six corners, from 300 pA to 572 pA, inside the row's 100 pA to 2 nA. At ss_cold the neuron fires at 0.9 times the sweep's onset, so 412.2 pA is not its least firing current: every point of that sweep fell back to a transient operating point, which leaves the cell's slow nodes where the fallback stops, so the onset is not a DC figure there. The least current lies below 371 pA at ss_cold, and a search by transient runs is what would find it.
+- The rheobase at the cell's bias is confirmed at six corners, from 300 pA to 572 pA, inside the row's 100 pA to 2 nA. At ss_cold the neuron fires at 0.9 times the sweep's onset, so 412.2 pA is not its least firing current: every point of that sweep fell back to a transient operating point, which leaves the cell's slow nodes where the fallback stops. A search by 250 ms runs from the settled state (`segmented.py --probe`, `run/probe_ss_cold*.out`) finds no spike at 220, 260, 300 and 310 pA and a first spike at 112.2 ms at 320 pA, 84.8 ms at 330 pA and 69.9 ms at 340 pA. The rheobase at ss_cold is therefore 320 pA to within 10 pA, and at 0.9 and 1.1 times that (288 pA, 352 pA) the neuron stays silent and fires, as the bench requires.
 - The onsets differ from the single runs above by 1% to 2% where both exist (326.2 pA against 331.5 pA at typical), which is the sweep's step: the onset is read between points of the sweep's derivative. At tt_cold the onset is 300.4 pA against 345.3 pA; that earlier sweep fell back to transient operating points 18 times, and the new one is confirmed on both sides.
 - The holds agree with the single runs within 1.7% where those ran (1.925 ms against 1.955 ms at typical, 1.193 ms against 1.176 ms at ff_hot, 3.187 ms against 3.213 ms at ss_cold). ss_cold and ff_hot miss the row as before, and the hold spans 1.19 ms to 3.19 ms over the corners.
 
@@ -133,7 +133,7 @@ With the bench's 0.56 nA replica the extracted neuron holds for 1.715 ms to 2.36
 | limit | | | 0 | 0 | | | | at most 5 | |
 
 - No idle or near-threshold neuron fires at the six corners that ran.
-- The rate shift misses the 5% at typical (5.78%), tt_hot (7.49%), ff_cold (6.25%) and ff_hot (9.24%). With the rail's stand-ins it missed at tt_cold, ff_cold and ff_hot instead (`../vrest_5/report.md`), 8.81% at tt_cold against 0.99% here. The figure rests on five to seven spikes of neuron 1 in 50 ms, whose rate moves with where the neighbours' bursts of resets fall in its own ramp, so a few percent of it is that phase rather than the rail. A longer window would settle how much.
+- The rate shift misses the 5% at typical (5.78%), tt_hot (7.49%), ff_cold (6.25%) and ff_hot (9.24%). With the rail's stand-ins it missed at tt_cold, ff_cold and ff_hot instead (`../vrest_5/report.md`), 8.81% at tt_cold against 0.99% here. The figure rests on five to seven spikes of neuron 1 in 50 ms; on the rail with stand-ins, runs of 200 ms gave larger shifts than 50 ms at all four corners tried, so the misses are not an artefact of the short window, but which corners miss may be.
 - The resets lift `VREST` by 176 mV to 311 mV and leave it 77 mV to 81 mV under rest, as on the rail with stand-ins.
 
 ## Not run yet

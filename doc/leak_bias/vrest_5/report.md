@@ -82,6 +82,19 @@ A stopped run can go on, however. `python3 -m sugartile.segments` runs a transie
 - The nine resets lift `VREST` by 196 mV to 508 mV above its level, most at ss_cold, where the sink is weakest, and the rail then falls 74 mV to 80 mV under it. The rise is far beyond the 25 mV that DR-11 aims at, and is the likely cause of the rate's shift.
 - The replica carries 298.0 pA to 300.7 pA at the settled rail, so `VBLEAK` is set at the level the neurons see. `VREST` settles within 0.6 mV of the rail's own DC level in the table above at every corner but ff_hot (149.6 mV against 142.6 mV), where the neurons' leakage into the rail is largest and lifts it.
 
+### Longer runs
+
+The busy and alone runs of four corners again over 200 ms (`ten.py --runs busy,alone --stop-ms 200`, files `busy_200ms.txt` and `alone_200ms.txt` in `run/ten_segments/`), with the rate over the whole run. Their first 50 ms give the table's shifts again exactly.
+
+| corner | rate alone (Hz) | rate busy (Hz) | rate shift over 200 ms (%) | over the first 50 ms (%) |
+|---|---|---|---|---|
+| typical | 121.82 | 116.73 | 4.18 | 3.41 |
+| tt_cold | 110.90 | 98.70 | 11.00 | 8.81 |
+| ff_cold | 110.32 | 101.07 | 8.39 | 6.99 |
+| ff_hot | 142.85 | 159.82 | 11.88 | 10.69 |
+
+The shift grows with the window at every corner tried, so the 50 ms figure understates it, and typical comes within 0.8% of the 5% limit.
+
 ### Second simulation
 
 `restart_check.py` reruns the busy run with a fifth of the step limit (1 us), cut into 10 ms pieces that each start from the last point of the one before, at five corners (`run/check.txt`).
