@@ -34,3 +34,5 @@ done 2>&1 | tee run/crosstalk_segments.txt
 for corner in typical tt_cold ss_cold ff_cold ff_hot; do
     ./restart_check.py "$corner" busy "$(echo "${CORES:-2}" | cut -d' ' -f1)"
 done | tee run/check.txt
+python3 ten.py --cores "$(echo "${CORES:-2 3 4 5 6 7}" | tr ' ' ',')" --runs busy,alone --stop-ms 200 \
+    typical tt_cold ff_cold ff_hot | tee run/ten_200ms.out
