@@ -24,8 +24,24 @@ The hand value is 0.66 of the bench. Its crowbar term is within 10% of the bench
 
 ## Attempts at the 10 pJ row
 
-| attempt | neuron | energy per spike after extraction | verdict |
+| attempt | neuron | energy per spike | verdict |
 |---|---|---|---|
-| 1 | the revised neuron of the refractory and adaptation note (first inverter's PMOS W 0.15 um, L 8 um) | 47.1 pJ to 561.6 pJ | missed by 5 to 56 times |
+| 1 | the revised neuron of the refractory and adaptation note (first inverter's PMOS W 0.15 um, L 8 um; second inverter's PMOS W 1.5 um, L 0.3 um) | 47.1 pJ to 561.6 pJ after extraction | missed by 5 to 56 times |
+| 2 | the first inverter's PMOS 20 um long, the second inverter's PMOS 0.5 um wide, and both, on the schematic | 31.8 pJ to 474.6 pJ with the longer first PMOS, 31.2 pJ to 428.2 pJ with both, on the schematic | missed by 3 to 47 times |
 
-The crowbar charge scales with the ramp's length (1/input) and with the inverter's current near its threshold, so a 10 pJ spike needs the first inverter's current cut by about ten times at typical, or the ramp through the switching region made short, for example by positive feedback that begins before the trip level. Either must keep the trip level's row and its mismatch, and the 11 transistors. These are the levers of the next attempts.
+Attempt 2 is a schematic study (`attempt_2/variants.sh`, `attempt_2/run/variants.txt`) of the energy and trip benches at the seven corners:
+
+| variant | typical | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | trip level at ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| attempt 1, schematic | 137.7 | 108.9 | 243.3 | 41.7 | 106.2 | 221.1 | 548.9 | 496.6 mV |
+| first PMOS L 20 um | 97.8 | 75.5 | 190.8 | 31.8 | 80.1 | 153.0 | 474.6 | 461.7 mV |
+| second PMOS W 0.5 um | 152.6 | 120.2 | 258.3 | stopped | 109.6 | 259.2 | stopped | 501.7 mV |
+| both | 108.3 | 83.9 | 194.0 | 31.2 | 80.4 | 181.2 | 428.2 | 466.7 mV |
+
+(energy per spike in pJ; the trip row asks for at least 450 mV)
+
+- The longer first PMOS takes 29% off at typical, about the 40 pJ by which its own crowbar falls, and leaves the trip level 11.7 mV above the row at ff_hot. The second inverter's share, about 47 pJ at typical, does not move with it.
+- A narrower second PMOS costs more, not less: `SPIKE` rises more slowly, so the kick lands later and `fire_n` spends longer near the second inverter's threshold. Its runs at ss_cold and ff_hot stopped with a time step too small at 16.3 ms and 87.4 ms, so those two figures are missing.
+- Both levers together stay 3 to 43 times over the row, and the longer PMOS alone 3 to 47 times.
+
+The crowbar charge is the inverter's current near its threshold times the ramp's length, about 11 pF times 0.38 V over 0.7 nA, 6 ms at 1 nA. Under 10 pJ the current averaged over the ramp must stay under about 1.4 nA, where the first inverter now averages 13 nA, and the second inverter's passage must shrink with it. Within the 11 transistors and the trip row's 450 mV to 750 mV this needs a PMOS some ten times weaker still at the same trip level, which lengthening alone cannot give without pulling the trip level under 450 mV at ff_hot. The third attempt is not made; its candidates are a first inverter whose PMOS is cut off until the membrane nears the trip level, and feedback from `SPIKE` that takes `fire_n` through the second inverter's threshold at once.
