@@ -155,6 +155,20 @@ The pump charges the node through an L 10 um PMOS for the length of the spike, a
 
 A pump from `SPIKE` adds its charge in one spike: the node rises by 110 mV to 200 mV from its rest level to its peak at the four corners with a value, 110 fC to 200 fC on the 1 pF plate, while a charge that builds up over a 500 ms train must be small against C·n·UT (about 35 fC on 1 pF) and must leak away at under a picoamp. An NMOS leak with a referenced 3 pA current (tried on the schematic while choosing this attempt, not committed) gave ratios of 1.8 to 3.2 at typical, tt_cold, ss_cold, ss_hot and ff_cold but missed tt_hot and ff_hot, where the NMOS's floor at Vgs 0 (34 pA and 286 pA) is above any useful reference, and it dropped the spikes within 100 ms at 1 nA to 4 at four corners. The levers for attempt 3 are a pump charge of the order of C·n·UT per spike, a `VADP` above 0 V that lifts the PMOS leak's gate so that its current at the node's working level is a referenced one, and a sink whose source is not lifted by `VREST`.
 
+## Attempt 3, first step: VADP above 0 V
+
+One of attempt 2's levers, tried on the schematic without changing the cell: the adaptation bench at the seven corners with the leak's gate `VADP` raised from 0 V (`attempt3_vadp/vadp.sh`, runs `attempt3_vadp/run/vadp_*.out`). The ratio is the last interspike interval over the first; "one spike" means the neuron fired once and fell silent, "none" that it never fired at 500 pA.
+
+| `VADP` (V) | typical | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| 0 | 1.027 | 1.023 | 1.004 | 1.032 | 1.004 | 1.008 | run stopped |
+| 0.05 | 1.119 | 1.109 | 1.008 | 1.143 | 1.008 | 1.038 | 1.005 |
+| 0.10 | 1.212 | 1.177 | 1.000 | **1.585** | 1.002 | 1.047 | 1.000 |
+| 0.15 | 1.069 | 1.043 | none | 1.375 | none | 1.005 | none |
+| 0.20 | one spike | one spike | one spike | one spike | one spike | none | one spike |
+
+Above 0.15 V the neuron fires once and stops, or never fires: the weaker leak lets the node sit high enough at rest for the sink to take the input, and one spike's charge then holds it there. Between 0 V and 0.15 V the ratio stays under 1.25 except at ss_cold, and at the hot corners it does not move from 1.00. A fixed `VADP` cannot serve seven corners, because the PMOS leak's current at the node's level changes by decades over them while the window between no adaptation and silence is a few tens of millivolts. What remains for attempt 3 is a `VADP` set by a referenced current in a replica of the leak, which the bias cell would make (it has no `VADP` output yet), together with a smaller pump charge per spike. The row stays listed with attempt 2's figures after extraction.
+
 ## Attempt 1 and the earlier cells
 
 The rest of this note is attempt 1, on the earlier cell with NMOS diode chargers and no hold plates.
