@@ -122,5 +122,5 @@ The ten-neuron study therefore runs each transient in segments (`python3 -m suga
 ## Status
 
 - The reference core of attempt 3 meets the corners, mismatch at typical and the supply budget on the schematic. Mismatch at the other corners, the `VBLEAK` loop with ten neurons' gates on it, and supply dips are not run. The `VREST` rail of attempt 5 meets its DC level, its quiescent current, the supply budget of ten neurons with the reference, and ten neurons' crowbar current; a reset still lifts it by hundreds of millivolts and every load leaves an undershoot of 30 mV to 85 mV. With runs in segments, ten neurons on it show no spike of an idle or near-threshold neighbour, but a neuron's rate moves by more than 5% at three or four corners.
-- The cell is not drawn, so `release-0.1:cell:leak_bias` stays listed, and the neuron's sign-off benches still bias the neuron with an ideal `VREST` and the replica loop of the bench. The whole cell exists on the schematic (`cell_1`). A drawn rail will make the neuron's own benches share a non-ideal `VREST` too, and those runs then stop at spike edges as the cell's do, so those benches will need the segments of the rail bench. The tiler draws one row of single-finger devices without plates: the cell's 222 PMOS fingers of the reference alone, each W 0.3 um and L 2 um, would make that row several hundred micrometres long. Drawing the cell needs multi-finger devices (`ng`) in the tiler and a placement in several rows with its plates.
+- The cell is not drawn, so `release-0.1:cell:leak_bias` stays listed, and the neuron's sign-off benches still bias the neuron with an ideal `VREST` and the replica loop of the bench. The whole cell exists on the schematic (`cell_1`). A drawn rail will make the neuron's own benches share a non-ideal `VREST` too, and those runs then stop at spike edges as the cell's do, so those benches will need the segments of the rail bench. The tiler draws one row of single-finger devices without plates: the cell's 222 PMOS fingers of the reference alone, each W 0.3 um and L 2 um, would make that row several hundred micrometres long. Drawing the cell needs the interdigitated multi-finger rows that the mirror primitives already draw (`sugartile/primitives/row.py`, one diffusion with a common source), into which the reference's PMOS mirror of 24 and 192 fingers on `VDD` fits, beside the device block for the odd devices, in several rows with the cell's five plates.
 - The netlister and tiler of the cell exist (`sugartile/bias/`). They take a device list and draw it with the neuron's device block, and a small stand-in cell passed sign-off's DRC, LVS and extraction and the kit's LVS deck in a copy of the project.
