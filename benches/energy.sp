@@ -50,22 +50,22 @@ if end_ms lt 200.0109
 end
 let half = v(vdd)[0]/2
 set half = $&half
-  let k = 1
-  let spikes = 0
-  let second_s = -1
-  let last_s = -1
-  while k le 60
-    let crossing_s = -1
-    meas tran crossing_s when v(spike)=$half rise=$&k
-    if crossing_s gt 0
-      let spikes = k
-      if k eq 2
-        let second_s = crossing_s
-      end
-      let last_s = crossing_s
+let k = 1
+let spikes = 0
+let second_s = -1
+let last_s = -1
+while k le 60
+  let crossing_s = -1
+  meas tran crossing_s when v(spike)=$half rise=$&k
+  if crossing_s gt 0
+    let spikes = k
+    if k eq 2
+      let second_s = crossing_s
     end
-    let k = k + 1
+    let last_s = crossing_s
   end
+  let k = k + 1
+end
 if spikes ge 60
   echo "energy: 60 spikes or more, past the count"
   quit 1

@@ -85,7 +85,8 @@ def main():
         print(f"{name}_segments = {len(starts)}")
 
     # FIGURES
-    return crosstalk.main(["--folder", folder, "--stop", str(STOP), "--start", str(START)])
+    return crosstalk.main(["--folder", folder, "--stop", str(STOP), "--start", str(START),
+                           "--vdd", os.environ.get("SIGNOFF_VDD", "1.2")])
 
 
 if __name__ == "__main__":

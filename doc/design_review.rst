@@ -241,7 +241,8 @@ not simulated.
        as ``run_all.sh`` lists them. At the seven
        corners no idle or near-threshold neuron fires, the rate at 1 nA
        moves by 3.3% to 10.7% (over 5% at ``tt_cold``, ``ff_cold`` and
-       ``ff_hot``), and nine resets lift ``VREST`` by 196 mV to 508 mV and
+       ``ff_hot``), and the resets lift ``VREST`` by 196 mV to 508 mV (one reset
+       alone about as far) and
        leave it 74 mV to 80 mV under rest. The two-neuron short form on the
        extracted neuron is the sign-off bench ``rail_pair``, a command
        (``benches/rail_pair.py``) that runs in segments too: ``rail_idle``

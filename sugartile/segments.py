@@ -147,7 +147,9 @@ def segment_deck(base, sources, offset, span, step, max_step, options, ics, raw)
 def run(base, sources, stop_s, output, keep, step=0.5e-6, max_step=5e-6, options="klu",
         command=("ngspice", "-b"), most=MOST_SEGMENTS, start=()):
     """Runs the base deck to stop_s in segments and writes time and the kept node voltages to the
-    output file in wrdata's layout. Returns the segments as (start, end, whole) in seconds."""
+    output file in wrdata's layout. The first segment holds the .ic lines of start, if any. A segment
+    after a stop close to the last one runs with a shorter step limit to a little past it. Returns
+    the start of every segment kept, in seconds, and the .ic lines of the run's last point."""
     # Every file of a run is named after its output, so runs can share the folder of the includes.
     folder = os.path.dirname(os.path.abspath(output))
     stem = os.path.splitext(os.path.basename(output))[0]
@@ -203,7 +205,7 @@ def run(base, sources, stop_s, output, keep, step=0.5e-6, max_step=5e-6, options
         for start, values in zip(starts, tables):
             for index in range(len(values)):
                 row = values.row(index)
-                handle.write(" ".join(f"{value:.9e}" for value in [row[0] + start] + [row[column] for column in columns])
+                handle.write(" ".join(f"{value:.12e}" for value in [row[0] + start] + [row[column] for column in columns])
                              + "\n")
     if not whole:
         raise DesignError(f"{runs} segments reached only {failed_at:g} s of {stop_s:g} s")

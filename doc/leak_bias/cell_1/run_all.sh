@@ -20,7 +20,12 @@ mkdir -p run
 
 # RUNS IN SEGMENTS
 ./segmented.py --cores "$(echo "${CORES:-2 3 4 5 6 7}" | tr ' ' ',')" | tee run/segmented.out
-../vrest_5/ten.py --cell --cores "$(echo "${CORES:-2 3 4 5 6 7}" | tr ' ' ',')" | tee run/ten_cell.out
+../vrest_5/ten.py --cell --cores "$(echo "${CORES:-2 3 4 5 6 7}" | tr ' ' ',')" | tee ../vrest_5/run/ten_cell.out
+for corner in typical tt_cold tt_hot ss_hot ff_cold ff_hot; do
+    echo "== $corner"
+    (cd ../../.. && python3 -m sugartile.crosstalk --folder "doc/leak_bias/vrest_5/run/ten_cell/$corner" \
+        --stop 0.05 --start 0.001)
+done 2>&1 | tee ../vrest_5/run/crosstalk_cell.txt
 # ss_cold's DC onset is wrong, so its rheobase is searched by 250 ms runs.
 ./segmented.py --probe 220,260,300,340 --cores "$(echo "${CORES:-2 3 4 5}" | tr ' ' ',')" ss_cold | tee run/probe_ss_cold.out
 ./segmented.py --probe 310,320,330 --cores "$(echo "${CORES:-2 3 4}" | tr ' ' ',')" ss_cold | tee run/probe_ss_cold_2.out

@@ -2,7 +2,7 @@
 """Ten neurons on one VREST rail at the seven corners: the default bias from ten_bias.sp, then the
 four crosstalk runs of ten_base.sp, each in segments (sugartile.segments). With --cell the neurons sit
 on the whole bias cell (../cell_1), whose decks of the same names take the rail's and the replicas' place.
-Usage: ten.py [--cores 1,2,3] [--cell] [CORNER ...]"""
+Usage: ten.py [--cores 1,2,3] [--cell] [--runs busy,alone] [--stop-ms 200] [CORNER ...]"""
 import argparse
 import os
 import re
@@ -63,13 +63,13 @@ def ngspice(folder, deck, core):
         return handle.read()
 
 
-def bias(folder, corner, core, setup):
+def bias(folder, corner, core, setup, keep=False):
     decks, netlist, _ = SETUPS[setup]
     with open(os.path.join(folder, "bias.sp"), "w") as handle:
         handle.write(corner_deck(os.path.join(decks, "ten_bias.sp"), corner, netlist))
-    # A rerun of some runs keeps the bias and the settled state of the first.
+    # A rerun of some runs, or of longer ones, keeps the bias and the settled state of the first.
     logged = os.path.join(folder, "bias.log")
-    if os.path.exists(logged) and os.path.exists(os.path.join(folder, "settle.ic")):
+    if keep and os.path.exists(logged) and os.path.exists(os.path.join(folder, "settle.ic")):
         with open(logged) as handle:
             log = handle.read()
     else:
@@ -94,10 +94,11 @@ def settle(folder, core):
                            max_step=MAX_STEP, options=OPTIONS, command=("taskset", "-c", core, "ngspice", "-b"))
     with open(os.path.join(folder, "settle.ic"), "w") as handle:
         handle.write("\n".join(last) + "\n")
-    names, kinds, values = segments.read_raw(os.path.join(folder, "settle_segment.raw"))
-    time = values.column(0)
-    rail = values.column(names.index("vrest"))
+    with open(os.path.join(folder, "settle.txt")) as handle:
+        rows = [[float(word) for word in line.split()] for line in handle.readlines()[1:]]
+    time, rail = [row[0] for row in rows], [row[1] for row in rows]
     drift = rail[-1] - rail[bisect_left(time, time[-1] - 5e-3)]
+    names, kinds, values = segments.read_raw(os.path.join(folder, "settle_segment.raw"))
     notes = [f"settled VREST = {rail[-1] * 1e3:.3f} mV, moved {drift * 1e3:+.3f} mV in the last 5 ms"]
     if "i(vreplica_drain)" in names:
         replica = -values.row(-1)[names.index("i(vreplica_drain)")]
@@ -130,7 +131,7 @@ def corner_runs(corner, cores, setup, runs=tuple(RUNS), stop=STOP):
     for name in (netlist, os.path.join(HERE, "lif.spice")):
         shutil.copy(name, folder)
     try:
-        values = bias(folder, corner, cores[0], setup)
+        values = bias(folder, corner, cores[0], setup, keep=set(runs) != set(RUNS) or stop != STOP)
     except DesignError as error:
         return [f"{corner} bias FAILED: {error}"]
     with open(os.path.join(folder, "base.sp"), "w") as handle:
@@ -138,7 +139,7 @@ def corner_runs(corner, cores, setup, runs=tuple(RUNS), stop=STOP):
                                  [f".param vbleak_v={values['vbleak_v']:.9g} vrfr_v={values['vrfr_v']:.9g}"]))
     report = [f"{corner} vbleak_v = {values['vbleak_v']:.6g}", f"{corner} vrfr_v = {values['vrfr_v']:.6g}",
               f"{corner} swept_a = {values['swept_a']:.6g}"]
-    if os.path.exists(os.path.join(folder, "settle.ic")) and set(runs) != set(RUNS):
+    if os.path.exists(os.path.join(folder, "settle.ic")) and (set(runs) != set(RUNS) or stop != STOP):
         with open(os.path.join(folder, "settle.ic")) as handle:
             start = handle.read().split("\n")[:-1]
     else:

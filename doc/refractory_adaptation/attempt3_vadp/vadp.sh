@@ -7,7 +7,7 @@ root=$(cd ../../.. && pwd)
 runner=$root/doc/leak_bias/vrest_5/corners.sh
 mkdir -p run
 : > run/empty.spice
-for vadp in ${VADP:-0 0.2 0.3 0.4 0.5}; do
+for vadp in ${VADP:-0 0.05 0.1 0.15 0.2 0.3 0.4 0.5}; do
     sed "s/^Vadp vadp 0 0$/Vadp vadp 0 $vadp/" "$root/benches/adaptation.sp" > "run/adaptation_$vadp.sp"
     grep -q "^Vadp vadp 0 $vadp$" "run/adaptation_$vadp.sp" || { echo "VADP $vadp not written"; exit 1; }
     echo "== VADP $vadp V"

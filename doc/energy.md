@@ -1,6 +1,6 @@
 # Energy per spike
 
-Nearly all the energy that the neuron draws per spike is the first inverter's crowbar current while the membrane ramps through its switching region. The inverter's PMOS is W 0.15 um, L 8 um, which limits that current to 85 nA at typical, but the ramp at 1 nA is slow: about 5.5 ms of each 8 ms period.
+Most of the energy that the neuron draws per spike, about 60% at typical, is the first inverter's crowbar current while the membrane ramps through its switching region, and most of the rest is the second inverter's near the trip level. The inverter's PMOS is W 0.15 um, L 8 um, which limits that current to 85 nA at typical, but the ramp at 1 nA is slow: about 5.5 ms of each 8 ms period.
 
 ## Bench
 
@@ -20,7 +20,7 @@ Nearly all the energy that the neuron draws per spike is the first inverter's cr
 | hand value | 91.28 pJ |
 | schematic bench | 137.7 pJ |
 
-The hand value is 0.66 of the bench. Its crowbar term is within 10% of the bench's: the `VREST` source takes back 75.7 pC per spike (a study run of the schematic bench that also integrated that current), of which 7.8 pC is the input's own charge, which leaves 67.9 pC of crowbar against the hand's 74.4 pC. `VDD` delivers 114.8 pC per spike, so about 47 pC leaves through `VSS` instead, which the model leaves out: the second inverter's crowbar current and the charge that `SPIKE` puts on `Cfb` and the hold plates. Near the trip level `fire_n` falls slowly, because the first inverter is starved, and the second inverter (PMOS W 1.5 um, L 0.3 um) conducts microamps while its input passes its own threshold. Held at DC that current would add 612 pJ over the ramp; in the transient `Cfb`'s feedback cuts the passage short. The membrane stays above the trip level for only 0.39 us per spike, so the first inverter's current after the kick adds femtocoulombs.
+The hand value is 0.66 of the bench. Its crowbar term is within 10% of the bench's: the `VREST` source takes back 75.7 pC per spike (a study run of the schematic bench that also integrated that current), of which 7.8 pC is the input's own charge, which leaves 67.9 pC of crowbar against the hand's 74.4 pC. `VDD` delivers 114.8 pC per spike, so about 47 pC (56 pJ) leaves through `VSS` instead, which the model leaves out: the second inverter's crowbar current and the charge that `SPIKE` puts on `Cfb` and the hold plates. Near the trip level `fire_n` falls slowly, because the first inverter is starved, and the second inverter (PMOS W 1.5 um, L 0.3 um) conducts microamps while its input passes its own threshold. Held at DC that current would add 612 pJ over the ramp; in the transient `Cfb`'s feedback cuts the passage short. The membrane stays above the trip level for only 0.39 us per spike, so the first inverter's current after the kick adds femtocoulombs.
 
 ## Attempts at the 10 pJ row
 
@@ -40,7 +40,7 @@ Attempt 2 is a schematic study (`attempt_2/variants.sh`, `attempt_2/run/variants
 
 (energy per spike in pJ; the trip row asks for at least 450 mV)
 
-- The longer first PMOS takes 29% off at typical, about the 40 pJ by which its own crowbar falls, and leaves the trip level 11.7 mV above the row at ff_hot. The second inverter's share, about 47 pJ at typical, does not move with it.
+- The longer first PMOS takes 29% off at typical, about the 40 pJ by which its own crowbar falls, and leaves the trip level 11.7 mV above the row at ff_hot. The share that leaves through `VSS`, about 56 pJ at typical, does not move with it.
 - A narrower second PMOS costs more, not less: `SPIKE` rises more slowly, so the kick lands later and `fire_n` spends longer near the second inverter's threshold. Its runs at ss_cold and ff_hot stopped with a time step too small at 16.3 ms and 87.4 ms, so those two figures are missing.
 - Both levers together stay 3 to 43 times over the row, and the longer PMOS alone 3 to 47 times.
 

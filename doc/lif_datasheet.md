@@ -147,7 +147,7 @@ The `fi` bench steps the input from rest to 0.5, 1, 2 and 5 nA and takes the rat
 | ff_cold | 61.08 | 149.42 | 254.05 | 385.93 |
 | ff_hot | 70.37 | 162.85 | 258.10 | 364.66 |
 
-The curve bends over above 2 nA, where the refractory hold (1.7 ms to 2.3 ms extracted) takes most of each period.
+The curve bends over above 2 nA, where the refractory hold (1.7 ms to 2.4 ms extracted) takes most of each period.
 
 ## Energy per spike
 

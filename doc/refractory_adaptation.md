@@ -168,7 +168,7 @@ One of attempt 2's levers, tried on the schematic without changing the cell: the
 | 0.20 | one spike | one spike | none | one spike | none | none | none |
 | 0.30 | none | none | none | one spike | none | none | none |
 
-From 0.15 V up the neuron fires once and stops, or never fires, at more and more corners (0.4 V and 0.5 V behave as 0.3 V): the weaker leak lets the node sit high enough at rest for the sink to take the input, and one spike's charge then holds it there. Between 0 V and 0.15 V the ratio stays under 1.25 except at ss_cold, and at the hot corners it does not move from 1.00. A fixed `VADP` cannot serve seven corners, because the PMOS leak's current at the node's level changes by decades over them while the window between no adaptation and silence is a few tens of millivolts. What remains for attempt 3 is a `VADP` set by a referenced current in a replica of the leak, which the bias cell would make (it has no `VADP` output yet), together with a smaller pump charge per spike. The row stays listed with attempt 2's figures after extraction.
+From 0.15 V up the neuron fires once and stops, or never fires, at more and more corners (0.4 V and 0.5 V behave as 0.3 V): the weaker leak lets the node sit high enough at rest for the sink to take the input, and one spike's charge then holds it there. Between 0 V and 0.15 V the ratio stays under 1.25 except at ss_cold, and at the hot corners it does not move from 1.00. The ratio hides that the adaptation then acts from the first spike and holds: at typical the first interval is 19.4 ms at 0 V, 39.5 ms at 0.10 V and 137 ms at 0.15 V, and at ff_hot 99.3 ms at 0.10 V. A fixed `VADP` cannot serve seven corners, because the PMOS leak's current at the node's level changes by decades over them while the window between no adaptation and silence is a few tens of millivolts. What remains for attempt 3 is a `VADP` set by a referenced current in a replica of the leak, which the bias cell would make (it has no `VADP` output yet), together with a smaller pump charge per spike. The row stays listed with attempt 2's figures after extraction.
 
 ## Attempt 1 and the earlier cells
 

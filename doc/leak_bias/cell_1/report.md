@@ -101,7 +101,7 @@ With the bench's 0.56 nA replica the extracted neuron holds for 1.715 ms to 2.36
 
 ## Rheobase and hold with runs in segments
 
-`segmented.py` repeats both benches with every transient in segments (`python3 -m sugartile.segments`, as in the rail study of `../vrest_5/report.md`), so that a stop at a spike edge no longer ends a run: KLU, `reltol=1e-4`, a 20 us step limit for the 250 ms confirmations and 1 us for the hold. Each corner first settles 30 ms without input, and its runs start from that state. The DC onset keeps the default solver, because with KLU every point of the cell's sweep at the cold corners fell back to a transient operating point; it sweeps 0 to 2 nA in 2 pA steps (to 0.6 nA at ss_cold, where every point falls back even so). Figures from this study's runs, `run/segmented_*.out` (`run_all.sh` writes them as one `run/segmented.out`).
+`segmented.py` repeats both benches with every transient in segments (`python3 -m sugartile.segments`, as in the rail study of `../vrest_5/report.md`), so that a stop at a spike edge no longer ends a run: KLU, `reltol=1e-4`, a 20 us step limit for the 250 ms confirmations and 1 us for the hold. Each corner first settles 30 ms without input, and its runs start from that state. The DC onset keeps the default solver, because with KLU every point of the cell's sweep at the cold corners fell back to a transient operating point; it sweeps 0 to 2 nA in 2 pA steps (to 0.6 nA at ss_cold, where every point falls back even so). Figures from this study's runs: `run/segmented_rerun.out` (typical, ff_cold, ff_hot), `run/segmented_cold.out` (tt_cold), `run/segmented_mid.out` (tt_hot, ss_hot) and `run/segmented_ss_cold.out`; `run/segmented_try.out` is an earlier run with KLU and 5 pA steps in the sweep, superseded. `run_all.sh` writes all corners as one `run/segmented.out`.
 
 | corner | DC onset (pA) | 0.9 times, spikes in 250 ms | 1.1 times, first spike (ms) | rheobase | hold (ms) | hold row, 1.4 ms to 2.6 ms |
 |---|---|---|---|---|---|---|
@@ -113,13 +113,13 @@ With the bench's 0.56 nA replica the extracted neuron holds for 1.715 ms to 2.36
 | ff_cold | 312.5 | 0 | 44.42 | 312.5 pA | 1.665 | met |
 | ff_hot | 571.8 | 0 | 20.94 | 571.8 pA | 1.193 | missed |
 
-- The rheobase at the cell's bias is confirmed at six corners, from 300 pA to 572 pA, inside the row's 100 pA to 2 nA. At ss_cold the neuron fires at 0.9 times the sweep's onset, so 412.2 pA is not its least firing current: every point of that sweep fell back to a transient operating point, which leaves the cell's slow nodes where the fallback stops. A search by 250 ms runs from the settled state (`segmented.py --probe`, `run/probe_ss_cold*.out`) finds no spike at 220, 260, 300 and 310 pA and a first spike at 112.2 ms at 320 pA, 84.8 ms at 330 pA and 69.9 ms at 340 pA. The rheobase at ss_cold is therefore 320 pA to within 10 pA, and at 0.9 and 1.1 times that (288 pA, 352 pA) the neuron stays silent and fires, as the bench requires.
-- The onsets differ from the single runs above by 1% to 2% where both exist (326.2 pA against 331.5 pA at typical), which is the sweep's step: the onset is read between points of the sweep's derivative. At tt_cold the onset is 300.4 pA against 345.3 pA; that earlier sweep fell back to transient operating points 18 times, and the new one is confirmed on both sides.
+- The rheobase at the cell's bias is confirmed at six corners, from 300 pA to 572 pA, inside the row's 100 pA to 2 nA. At ss_cold the neuron fires at 0.9 times the sweep's onset, so 412.2 pA is not its least firing current: every point of that sweep fell back to a transient operating point, which leaves the cell's slow nodes where the fallback stops. A search by 250 ms runs from the settled state (`segmented.py --probe`, `run/probe_ss_cold*.out`) finds no spike at 220, 260, 300 and 310 pA and a first spike at 112.2 ms at 320 pA, 84.8 ms at 330 pA and 69.9 ms at 340 pA. The rheobase at ss_cold is therefore 320 pA to within 10 pA. The bench's own confirmations at 0.9 and 1.1 times it (288 pA, 352 pA) were not run; they follow from the runs at 300 pA and 340 pA only if firing rises with the input, as it does in every run here.
+- The onsets differ from the single runs above by 0.5% to 1.6% where both exist (326.2 pA against 331.5 pA at typical), which is the sweep's step: the onset is read between points of the sweep's derivative. At tt_cold the onset is 300.4 pA against 345.3 pA; that earlier sweep fell back to transient operating points 18 times, and the new one is confirmed on both sides.
 - The holds agree with the single runs within 1.7% where those ran (1.925 ms against 1.955 ms at typical, 1.193 ms against 1.176 ms at ff_hot, 3.187 ms against 3.213 ms at ss_cold). ss_cold and ff_hot miss the row as before, and the hold spans 1.19 ms to 3.19 ms over the corners.
 
 ## Ten neurons on the cell
 
-`../vrest_5/ten.py --cell` repeats the rail study's ten-neuron runs on this netlist: `VREST`, `VBLEAK` and `VRFR` all come from the cell, so only `VDD`, `VSS` and the inputs are ideal. The decks are `ten_bias.sp` (the cell's outputs and neuron 1's DC onset, default solver) and `ten_base.sp`, and every run goes in segments; the cell stops at most spike edges, so a run with busy neighbours takes up to about 40 segments, and runs that hit the first limit of 40 segments were run again with 200 (`ten.py --runs`). Figures from `../vrest_5/run/ten_cell/` read by `python3 -m sugartile.crosstalk` (`../vrest_5/run/crosstalk_cell.txt`).
+`../vrest_5/ten.py --cell` repeats the rail study's ten-neuron runs on this netlist: `VREST`, `VBLEAK` and `VRFR` all come from the cell, so only `VDD`, `VSS` and the inputs are ideal. The decks are `ten_bias.sp` (the cell's outputs and neuron 1's DC onset, default solver) and `ten_base.sp`, and every run goes in segments; the cell stops at most spike edges, so a run with busy neighbours takes up to about 50 segments, and runs that hit the first limit of 40 segments were run again with 200 (they kept 43 to 48) (`ten.py --runs`). Figures from `../vrest_5/run/ten_cell/` read by `python3 -m sugartile.crosstalk` (`../vrest_5/run/crosstalk_cell.txt`).
 
 | corner | rheobase on the cell (pA) | `VREST` (mV) | idle, spikes | near, spikes | neighbour's spikes, least | rate alone (Hz) | rate busy (Hz) | rate shift (%) | rise / dip (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -140,7 +140,7 @@ With the bench's 0.56 nA replica the extracted neuron holds for 1.715 ms to 2.36
 
 - The neuron's adaptation, kick, trip and rest benches on this cell, and the ten-neuron study at ss_cold.
 - Mismatch at the other corners, and the supply crossings.
-- The drawing: the cell's 346 transistors and five plates are not laid out, so nothing here has been through DRC, LVS or extraction.
+- The drawing: the cell's 350 transistors (298 PMOS, 52 NMOS) and five plates are not laid out, so nothing here has been through DRC, LVS or extraction.
 
 ## Files
 

@@ -58,9 +58,9 @@ Most transients with more than one neuron on a `VREST` that is not an ideal sour
 
 4. What a stop leaves (`nan.sh`): ten neurons on the rail, nine at 5 nA, in one run with the settings of the ten-neuron study below. The run stops at 1.857 ms, and afterwards every capacitor of the circuit reports a current of NaN (54 of 54), so the last Newton iterate holds NaN.
 
-We take the stops to be ngspice's rather than the circuit's, for this reason. Reading ngspice's source: when Newton's method fails at a time point, the transient loop cuts the step by 8 and retries in a mode in which SPICE's built-in device models start from values predicted from their history, not from the failed iterate. The OSDI device load, through which the kit's PSP model runs, ignores that mode and evaluates every device at the last iterate. Once an iterate holds NaN, every retry starts from it, and the step falls to 6.25e-18 s; ngspice then names the first node of the deck (here the stand-in `ib`), which is why earlier attempts blamed that node. We did not find which device first returns NaN. No option removed the stops: in a reduced run that stops at 14.2 ms we tried `itl4=100`, `gmin=1e-15`, `rshunt=1e12`, `cshunt` of 0.1 fF and 1 fF, `trtol=1`, `chgtol=1e-17`, gear of order 2, and step limits from 5 us to 50 ns, and each run stopped somewhere between 1.9 ms and 28.8 ms. The KLU solver (`.option klu`) got the 10 kOhm node of step 2 through 6 ms, but not the rail.
+We take the stops to be ngspice's rather than the circuit's, for this reason. Reading ngspice's source: when Newton's method fails at a time point, the transient loop cuts the step by 8 and retries in a mode in which SPICE's built-in device models start from values predicted from their history, not from the failed iterate. The OSDI device load, through which the kit's PSP model runs, ignores that mode and evaluates every device at the last iterate. Once an iterate holds NaN, every retry starts from it, and the step falls to 6.25e-18 s; ngspice then names the first node of the deck (here the stand-in `ib`), which is why earlier attempts blamed that node. We did not find which device first returns NaN. No option removed the stops: in a reduced run that stops at 14.2 ms (scratch runs in a folder outside the project, not kept) we tried `itl4=100`, `gmin=1e-15`, `rshunt=1e12`, `cshunt` of 0.1 fF and 1 fF, `trtol=1`, `chgtol=1e-17`, gear of order 2, and step limits from 5 us to 50 ns, and each run stopped somewhere between 1.9 ms and 28.8 ms. The KLU solver (`.option klu`) got the 10 kOhm node of step 2 through 6 ms, but not the rail.
 
-A stopped run can go on, however. `python3 -m sugartile.segments` runs a transient in segments. When a segment stops, it is cut 20 us before its last accepted point, and the next segment starts there, with every node voltage of that point held by `.ic` while the operating point settles only the devices' internal nodes. A stop within 40 us of the last one is the same hard point, and the segment after it runs to 0.5 ms past it with a fifth of the step limit. The ten-neuron study below uses KLU, `reltol=1e-4` and a 5 us step limit. On the 10 kOhm node that setting puts the second spike of a busy neuron at 4.511 ms, against 4.509 ms with gear and 4.507 ms with the trapezoidal method at 20 ns (step 2), and it runs ten neurons for 50 ms in under a minute a segment.
+A stopped run can go on, however. `python3 -m sugartile.segments` runs a transient in segments. When a segment stops, it is cut 20 us before its last accepted point, and the next segment starts there, with every node voltage of that point held by `.ic` while the operating point settles only the devices' internal nodes. A stop within 40 us of the last one is the same hard point, and the segment after it runs to 0.5 ms past it with a fifth of the step limit. The ten-neuron study below uses KLU, `reltol=1e-4` and a 5 us step limit. On the 10 kOhm node that setting puts the second spike of a busy neuron at 4.511 ms (a scratch run, not kept), against 4.509 ms with gear and 4.507 ms with the trapezoidal method at 20 ns (step 2), and it runs ten neurons for 50 ms in under a minute a segment.
 
 ## Ten neurons on the rail
 
@@ -79,7 +79,7 @@ A stopped run can go on, however. `python3 -m sugartile.segments` runs a transie
 
 - Neither the idle neuron nor the neuron at 0.9 times its rheobase fires at any corner while its nine neighbours fire 14 to 24 times.
 - The rate at 1 nA moves by 3.3% to 10.7%. It misses the 5% at tt_cold (8.81%), ff_cold (6.99%) and ff_hot (10.69%). The neighbours slow the neuron at the cold corners and speed it up at the hot ones.
-- The nine resets lift `VREST` by 196 mV to 508 mV above its level, most at ss_cold, where the sink is weakest, and the rail then falls 74 mV to 80 mV under it. The rise is far beyond the 25 mV that DR-11 aims at, and is the likely cause of the rate's shift.
+- The resets lift `VREST` by 196 mV to 508 mV above its level, most at ss_cold, where the sink is weakest, and the rail then falls 74 mV to 80 mV under it. The rise is far beyond the 25 mV that DR-11 aims at. One reset lifts the rail about as far: neuron 1 alone, with its neighbours idle, gives 202 mV to 451 mV, so the size of the rise does not tell the busy runs from the alone run. What the neighbours add is more lifts, each with its dip, during neuron 1's ramp, and we have not separated which of the two moves its rate.
 - The replica carries 298.0 pA to 300.7 pA at the settled rail, so `VBLEAK` is set at the level the neurons see. `VREST` settles within 0.6 mV of the rail's own DC level in the table above at every corner but ff_hot (149.6 mV against 142.6 mV), where the neurons' leakage into the rail is largest and lifts it.
 
 ### Longer runs
@@ -93,7 +93,7 @@ The busy and alone runs of four corners again over 200 ms (`ten.py --runs busy,a
 | ff_cold | 110.32 | 101.07 | 8.39 | 6.99 |
 | ff_hot | 142.85 | 159.82 | 11.88 | 10.69 |
 
-The shift grows with the window at every corner tried, so the 50 ms figure understates it, and typical comes within 0.8% of the 5% limit.
+The shift grows with the window at every corner tried, so the 50 ms figure understates it, and typical comes within 0.82 points of the 5% limit.
 
 ### Second simulation
 
@@ -107,7 +107,7 @@ The shift grows with the window at every corner tried, so the 50 ms figure under
 | ff_cold | 5 | 43.7383 / 43.7316 | 22 | 243.61 / 243.83 | 77.59 / 77.26 |
 | ff_hot | 8 | 49.5037 / 49.5010 | 24 | 195.61 / 195.79 | 76.73 / 76.51 |
 
-The spike counts agree, the last spike moves by at most 0.25%, and the excursion by at most 0.9 mV, so neither the cuts nor the step limit set the figures. The earlier runs of this study with backward Euler at 50 ns, which reached 50 ms only in a few runs, agree on the rail's level (within 0.07 mV) and on neuron 1's rate alone within 1.1% to 1.3%, but count fewer spikes of the busy neighbours (16 against 18 at ss_hot, 18 against 21 at tt_hot) and a smaller rise (262 mV against 279 mV at ss_hot). Backward Euler damps the spike's fast edges, so we take the trapezoidal runs. The rail's step for a short charge keeps its hand comparison from the pulse bench above.
+The spike counts agree, the last spike moves by at most 0.25%, and the excursion by at most 0.9 mV, so neither the cuts nor the step limit set the figures. The earlier runs of this study with backward Euler at 50 ns, which reached 50 ms only in a few runs, agree on the rail's level (within 0.07 mV) and on neuron 1's rate alone within 1.1% to 1.5%, but count fewer spikes of the busy neighbours (16 against 18 at ss_hot, 18 against 21 at tt_hot) and a smaller rise (262 mV against 279 mV at ss_hot). Backward Euler damps the spike's fast edges, so we take the trapezoidal runs. The rail's step for a short charge keeps its hand comparison from the pulse bench above.
 
 ### Short form in sign-off
 
@@ -124,11 +124,12 @@ The sign-off bench `rail_pair` is the same study with two extracted neurons, 30 
 | ff_hot | 147.09 | 0 | 0 | 12 | 139.60 | 141.85 | 1.61 | 261.7 | 74.3 |
 
 - `rail_idle` and `rail_near` are met at every corner and now gate sign-off. `rail_rate` misses at ss_cold (6.80%) and stays a stretch row. An earlier run, whose bias deck used KLU and set the same bias at tt_cold, gave 4.15% there where this one gives 3.96%, because its runs stopped, and were cut, at other points.
-- One neighbour's reset lifts the rail by 262 mV to 467 mV, more than nine schematic neighbours in the study (196 mV to 508 mV, but 280 mV against 375 mV at typical). We have not traced why the extracted neuron's reset lifts the rail further.
+- The rail's rise here, 262 mV to 467 mV, is of the size that one reset alone gives: in the ten-neuron study neuron 1 alone, with its neighbours idle, lifts the rail by 202 mV to 451 mV. The extracted pair lifts it further than the schematic neuron at typical (375 mV against 281 mV); we have not traced why.
+- At five corners neuron 1 fires only three times in the 30 ms of the busy and alone runs, so the rate rests on two intervals. At ss_cold the busy run's edges fall at 8.30, 17.56 and 27.45 ms and the alone run's at 8.16, 18.16 and 28.61 ms, so the 6.80% miss turns on about 1 ms in one interval.
 
 ## What missed
 
-- The rate shift of ten neurons at tt_cold, ff_cold and ff_hot (8.81%, 6.99% and 10.69% against 5%). The rail's rise of 196 mV to 508 mV at each burst of resets is the likely cause, and a rail that holds a reset within tens of millivolts needs a far stronger or far better decoupled sink than the 8 nA that the supply budget leaves.
+- The rate shift of ten neurons at tt_cold, ff_cold and ff_hot (8.81%, 6.99% and 10.69% against 5%). A rail that holds each reset within tens of millivolts, and so moves its neighbours' trip levels less, needs a far stronger or far better decoupled sink than the 8 nA that the supply budget leaves.
 - The rate shift of the two-neuron short form at ss_cold (6.80%, above).
 - `VREST` at the fast corners is 30 mV to 45 mV below attempt 4's.
 - Not run: mismatch, supply crossings, start-up, and the reference's real feeds in place of the stand-ins.
