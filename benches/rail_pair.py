@@ -2,7 +2,6 @@
 ten-neuron study in doc/leak_bias/vrest_5. Each 30 ms run goes on in segments after a stop
 (sugartile.segments), and sugartile.crosstalk prints the figures."""
 import os
-import re
 import subprocess
 import sys
 
@@ -14,26 +13,10 @@ from sugartile.errors import DesignError  # noqa: E402
 START = 1e-3
 STOP = 30e-3
 SETTLE_S = 30e-3
-BUSY = 5e-9
-RATE = 1e-9
 OPTIONS = "klu abstol=1e-14 reltol=1e-4"
 MAX_STEP = 5e-6
 MOST_SEGMENTS = 100
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
-
-
-def bias_values(log):
-    """VBLEAK, VRFR and neuron 1's DC onset from the bias run's log."""
-    values = {}
-    for name in ("vbleak_v", "vrfr_v", "swept_a"):
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-        if len(found) != 1:
-            raise DesignError(f"the bias run printed {len(found)} values of {name}, not one")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise DesignError(f"the bias run printed {name} = {found[0]}") from None
-    return values
 
 
 def deck(path, extra=()):
@@ -57,7 +40,7 @@ def main():
     with open(os.path.join(folder, "bias.log"), "w") as log:
         subprocess.run(list(command) + ["bias.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=False)
     with open(os.path.join(folder, "bias.log")) as handle:
-        values = bias_values(handle.read())
+        values = crosstalk.bias_values(handle.read())
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     with open(os.path.join(folder, "base.sp"), "w") as handle:
@@ -74,11 +57,8 @@ def main():
                             max_step=MAX_STEP, options=OPTIONS, command=command)
 
     # RUNS
-    near = 0.9 * values["swept_a"]
-    for name, current, neighbour in (("idle", 0.0, BUSY), ("near", near, BUSY), ("busy", RATE, BUSY),
-                                     ("alone", RATE, 0.0)):
-        sources = [(f"Iin{index}", "0", f"iin{index}", [(0, 0), (START, 0), (START + 1e-6, level), (STOP, level)])
-                   for index, level in ((1, current), (2, neighbour))]
+    for name in crosstalk.RUNS:
+        sources = crosstalk.inputs(name, 2, values["swept_a"], START, STOP)
         starts, _ = segments.run(base, sources, STOP, os.path.join(folder, f"{name}.txt"),
                                  ["vrest", "spike1", "spike2"], max_step=MAX_STEP, options=OPTIONS,
                                  command=command, start=start, most=MOST_SEGMENTS)

@@ -232,7 +232,7 @@ not simulated.
        ideal.
      - Not met yet. Rail attempt 5 (``doc/leak_bias/vrest_5``) puts ten
        revised neurons on the rail's schematic with ``ten.py``, which runs
-       every transient in segments through ``python3 -m sugartile.segments``
+       every transient in segments through ``sugartile.segments``
        (tests in ``tests/test_segments.py``) because ngspice stops such runs
        at spike edges, and prints the rail's level, its excursion and three
        crosstalk figures per corner through ``python3 -m sugartile.crosstalk``

@@ -2,6 +2,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 from .errors import DesignError
@@ -17,6 +18,35 @@ RUNS = {
 COLUMNS = ("time", "v(vrest)", "v(spike1)", "v(spike2)")
 LEAST_NEIGHBOUR_SPIKES = 5
 LEAST_RATE_SPIKES = 3
+BUSY_A = 5e-9
+RATE_A = 1e-9
+
+
+# INPUTS
+def bias_values(log):
+    """VBLEAK, VRFR and neuron 1's DC onset, each printed once by the bias run."""
+    values = {}
+    for name in ("vbleak_v", "vrfr_v", "swept_a"):
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+        if len(found) != 1:
+            raise DesignError(f"the bias run printed {len(found)} values of {name}, not one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise DesignError(f"the bias run printed {name} = {found[0]}") from None
+    return values
+
+
+def inputs(run, count, swept_a, start_s, stop_s):
+    """PWL input sources of one run for sugartile.segments: neuron 1 and its count - 1 neighbours,
+    stepped at start_s from 0 to their levels."""
+    if run not in RUNS:
+        raise DesignError(f"no run named {run}")
+    level = {"idle": 0.0, "near": 0.9 * swept_a, "busy": RATE_A, "alone": RATE_A}[run]
+    neighbour = 0.0 if run == "alone" else BUSY_A
+    levels = [level] + [neighbour] * (count - 1)
+    return [(f"Iin{index}", "0", f"iin{index}", [(0, 0), (start_s, 0), (start_s + 1e-6, amps), (stop_s, amps)])
+            for index, amps in enumerate(levels, start=1)]
 
 
 def read_run(path, stop_s):

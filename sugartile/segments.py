@@ -5,7 +5,6 @@ iterate holds NaN, every retry of the OSDI devices starts from it (doc/leak_bias
 A segment that ends early is cut a little before its last accepted point, and the next segment
 holds every node voltage of that point with .ic while the operating point settles the devices'
 own internal nodes."""
-import argparse
 import array
 import bisect
 import math
@@ -211,39 +210,3 @@ def run(base, sources, stop_s, output, keep, step=0.5e-6, max_step=5e-6, options
         raise DesignError(f"{runs} segments reached only {failed_at:g} s of {stop_s:g} s")
     return starts, ic_lines(names, kinds, tables[-1].row(-1))
 
-
-def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sugartile.segments")
-    parser.add_argument("--base", required=True, help="deck of the circuit without its inputs and runs")
-    parser.add_argument("--source", action="append", default=[],
-                        help="NAME PLUS MINUS T0:V0 T1:V1 ... (times from 0, rising)")
-    parser.add_argument("--stop", type=float, required=True)
-    parser.add_argument("--keep", required=True, help="node names to write, separated by spaces")
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--max-step", type=float, default=5e-6)
-    parser.add_argument("--options", default="klu")
-    options = parser.parse_args(arguments)
-    sources = []
-    for text in options.source:
-        words = text.split()
-        if len(words) < 4:
-            raise DesignError(f"unparsed source {text!r}")
-        try:
-            points = [(float(pair.split(":")[0]), float(pair.split(":")[1])) for pair in words[3:]]
-        except (ValueError, IndexError):
-            raise DesignError(f"unparsed source points in {text!r}") from None
-        sources.append((words[0], words[1], words[2], points))
-    with open(options.base) as handle:
-        base = handle.read()
-    try:
-        starts, _ = run(base, sources, options.stop, options.out, options.keep.split(), max_step=options.max_step,
-                     options=options.options)
-    except DesignError as error:
-        print(f"segments: {error}")
-        return 2
-    print(f"segments start at {' '.join(f'{start:.9g}' for start in starts)} s")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -195,20 +195,20 @@ def test_rail_benches_are_generated():
         rail = "\n".join(line for line in handle.read().splitlines() if line.strip())
     with open(os.path.join(BENCHES, "rail_pair_bias.sp")) as handle:
         text = handle.read()
-    assert text == module.ten_bias("rail_pair_bias: default bias of two neurons on one VREST rail", 2, rail, klu=False)
+    assert text == module.bias_deck("rail_pair_bias: default bias of two neurons on one VREST rail", 2, rail, klu=False)
     assert text.count(" lif\n") == 2 and ".subckt vrest_rail" in text and ".option klu" not in text
     with open(os.path.join(BENCHES, "rail_pair_base.sp")) as handle:
         text = handle.read()
-    assert text == module.ten_base("rail_pair_base: two neurons on one VREST rail, crosstalk", 2, rail)
+    assert text == module.base_deck("rail_pair_base: two neurons on one VREST rail, crosstalk", 2, rail)
     assert text.count(" lif\n") == 2 and "Iin" not in text
     folder = os.path.join(ROOT, "doc", "leak_bias", "vrest_5")
     with open(os.path.join(folder, "ten_bias.sp")) as handle:
         text = handle.read()
-    assert text == module.ten_bias()
+    assert text == module.bias_deck()
     assert text.count(" lif\n") == 10 and text.count("Iin") == 10 and "meas dc swept_a" in text
     with open(os.path.join(folder, "ten_base.sp")) as handle:
         text = handle.read()
-    assert text == module.ten_base()
+    assert text == module.base_deck()
     assert text.count(" lif\n") == 10 and "Iin" not in text and "{vbleak_v}" in text
     cell = os.path.join(ROOT, "doc", "leak_bias", "cell_1")
     with open(os.path.join(cell, "ten_bias.sp")) as handle:
@@ -217,24 +217,6 @@ def test_rail_benches_are_generated():
         text = handle.read()
     assert text == module.ten_cell_base()
     assert text.count(" lif\n") == 10 and text.count(" leak_bias\n") == 1 and "Iin" not in text
-
-
-def test_rail_pair_reads_its_bias():
-    module = rail_module("rail_pair")
-    log = "vbleak_v            =  2.300106e-01\nvrfr_v = 2.0e-01\nswept_a = 2.96e-10\n"
-    assert module.bias_values(log) == {"vbleak_v": 0.2300106, "vrfr_v": 0.2, "swept_a": 2.96e-10}
-
-
-@pytest.mark.parametrize("log", [
-    "vbleak_v = 0.23\nvrfr_v = 0.2\n",
-    "vbleak_v = 0.23\nvrfr_v = 0.2\nswept_a = 3e-10\nswept_a = 4e-10\n",
-    "vbleak_v = 0.23\nvrfr_v = nan0.2x\nswept_a = 3e-10\n",
-    "",
-])
-def test_rail_pair_bias_that_is_missing_or_garbled_fails(log):
-    module = rail_module("rail_pair")
-    with pytest.raises(DesignError):
-        module.bias_values(log)
 
 
 def test_rail_pair_runs_the_window_the_rows_name():

@@ -119,3 +119,35 @@ def test_short_run_keeps_the_others(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "idle_spikes = 0" in out and "near_spikes = 0" in out and "vrest_dc_mv = 200" in out
     assert "rate_shift_pct" not in out and "excursion_mv" not in out and "not from 0 to 0.05 s" in out
+
+
+# BIAS AND INPUTS
+def test_bias_values_read_once_each():
+    log = "vbleak_v            =  2.300106e-01\nvrfr_v = 2.0e-01\nswept_a = 2.96e-10\n"
+    assert crosstalk.bias_values(log) == {"vbleak_v": 0.2300106, "vrfr_v": 0.2, "swept_a": 2.96e-10}
+
+
+@pytest.mark.parametrize("log", [
+    "vbleak_v = 0.23\nvrfr_v = 0.2\n",
+    "vbleak_v = 0.23\nvrfr_v = 0.2\nswept_a = 3e-10\nswept_a = 4e-10\n",
+    "vbleak_v = 0.23\nvrfr_v = nan0.2x\nswept_a = 3e-10\n",
+    "",
+])
+def test_bias_values_missing_or_garbled_fail(log):
+    with pytest.raises(DesignError):
+        crosstalk.bias_values(log)
+
+
+def test_inputs_of_each_run():
+    # Neuron 1 at 0.9 times a 300 pA onset in the near run, at 1 nA in the busy and alone runs; the
+    # neighbours at 5 nA except in the alone run. Every source steps at the start.
+    near = crosstalk.inputs("near", 3, 300e-12, 1e-3, 30e-3)
+    assert [source[0] for source in near] == ["Iin1", "Iin2", "Iin3"]
+    assert near[0][3] == [(0, 0), (1e-3, 0), (1e-3 + 1e-6, pytest.approx(270e-12)), (30e-3, pytest.approx(270e-12))]
+    assert near[2][3][-1] == (30e-3, 5e-9)
+    assert crosstalk.inputs("idle", 2, 300e-12, 1e-3, 30e-3)[0][3][-1] == (30e-3, 0.0)
+    assert crosstalk.inputs("busy", 2, 300e-12, 1e-3, 30e-3)[0][3][-1] == (30e-3, 1e-9)
+    alone = crosstalk.inputs("alone", 2, 300e-12, 1e-3, 30e-3)
+    assert alone[0][3][-1] == (30e-3, 1e-9) and alone[1][3][-1] == (30e-3, 0.0)
+    with pytest.raises(DesignError):
+        crosstalk.inputs("quiet", 2, 300e-12, 1e-3, 30e-3)

@@ -28,17 +28,9 @@ def main():
         base = handle.read()
     with open(os.path.join(folder, "settle.ic")) as handle:
         start = handle.read().split("\n")[:-1]
-    swept = None
     with open(os.path.join(folder, "bias.log")) as handle:
-        for line in handle:
-            if line.startswith("swept_a"):
-                swept = float(line.split("=")[1])
-    current, neighbours = ten.RUNS[name]
-    level = 0.9 * swept if current == "near" else float(current)
-    busy = 5e-9 if neighbours else 0.0
-    sources = [("Iin1", "0", "iin1", [(0, 0), (ten.START, 0), (ten.START + 1e-6, level), (ten.STOP, level)])]
-    sources += [(f"Iin{index}", "0", f"iin{index}", [(0, 0), (ten.START, 0), (ten.START + 1e-6, busy), (ten.STOP, busy)])
-                for index in range(2, 11)]
+        swept = crosstalk.bias_values(handle.read())["swept_a"]
+    sources = crosstalk.inputs(name, 10, swept, ten.START, ten.STOP)
 
     # PIECES
     tables, offset = [], 0.0

@@ -5,7 +5,6 @@ on the whole bias cell (../cell_1), whose decks of the same names take the rail'
 Usage: ten.py [--cores 1,2,3] [--cell] [--runs busy,alone] [--stop-ms 200] [CORNER ...]"""
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -20,7 +19,7 @@ SETUPS = {                      # decks, the netlist they include, and the runs'
 }
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
 sys.path.insert(0, ROOT)
-from sugartile import segments  # noqa: E402
+from sugartile import crosstalk, segments  # noqa: E402
 from sugartile.errors import DesignError  # noqa: E402
 
 PDK = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
@@ -31,12 +30,7 @@ CORNERS = {
 START = 1e-3
 STOP = 50e-3
 SETTLE_S = 30e-3
-RUNS = {                        # neuron 1's input, and whether the nine neighbours fire at 5 nA
-    "idle": ("0", True),
-    "near": ("near", True),
-    "busy": ("1e-9", True),
-    "alone": ("1e-9", False),
-}
+RUNS = tuple(crosstalk.RUNS)
 OPTIONS = "klu abstol=1e-14 reltol=1e-4"
 MAX_STEP = 5e-6
 MOST_SEGMENTS = 200             # the whole cell stops at most spike edges, a few segments each
@@ -74,13 +68,10 @@ def bias(folder, corner, core, setup, keep=False):
             log = handle.read()
     else:
         log = ngspice(folder, "bias.sp", core)
-    values = {}
-    for name in ("vbleak_v", "vrfr_v", "swept_a"):
-        found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-        if not found:
-            raise DesignError(f"{corner}: the bias run printed no {name}")
-        values[name] = float(found.group(1))
-    return values
+    try:
+        return crosstalk.bias_values(log)
+    except DesignError as error:
+        raise DesignError(f"{corner}: {error}") from None
 
 
 def settle(folder, core):
@@ -107,12 +98,7 @@ def settle(folder, core):
 
 
 def crosstalk_run(folder, corner, name, values, core, start, stop=STOP):
-    current, neighbours = RUNS[name]
-    level = 0.9 * values["swept_a"] if current == "near" else float(current)
-    sources = [("Iin1", "0", "iin1", [(0, 0), (START, 0), (START + 1e-6, level), (stop, level)])]
-    busy = 5e-9 if neighbours else 0.0
-    for index in range(2, 11):
-        sources.append((f"Iin{index}", "0", f"iin{index}", [(0, 0), (START, 0), (START + 1e-6, busy), (stop, busy)]))
+    sources = crosstalk.inputs(name, 10, values["swept_a"], START, stop)
     with open(os.path.join(folder, "base.sp")) as handle:
         base = handle.read()
     suffix = "" if stop == STOP else f"_{stop * 1e3:g}ms"

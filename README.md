@@ -50,7 +50,7 @@ Sign-off matches layouts with Magic and Netgen. The specification also names the
 - `python3 -m sugartile.checks.footprint build/gds/lif.gds` prints the bounding box, the drawn MIM area and their ratio. Sign-off runs it as the `footprint` bench.
 - `make handvalues` (part of `make check`, after sign-off) compares four figures of the sign-off run at the typical corner with hand values from `python3 -m sugartile.sizing lif`: the mean kick with VDD·Cfb/(Cmem+Cfb) (109.1 mV), within 0.80 to 1.02 of it; ½·C·VDD² (7.2 pJ) with C summed from the `cap_cmim` devices between the membrane (`IIN`) and `VSS` in the extracted netlist, within 0.90 to 1.10; the firing bench's crowbar current with the first inverter's peak current below its trip level in a DC sweep (85.3 nA), within 0.80 to 1.25; and the refractory bench's hold with the drawn hold plate integrated over the refractory discharge's DC current from the node's extracted peak down to the reset's release level, within 0.80 to 1.25. Every band catches a factor of 2.
 - `make picture` draws the layout pictures of the datasheet from the GDS.
-- `benches/rail_pair.py` is the sign-off bench of two extracted neurons on one `VREST` rail. ngspice ends such runs at spike edges, so it runs each transient in segments with `python3 -m sugartile.segments`, which starts each segment from the last accepted state of the one before, and reads the crosstalk figures with `python3 -m sugartile.crosstalk`.
+- `benches/rail_pair.py` is the sign-off bench of two extracted neurons on one `VREST` rail. ngspice ends such runs at spike edges, so it runs each transient in segments with `sugartile.segments`, which starts each segment from the last accepted state of the one before, and reads the crosstalk figures with `python3 -m sugartile.crosstalk`.
 - `doc/fi_plot.py` draws the datasheet's f-I curve from a sign-off run of the `fi` bench.
 
 ## Documents

@@ -106,7 +106,7 @@ Attempt 5 (`vrest_5/report.md`) shortens every stack to five devices or fewer an
 
 Attempt 5 also finds why the runs with neurons on the rail stop, which attempt 4 put down to the follower. In our runs the stops needed two things: neurons that share a `VREST` node which is not an ideal source (ten neurons on an ideal source behind 10 kOhm stop too, with no rail at all), and the neuron's two PMOS chargers from `SPIKE`, whose source and drain sit within millivolts of each other at the start of each output edge (without them the same run completes). The 16-device stacks of attempts 1 to 4 add their own stop, even with one neuron. After a failed Newton step ngspice's built-in models restart from a prediction, but the OSDI device load, which runs the kit's PSP model, restarts from the failed iterate. A stopped run leaves NaN on every capacitor, so once an iterate holds NaN every retry fails. No option that we tried removed the stops.
 
-The ten-neuron study therefore runs each transient in segments (`python3 -m sugartile.segments`): a stopped segment is cut 20 us before its last accepted point, and the next starts there with every node voltage held by `.ic`. All 28 runs reached 50 ms, and a rerun with a fifth of the step limit and forced cuts every 10 ms agrees on every spike count, on the last spike within 0.25% and on the excursion within 0.9 mV at five corners. Neither an idle neuron nor one at 0.9 times its rheobase fires at any corner while nine neighbours fire at 5 nA. The rate at 1 nA moves by 3.4% at typical and misses the 5% at tt_cold (8.8%), ff_cold (7.0%) and ff_hot (10.7%). Over 200 ms the shift grows, to 4.2% at typical and 8.4% to 11.9% at the three others. The resets lift `VREST` by 196 mV to 508 mV, far from DR-11's 25 mV, and one reset alone lifts it about as far, so what the neighbours add is the number of lifts and dips during a neuron's ramp rather than their size. The sign-off bench `rail_pair` runs the two-neuron short form on the extracted neuron the same way, as a command: no idle or near-threshold spike at seven corners, and a rate shift of 0.2% to 6.8%, over 5% at ss_cold.
+The ten-neuron study therefore runs each transient in segments (`sugartile.segments`): a stopped segment is cut 20 us before its last accepted point, and the next starts there with every node voltage held by `.ic`. All 28 runs reached 50 ms, and a rerun with a fifth of the step limit and forced cuts every 10 ms agrees on every spike count, on the last spike within 0.25% and on the excursion within 0.9 mV at five corners. Neither an idle neuron nor one at 0.9 times its rheobase fires at any corner while nine neighbours fire at 5 nA. The rate at 1 nA moves by 3.4% at typical and misses the 5% at tt_cold (8.8%), ff_cold (7.0%) and ff_hot (10.7%). Over 200 ms the shift grows, to 4.2% at typical and 8.4% to 11.9% at the three others. The resets lift `VREST` by 196 mV to 508 mV, far from DR-11's 25 mV, and one reset alone lifts it about as far, so what the neighbours add is the number of lifts and dips during a neuron's ramp rather than their size. The sign-off bench `rail_pair` runs the two-neuron short form on the extracted neuron the same way, as a command: no idle or near-threshold spike at seven corners, and a rate shift of 0.2% to 6.8%, over 5% at ss_cold.
 
 ## The whole cell on the schematic
 

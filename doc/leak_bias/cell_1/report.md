@@ -101,7 +101,7 @@ With the bench's 0.56 nA replica the extracted neuron holds for 1.715 ms to 2.36
 
 ## Rheobase and hold with runs in segments
 
-`segmented.py` repeats both benches with every transient in segments (`python3 -m sugartile.segments`, as in the rail study of `../vrest_5/report.md`), so that a stop at a spike edge no longer ends a run: KLU, `reltol=1e-4`, a 20 us step limit for the 250 ms confirmations and 1 us for the hold. Each corner first settles 30 ms without input, and its runs start from that state. The DC onset keeps the default solver, because with KLU every point of the cell's sweep at the cold corners fell back to a transient operating point; it sweeps 0 to 2 nA in 2 pA steps (to 0.6 nA at ss_cold, where every point falls back even so). Figures from this study's runs: `run/segmented_rerun.out` (typical, ff_cold, ff_hot), `run/segmented_cold.out` (tt_cold), `run/segmented_mid.out` (tt_hot, ss_hot) and `run/segmented_ss_cold.out`; `run/segmented_try.out` is an earlier run with KLU and 5 pA steps in the sweep, superseded. `run_all.sh` writes all corners as one `run/segmented.out`.
+`segmented.py` repeats both benches with every transient in segments (`sugartile.segments`, as in the rail study of `../vrest_5/report.md`), so that a stop at a spike edge no longer ends a run: KLU, `reltol=1e-4`, a 20 us step limit for the 250 ms confirmations and 1 us for the hold. Each corner first settles 30 ms without input, and its runs start from that state. The DC onset keeps the default solver, because with KLU every point of the cell's sweep at the cold corners fell back to a transient operating point; it sweeps 0 to 2 nA in 2 pA steps (to 0.6 nA at ss_cold, where every point falls back even so). Figures from this study's runs: `run/segmented_rerun.out` (typical, ff_cold, ff_hot), `run/segmented_cold.out` (tt_cold), `run/segmented_mid.out` (tt_hot, ss_hot) and `run/segmented_ss_cold.out`; `run/segmented_try.out` is an earlier run with KLU and 5 pA steps in the sweep, superseded. `run_all.sh` writes all corners as one `run/segmented.out`.
 
 | corner | DC onset (pA) | 0.9 times, spikes in 250 ms | 1.1 times, first spike (ms) | rheobase | hold (ms) | hold row, 1.4 ms to 2.6 ms |
 |---|---|---|---|---|---|---|

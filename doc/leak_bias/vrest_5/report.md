@@ -60,7 +60,7 @@ Most transients with more than one neuron on a `VREST` that is not an ideal sour
 
 We take the stops to be ngspice's rather than the circuit's, for this reason. Reading ngspice's source: when Newton's method fails at a time point, the transient loop cuts the step by 8 and retries in a mode in which SPICE's built-in device models start from values predicted from their history, not from the failed iterate. The OSDI device load, through which the kit's PSP model runs, ignores that mode and evaluates every device at the last iterate. Once an iterate holds NaN, every retry starts from it, and the step falls to 6.25e-18 s; ngspice then names the first node of the deck (here the stand-in `ib`), which is why earlier attempts blamed that node. We did not find which device first returns NaN. No option removed the stops: in a reduced run that stops at 14.2 ms (scratch runs in a folder outside the project, not kept) we tried `itl4=100`, `gmin=1e-15`, `rshunt=1e12`, `cshunt` of 0.1 fF and 1 fF, `trtol=1`, `chgtol=1e-17`, gear of order 2, and step limits from 5 us to 50 ns, and each run stopped somewhere between 1.9 ms and 28.8 ms. The KLU solver (`.option klu`) got the 10 kOhm node of step 2 through 6 ms, but not the rail.
 
-A stopped run can go on, however. `python3 -m sugartile.segments` runs a transient in segments. When a segment stops, it is cut 20 us before its last accepted point, and the next segment starts there, with every node voltage of that point held by `.ic` while the operating point settles only the devices' internal nodes. A stop within 40 us of the last one is the same hard point, and the segment after it runs to 0.5 ms past it with a fifth of the step limit. The ten-neuron study below uses KLU, `reltol=1e-4` and a 5 us step limit. On the 10 kOhm node that setting puts the second spike of a busy neuron at 4.511 ms (a scratch run, not kept), against 4.509 ms with gear and 4.507 ms with the trapezoidal method at 20 ns (step 2), and it runs ten neurons for 50 ms in under a minute a segment.
+A stopped run can go on, however. `sugartile.segments` runs a transient in segments. When a segment stops, it is cut 20 us before its last accepted point, and the next segment starts there, with every node voltage of that point held by `.ic` while the operating point settles only the devices' internal nodes. A stop within 40 us of the last one is the same hard point, and the segment after it runs to 0.5 ms past it with a fifth of the step limit. The ten-neuron study below uses KLU, `reltol=1e-4` and a 5 us step limit. On the 10 kOhm node that setting puts the second spike of a busy neuron at 4.511 ms (a scratch run, not kept), against 4.509 ms with gear and 4.507 ms with the trapezoidal method at 20 ns (step 2), and it runs ten neurons for 50 ms in under a minute a segment.
 
 ## Ten neurons on the rail
 
