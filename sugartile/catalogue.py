@@ -30,6 +30,7 @@ CELLS = {
     "strap_row_p": ("strap_row", dict(flavour="pmos", length=2.0, served=dict(w=2.0, l=0.13, fingers=2))),
     "strap_row_p_long": ("strap_row", dict(flavour="pmos", length=20.0, served=dict(w=4.0, l=1.0, fingers=4))),
     "lif": ("lif", {}),
+    "leak_bias": ("leak_bias", {}),
 }
 
 
@@ -38,7 +39,8 @@ CELLS = {
 SCHEMATIC_ONLY = {}
 
 # CELLS WHOSE DEVICES SIT IN A GUARD RING
-RINGED = {name for name, (kind, _) in CELLS.items() if kind in ("pair", "mirror", "guard_ring", "cmim_over_pair", "lif")}
+RINGED = {name for name, (kind, _) in CELLS.items() if kind in ("pair", "mirror", "guard_ring", "cmim_over_pair", "lif",
+                                                                     "leak_bias")}
 
 
 def build(name, kind=None, params=None, kit="ihp-sg13g2"):

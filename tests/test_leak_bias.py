@@ -1,63 +1,113 @@
-import json
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from sugartile import DesignError
-from sugartile import kit as kits
 from sugartile.bias import LeakBias
-from test_layout import labels, on_metal
+from sugartile.bias.floorplan import Strand, wired_nets
+from sugartile.bias.leak_bias import alternate, pairs
 
-SMALL = Path(__file__).parent / "cases" / "leak_bias" / "small.json"
+ROOT = Path(__file__).resolve().parent.parent
+STUDY = ROOT / "doc" / "leak_bias" / "cell_1" / "leak_bias.spice"
 
 
-def variant(tmp_path, change):
-    values = json.loads(SMALL.read_text())
-    change(values)
-    path = tmp_path / "bias.json"
-    path.write_text(json.dumps(values))
-    return str(path)
+def devices(cell):
+    return [line.split() for line in cell.spice().splitlines() if line.startswith("X")]
 
 
 # NETLIST
-def test_netlist_lists_every_device():
-    cell = LeakBias("leak_bias", parameters=str(SMALL))
+def test_default_cell_lists_every_device():
+    cell = LeakBias("leak_bias")
     text = cell.spice()
-    assert ".subckt leak_bias VDD VSS VREST VBLEAK VRFR VADP" in text
-    assert "Xn_bleak VBLEAK VBLEAK VREST VSS sg13_lv_nmos w=0.5u l=2u ng=1" in text
-    assert sum(line.startswith("X") for line in text.splitlines()) == 9
+    assert ".subckt leak_bias VDD VSS VREST VBLEAK VRFR\n" in text
+    found = devices(cell)
+    models = [words[-4] if words[-4].startswith("sg13") else words[3] for words in found]
+    assert models.count("sg13_lv_pmos") == 298 and models.count("sg13_lv_nmos") == 53
+    assert models.count("cap_cmim") == 5
+    assert "XNR z VBLEAK VREST VSS sg13_lv_nmos w=0.5u l=2u ng=1" in text
+    assert "XC_REST VREST VSS cap_cmim w=14u l=14u" in text
+    # Every bulk is on its rail.
+    for words in found:
+        if words[5] == "sg13_lv_nmos":
+            assert words[4] == "VSS", words
+        elif words[5] == "sg13_lv_pmos":
+            assert words[4] == "VDD", words
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda values: values["devices"]["n_rfr"].update(ng=2), "single-finger"),
-    (lambda values: values["devices"]["n_rfr"].update(b="VREST"), "bulk on VSS"),
-    (lambda values: values["devices"]["p_adp"].update(b="VSS"), "bulk on VDD"),
-    (lambda values: values["devices"]["n_rfr"].pop("g"), "needs flavour"),
-    (lambda values: values["devices"]["n_rfr"].update(w=0.1), "under the kit"),
-    (lambda values: values["devices"].pop("n_adp") and values["devices"].pop("p_adp"), "VADP"),
-    (lambda values: values.update(upper=["VSS", "VSS"]), "each bus net once"),
-    (lambda values: values.update(extra=1), "must hold"),
+def test_ratios_are_parameters():
+    default = devices(LeakBias("leak_bias"))
+    changed = devices(LeakBias("leak_bias", rfr_pairs=2, feed_fingers=4))
+    assert len(default) - len(changed) == 4
+    names = [words[0] for words in changed]
+    assert "XPRX_3_s1" not in names and "XPRX_2_s2" in names and "XPFR_5" not in names and "XPFT_4" in names
+
+
+@pytest.mark.skipif(shutil.which("netgen") is None, reason="netgen is not on PATH")
+def test_default_cell_is_the_studied_circuit(tmp_path):
+    """The netlister types out the circuit of the study on the schematic, up to names (netgen compares)."""
+    netlist = tmp_path / "leak_bias.spice"
+    LeakBias("leak_bias").write_spice(str(netlist))
+    setup = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
+    result = subprocess.run(["netgen", "-batch", "lvs", f"{STUDY} leak_bias", f"{netlist} leak_bias", str(setup),
+                             str(tmp_path / "compare.out")], capture_output=True, text=True, cwd=tmp_path)
+    assert "Circuits match uniquely." in result.stdout, result.stdout[-2000:]
+
+
+def test_a_changed_cell_is_not_the_studied_circuit(tmp_path):
+    if shutil.which("netgen") is None:
+        pytest.skip("netgen is not on PATH")
+    netlist = tmp_path / "leak_bias.spice"
+    LeakBias("leak_bias", rfr_pairs=4).write_spice(str(netlist))
+    setup = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
+    result = subprocess.run(["netgen", "-batch", "lvs", f"{STUDY} leak_bias", f"{netlist} leak_bias", str(setup),
+                             str(tmp_path / "compare.out")], capture_output=True, text=True, cwd=tmp_path)
+    assert "Circuits match uniquely." not in result.stdout
+
+
+@pytest.mark.parametrize("params, message", [
+    (dict(rfr_pairs=0), "at least 1"),
+    (dict(rfr_pairs=13), "over 12"),
+    (dict(feed_fingers=13), "over 12"),
+    (dict(feed_fingers="5"), "whole number"),
+    (dict(parameters="x.json"), "takes rfr_pairs"),
 ])
-def test_bad_parameters_fail(tmp_path, change, message):
+def test_bad_parameters_fail(params, message):
     with pytest.raises(DesignError, match=message):
-        LeakBias("leak_bias", parameters=variant(tmp_path, change))
+        LeakBias("leak_bias", **params)
 
 
-def test_missing_parameters_fail(tmp_path):
-    with pytest.raises(DesignError, match="cannot read"):
-        LeakBias("leak_bias", parameters=str(tmp_path / "absent.json"))
+def test_wrong_kit_fails():
+    with pytest.raises(DesignError):
+        LeakBias("leak_bias", kit="nokit")
 
 
-# LAYOUT
-def test_small_cell_tiles_with_its_ports_labelled(tmp_path):
-    cell = LeakBias("leak_bias", parameters=str(SMALL))
-    layout = db.Layout()
-    layout.read(cell.write_gds(tmp_path / "leak_bias.gds"))
-    top = layout.cell("leak_bias")
-    kit = kits.load()
-    found = labels(layout, top, kit)
-    for port in cell.ports:
-        assert port in found, port
-        for metal, point in found[port]:
-            assert on_metal(layout, top, kit, metal, point), port
+# STRANDS
+def test_alternate_and_pairs():
+    assert alternate("VDD", "d", 3) == ["d", "VDD", "d"]
+    strips, names = pairs("VDD", "x", 2, "m", "P")
+    assert strips == ["m_1", "x", "m_2", "VDD"]
+    assert names == ["P_1_s1", "P_1_s2", "P_2_s2", "P_2_s1"]
+
+
+def test_strand_devices_follow_its_strips():
+    strand = Strand("nmos", 0.15, 10.0, "g", ["a", "m", "b"], ["M1", "M2"])
+    assert strand.devices() == [("M1", "a", "g", "m"), ("M2", "m", "g", "b")]
+
+
+@pytest.mark.parametrize("strips, names, dummies, message", [
+    (["a", "b"], ["M1", "M2"], False, "needs 3 strip nets"),
+    (["a", "m", "b"], ["M1", "M2"], True, "ends on one net"),
+])
+def test_bad_strands_fail(strips, names, dummies, message):
+    with pytest.raises(DesignError, match=message):
+        Strand("nmos", 0.15, 10.0, "g", strips, names, dummies)
+
+
+def test_a_net_on_one_strip_alone_stays_unwired():
+    rows = [("nmos", [Strand("nmos", 0.15, 10.0, "g", ["a", "m", "b"], ["M1", "M2"]),
+                      Strand("nmos", 0.15, 10.0, "h", ["b", "c"], ["M3"])])]
+    wired = wired_nets(rows, [("C1", "c", "VSS", 5, 5)], ["a"])
+    assert wired == {"a", "b", "c", "g", "h", "VSS"}

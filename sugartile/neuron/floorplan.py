@@ -30,7 +30,7 @@ class PlateRules:
 
 
 class PlateRow:
-    """The plates in one row, their Metal5 sheets (one per run of plates with the same bottom net),
+    """The plates in one row, their bottoms level, their Metal5 sheets (one per run of plates with the same bottom net),
     and a Metal5 island with a TopVia1 below the row for each top net. Coordinates are relative to the
     lower left corner of the row's bounding box until placed."""
 
@@ -51,10 +51,8 @@ class PlateRow:
                                     box=Box(x, self.mim_bottom, x + w, self.mim_bottom + l)))
             x += w
             previous = (top, bottom)
-        if len({plate["box"].height for plate in self.plates}) != 1:
-            raise DesignError("the plates in one row must have one length")
         self.width = x + r.mim_margin
-        self.height = self.plates[0]["box"].top + r.mim_margin
+        self.height = max(plate["box"].top for plate in self.plates) + r.mim_margin
 
     def gap(self, left, right):
         r = self.rules
@@ -84,7 +82,8 @@ class PlateRow:
         run = []
         for plate in self.plates + [None]:
             if run and (plate is None or plate["bottom"] != run[-1]["bottom"]):
-                box = Box(run[0]["box"].left, run[0]["box"].bottom, run[-1]["box"].right, run[-1]["box"].top)
+                box = Box(run[0]["box"].left, run[0]["box"].bottom, run[-1]["box"].right,
+                          max(plate["box"].top for plate in run))
                 sheet = tiler.rect("Metal5", box.grown(r.mim_margin))
                 self.sheets.append((run[-1]["bottom"], sheet))
                 run = []
