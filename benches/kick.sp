@@ -1,55 +1,29 @@
 kick: membrane step across the output edge while the neuron fires freely at 1 nA
 
 * SUPPLIES AND BIASES
-* VBLEAK and VRFR start near their typical levels, so that the first operating point, taken before
-* the replicas set them, has the leak and the refractory discharge on. From 0 V it converged only
-* through the transient fallback, with the membrane and the refractory node held by picoamps.
+* The drawn bias cell makes VREST, VBLEAK and VRFR; only VDD and the input are ideal.
 Vdd vdd 0 {vdd}
-Vrest vrest 0 0.2
-Vbleak vbleak 0 0.27
-Vrfr vrfr 0 0.2
-Vadp vadp 0 0
+xbias vdd 0 vrest vbleak vrfr leak_bias
 
 * INPUT
 Iin 0 iin dc 0 pwl(0 0 10u 0 11u 1n)
-xdut vdd 0 vrest vbleak vrfr vadp iin spike lif
-
-* LEAK BIAS REPLICA
-* The replica is the bench's own device and has its own rails, so a fault that resizes the cell's
-* leak leaves it alone and its current is not drawn from the neuron's VREST.
-Vreplica_drain replica_drain 0 0.5
-Vreplica_gate replica_gate 0 0
-Vreplica_rest replica_rest 0 0.2
-xreplica replica_drain replica_gate replica_rest 0 sg13_lv_nmos w=0.5u l=2u ng=1
-
-* REFRACTORY DISCHARGE REPLICA
-* A copy of the discharge device with its drain at the middle of the refractory node's swing.
-Vdischarge_drain discharge_drain 0 0.5
-Vdischarge_gate discharge_gate 0 0.2
-xdischarge discharge_drain discharge_gate 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+xdut vdd 0 vrest vbleak vrfr 0 iin spike lif
 
 * With the default tolerances an edge is taken in a few steps, or in one, and the membrane's peak
 * reads up to 6 mV low. At trtol 0.5 and reltol 1e-4 every edge holds 20 points or more, and the
 * kick agrees with trtol 0.1 within 0.5 mV. Between edges the step may grow to 5 us: on the extracted
-* neuron the kicks moved by under 0.02 mV and the spike times by under 0.002% against a 0.2 us limit.
+* neuron with ideal rails the kicks moved by under 0.02 mV and the spike times by under 0.002% against
+* a 0.2 us limit. On the drawn cell single runs stop (time step too small at the first node of the
+* cell's gate stack) at five of seven corners with a 5 us limit and at three with 2 us, so sign-off
+* runs this deck in segments (benches/segmented.py) and measures the joined waveforms.
 .option method=gear trtol=0.5 reltol=1e-4
 
 .control
-* DEFAULT BIAS
-dc vreplica_gate -0.4 0.8 2m
-let replica_pa = -i(vreplica_drain)*1e12
-meas dc vbleak_v find v(replica_gate) when replica_pa=300
-alter vbleak dc = vbleak_v
-dc vdischarge_gate 0 0.8 1m
-let discharge_na = -i(vdischarge_drain)*1e9
-meas dc vrfr_v find v(discharge_gate) when discharge_na=0.56
-alter vrfr dc = vrfr_v
-
 * FREE FIRING
 * Every edge of a fixed 60 ms run is read. A rise that does not happen leaves its crossing at -1.
+tran 0.2u 60m 0 5u
 let half = v(vdd)[0]/2
 set half = $&half
-tran 0.2u 60m 0 5u
 let end_ms = time[length(time) - 1]*1000
 if end_ms lt 59.9999
   echo "kick: the run ended at $&end_ms ms, before its 60 ms"

@@ -1,55 +1,30 @@
-rest: current that the supplies and bias rails deliver with no input
+rest: supply current of one neuron at rest on the drawn bias cell, with its share of the cell
 
-* SUPPLIES AND BIASES
-* VBLEAK and VRFR start near their typical levels, so that the first operating point, taken before
-* the replicas set them, has the leak and the refractory discharge on. From 0 V it converged only
-* through the transient fallback, with the membrane and the refractory node held by picoamps.
+* SUPPLIES
+* The cell and the neuron have supplies of their own, so that each current is counted once, and a
+* meter between the cell's VREST and the neuron's reads what the neuron returns through the rail.
+* One cell serves ten neurons (design review DR-14), so each neuron carries a tenth of its supply.
 Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vrest vrest 0 0.2
-Vbleak vbleak 0 0.27
-Vrfr vrfr 0 0.2
-Vadp vadp 0 0
-xdut vdd vss vrest vbleak vrfr vadp iin spike lif
+Vdd_neuron vdd_neuron 0 {vdd}
+Vss_neuron vss_neuron 0 0
+Vrest_meter vrest vrest_neuron 0
+xbias vdd 0 vrest vbleak vrfr leak_bias
 
-* LEAK BIAS REPLICA
-Vreplica_drain replica_drain 0 0.5
-Vreplica_gate replica_gate 0 0
-Vreplica_rest replica_rest 0 0.2
-xreplica replica_drain replica_gate replica_rest 0 sg13_lv_nmos w=0.5u l=2u ng=1
-
-* REFRACTORY DISCHARGE REPLICA
-* A copy of the discharge device with its drain at the middle of the refractory node's swing.
-Vdischarge_drain discharge_drain 0 0.5
-Vdischarge_gate discharge_gate 0 0.2
-xdischarge discharge_drain discharge_gate 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+* NEURON
+* Its adaptation leak has its gate on VSS, as the cell makes no VADP.
+Iin 0 iin dc 0
+xdut vdd_neuron vss_neuron vrest_neuron vbleak vrfr 0 iin spike lif
 
 .control
-* DEFAULT BIAS
-dc vreplica_gate -0.4 0.8 2m
-let replica_pa = -i(vreplica_drain)*1e12
-meas dc vbleak_v find v(replica_gate) when replica_pa=300
-alter vbleak dc = vbleak_v
-dc vdischarge_gate 0 0.8 1m
-let discharge_na = -i(vdischarge_drain)*1e9
-meas dc vrfr_v find v(discharge_gate) when discharge_na=0.56
-alter vrfr dc = vrfr_v
-
 * REST POINT
 op
 
 * SUPPLY CURRENT
-* Each source's current is counted once, as what it delivers into the cell. VREST and VSS sink the
-* rest, and what VREST sinks is printed apart, since a drawn rail will have to take it.
-let vdd_na = -i(vdd)*1e9
-let vrest_na = -i(vrest)*1e9
-let vbleak_na = -i(vbleak)*1e9
-let vrfr_na = -i(vrfr)*1e9
-let vadp_na = -i(vadp)*1e9
-let current_na = vdd_na*(vdd_na gt 0) + vrest_na*(vrest_na gt 0) + vbleak_na*(vbleak_na gt 0)
-let current_na = current_na + vrfr_na*(vrfr_na gt 0) + vadp_na*(vadp_na gt 0)
-let vrest_sink_na = i(vrest)*1e9
-let vss_sink_na = i(vss)*1e9
+let vdd_na = -i(vdd_neuron)*1e9
+let cell_na = -i(vdd)*1e9
+let current_na = vdd_na + cell_na/10
+let vrest_sink_na = -i(vrest_meter)*1e9
+let vss_sink_na = i(vss_neuron)*1e9
 
 * FREE NODES
 * The reset and the adaptation sink have their sources on VREST. Each margin is how far the gate
@@ -57,12 +32,12 @@ let vss_sink_na = i(vss)*1e9
 let membrane_v = v(iin)
 let refractory_v = v(xdut.refractory)
 let adaptation_v = v(xdut.adaptation)
-let reset_margin_mv = (v(vrest) - refractory_v)*1000
-let sink_margin_mv = (v(vrest) - adaptation_v)*1000
+let vrest_v = v(vrest_neuron)
+let reset_margin_mv = (vrest_v - refractory_v)*1000
+let sink_margin_mv = (vrest_v - adaptation_v)*1000
 
-print current_na vrest_sink_na vss_sink_na
-print vdd_na vbleak_na vrfr_na vadp_na
-print membrane_v refractory_v adaptation_v
+print current_na vdd_na cell_na vrest_sink_na vss_sink_na
+print membrane_v refractory_v adaptation_v vrest_v
 print reset_margin_mv sink_margin_mv
 .endc
 

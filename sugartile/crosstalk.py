@@ -23,18 +23,23 @@ RATE_A = 1e-9
 
 
 # INPUTS
-def bias_values(log):
-    """VBLEAK, VRFR and neuron 1's DC onset, each printed once by the bias run."""
+def printed(log, names, what):
+    """The values that a run printed as "name = number", each exactly once."""
     values = {}
-    for name in ("vbleak_v", "vrfr_v", "swept_a"):
+    for name in names:
         found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
         if len(found) != 1:
-            raise DesignError(f"the bias run printed {len(found)} values of {name}, not one")
+            raise DesignError(f"{what} printed {len(found)} values of {name}, not one")
         try:
             values[name] = float(found[0])
         except ValueError:
-            raise DesignError(f"the bias run printed {name} = {found[0]}") from None
+            raise DesignError(f"{what} printed {name} = {found[0]}") from None
     return values
+
+
+def bias_values(log):
+    """VBLEAK, VRFR and neuron 1's DC onset, each printed once by the bias run."""
+    return printed(log, ("vbleak_v", "vrfr_v", "swept_a"), "the bias run")
 
 
 def inputs(run, count, swept_a, start_s, stop_s):

@@ -43,9 +43,9 @@ class Table:
         return Table(self.data[:rows * self.count], self.count)
 
 
-def read_raw(path):
-    """Names, kinds and a Table of the values of an ngspice binary raw file of real data.
-    A node voltage is named by its node, without the v( ) around it."""
+def read_raw(path, timed=True):
+    """Names, kinds and a Table of the values of an ngspice binary raw file of real data, a transient's
+    (timed, time first) or an operating point's. A node voltage is named by its node, without the v( )."""
     try:
         with open(path, "rb") as handle:
             data = handle.read()
@@ -78,8 +78,9 @@ def read_raw(path):
         raise DesignError(f"{path} does not give its numbers of variables and points") from None
     if fields.get("Flags", "").split()[:1] != ["real"]:
         raise DesignError(f"{path} does not hold real data")
-    if len(names) != count or not names or names[0] != "time":
-        raise DesignError(f"{path} lists {len(names)} variables, not {count} starting with time")
+    if len(names) != count or not names or (names[0] == "time") != timed:
+        first = "starting with time" if timed else "without time"
+        raise DesignError(f"{path} lists {len(names)} variables, not {count} {first}")
     body = data[marker + len(b"Binary:\n"):]
     if len(body) < points * count * 8:
         raise DesignError(f"{path} holds {len(body)} bytes, fewer than {points} points need")
@@ -88,6 +89,14 @@ def read_raw(path):
     if sys.byteorder != "little":
         values.byteswap()
     return names, kinds, Table(values, count)
+
+
+def operating_point(path):
+    """.ic lines that hold every node voltage of an operating point's raw file."""
+    names, kinds, values = read_raw(path, timed=False)
+    if len(values) != 1:
+        raise DesignError(f"{path} holds {len(values)} points, not one operating point")
+    return ic_lines(names, kinds, values.row(0))
 
 
 # SEGMENT PLANNING
@@ -131,24 +140,30 @@ def ic_lines(names, kinds, row):
 
 
 # DECKS
-def segment_deck(base, sources, offset, span, step, max_step, options, ics, raw):
-    """A deck for one segment: the base circuit, the shifted sources, the held nodes and the run."""
+def segment_deck(base, sources, offset, span, step, max_step, options, ics, raw, until=None):
+    """A deck for one segment: the base circuit, the shifted sources, the held nodes and the run,
+    which stops once the node of until rises past its level."""
     lines = [line for line in base.rstrip().splitlines() if line.strip().lower() != ".end"]
     for name, plus, minus, points in sources:
         pairs = " ".join(f"{time:.12g} {level:.12g}" for time, level in shifted_pwl(points, offset))
         lines.append(f"{name} {plus} {minus} pwl({pairs})")
     lines += ics
-    lines += [f".option {options}", ".control", "set filetype=binary", "save all",
-              f"tran {step:g} {span:.12g} 0 {max_step:g}", f"write {raw}", ".endc", ".end", ""]
+    lines += [f".option {options}", ".control", "set filetype=binary", "save all"]
+    if until is not None:
+        lines.append(f"stop when v({until[0]}) > {until[1]:.12g}")
+    lines += [f"tran {step:g} {span:.12g} 0 {max_step:g}", f"write {raw}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def run(base, sources, stop_s, output, keep, step=0.5e-6, max_step=5e-6, options="klu",
-        command=("ngspice", "-b"), most=MOST_SEGMENTS, start=()):
+        command=("ngspice", "-b"), most=MOST_SEGMENTS, start=(), until=None):
     """Runs the base deck to stop_s in segments and writes time and the kept node voltages to the
     output file in wrdata's layout. The first segment holds the .ic lines of start, if any. A segment
-    after a stop close to the last one runs with a shorter step limit to a little past it. Returns
-    the start of every segment kept, in seconds, and the .ic lines of the run's last point."""
+    after a stop close to the last one runs with a shorter step limit to a little past it. With until,
+    (a kept node, a level), the run ends once that node rises past the level. Returns the start of
+    every segment kept, in seconds, and the .ic lines of the run's last point."""
+    if until is not None and until[0] not in keep:
+        raise DesignError(f"the node {until[0]} that ends the run must be kept")
     # Every file of a run is named after its output, so runs can share the folder of the includes.
     folder = os.path.dirname(os.path.abspath(output))
     stem = os.path.splitext(os.path.basename(output))[0]
@@ -162,7 +177,7 @@ def run(base, sources, stop_s, output, keep, step=0.5e-6, max_step=5e-6, options
         span = end_s - offset
         with open(deck, "w") as handle:
             handle.write(segment_deck(base, sources, offset, span, step, max_step / STEP_CUT ** cuts, options,
-                                      ics, os.path.basename(raw)))
+                                      ics, os.path.basename(raw), until))
         if os.path.exists(raw):
             os.remove(raw)
         with open(log_path, "a") as log:
@@ -177,6 +192,9 @@ def run(base, sources, stop_s, output, keep, step=0.5e-6, max_step=5e-6, options
         starts.append(offset)
         tables.append(values)
         time = values.column(0)
+        if until is not None and max(values.column(names.index(until[0]))) > until[1]:
+            whole = True
+            break
         if time[-1] >= span * (1 - 1e-9):
             if end_s >= stop_s:
                 whole = True

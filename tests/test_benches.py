@@ -14,7 +14,8 @@ FIGURE = re.compile(r"^([a-z_0-9]+)\s+=\s+(\S+)$", re.MULTILINE)
 
 
 def run(bench, standin, folder):
-    """One bench at typical on a stand-in for the neuron: exit status and the figures it printed."""
+    """One bench at typical on a stand-in for the neuron, and one for the bias cell where the bench holds
+    it: exit status and the figures it printed."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
@@ -24,7 +25,8 @@ def run(bench, standin, folder):
     with open(os.path.join(BENCHES, f"{bench}.sp")) as source:
         title, body = source.read().split("\n", 1)
     deck = "\n".join([title, ".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ", ".temp 27",
-                      ".param vdd=1.2", f".include {os.path.join(CASES, standin)}", body])
+                      ".param vdd=1.2", f".include {os.path.join(CASES, standin)}",
+                      f".include {os.path.join(CASES, 'bias_standin.spice')}", body])
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2"))
@@ -36,11 +38,14 @@ def run(bench, standin, folder):
 
 # REST
 def test_rest_counts_each_current_once(tmp_path):
-    # 1.2 V over 1 GOhm to VSS and 1.0 V over 1 GOhm into VREST: VDD delivers 2.2 nA, of which
-    # VREST sinks 1.0 nA. Adding every source's magnitude would give 3.2 nA.
+    # 1.2 V over 1 GOhm to VSS and 1.0 V over 1 GOhm into VREST: the neuron's VDD delivers 2.2 nA, of
+    # which VREST sinks 1.0 nA, and a tenth of the cell's 10 nA adds 1.0 nA. Counting the current into
+    # VREST again would give 4.2 nA, and the cell's whole supply 12.2 nA.
     status, figures, _ = run("rest", "rest_resistors.spice", tmp_path)
     assert status == 0
-    assert figures["current_na"] == [pytest.approx(2.2, rel=1e-3)]
+    assert figures["current_na"] == [pytest.approx(3.2, rel=1e-3)]
+    assert figures["vdd_na"] == [pytest.approx(2.2, rel=1e-3)]
+    assert figures["cell_na"] == [pytest.approx(10.0, rel=1e-3)]
     assert figures["vrest_sink_na"] == [pytest.approx(1.0, rel=1e-3)]
     assert figures["vss_sink_na"] == [pytest.approx(1.2, rel=1e-3)]
 
@@ -139,7 +144,9 @@ def test_missing_standin_fails(tmp_path):
 
 
 # REPLICAS
-NEURON_BENCHES = ("adaptation", "firing", "kick", "refractory", "rest", "rheobase")
+NEURON_BENCHES = ("adaptation", "firing", "refractory")
+# Benches on the drawn bias cell: only VDD, the input and the meters are ideal sources.
+CELL_BENCHES = ("bias", "kick", "rest", "rheobase_base", "rheobase_bias", "startup", "trip")
 
 
 def replica_values(text):
@@ -173,6 +180,23 @@ def test_replicas_follow_the_parameters(bench):
     assert found["discharge_drain_v"] == bias["VRFR_drain_v"]
     assert found["leak_size"] == (devices["leak"]["w"], devices["leak"]["l"])
     assert found["discharge_size"] == (devices["rfr_discharge"]["w"], devices["rfr_discharge"]["l"])
+
+
+@pytest.mark.parametrize("bench", CELL_BENCHES)
+def test_cell_benches_hold_no_ideal_rail(bench):
+    """No source drives a rail; a meter of 0 V between the cell and the neuron reads one."""
+    with open(os.path.join(BENCHES, f"{bench}.sp")) as handle:
+        lines = [line.split() for line in handle.read().splitlines() if line and line[0] in "VvIiEe"]
+    for words in lines:
+        nets = {net.lower() for net in words[1:3]}
+        if nets & {"vrest", "vbleak", "vrfr", "vadp"}:
+            assert "meter" in words[0].lower() and words[3:] == ["0"], words
+
+
+def test_cell_benches_instantiate_the_cell():
+    for bench in CELL_BENCHES:
+        with open(os.path.join(BENCHES, f"{bench}.sp")) as handle:
+            assert any(line.split()[-1:] == ["leak_bias"] for line in handle.read().splitlines()), bench
 
 
 def test_replica_values_garbled():

@@ -11,7 +11,7 @@ from sugartile.bias.floorplan import Strand, wired_nets
 from sugartile.bias.leak_bias import alternate, pairs
 
 ROOT = Path(__file__).resolve().parent.parent
-STUDY = ROOT / "doc" / "leak_bias" / "cell_1" / "leak_bias.spice"
+STUDY = ROOT / "doc" / "leak_bias" / "cell_2" / "leak_bias.spice"
 
 
 def devices(cell):
@@ -25,7 +25,7 @@ def test_default_cell_lists_every_device():
     assert ".subckt leak_bias VDD VSS VREST VBLEAK VRFR\n" in text
     found = devices(cell)
     models = [words[-4] if words[-4].startswith("sg13") else words[3] for words in found]
-    assert models.count("sg13_lv_pmos") == 298 and models.count("sg13_lv_nmos") == 53
+    assert models.count("sg13_lv_pmos") == 298 and models.count("sg13_lv_nmos") == 59
     assert models.count("cap_cmim") == 5
     assert "XNR z VBLEAK VREST VSS sg13_lv_nmos w=0.5u l=2u ng=1" in text
     assert "XC_REST VREST VSS cap_cmim w=14u l=14u" in text
@@ -39,8 +39,8 @@ def test_default_cell_lists_every_device():
 
 def test_ratios_are_parameters():
     default = devices(LeakBias("leak_bias"))
-    changed = devices(LeakBias("leak_bias", rfr_pairs=2, feed_fingers=4))
-    assert len(default) - len(changed) == 4
+    changed = devices(LeakBias("leak_bias", rfr_pairs=2, feed_fingers=4, rail_scale=1))
+    assert len(default) - len(changed) == 4 + 6
     names = [words[0] for words in changed]
     assert "XPRX_3_s1" not in names and "XPRX_2_s2" in names and "XPFR_5" not in names and "XPFT_4" in names
 
@@ -54,23 +54,26 @@ def test_default_cell_is_the_studied_circuit(tmp_path):
     result = subprocess.run(["netgen", "-batch", "lvs", f"{STUDY} leak_bias", f"{netlist} leak_bias", str(setup),
                              str(tmp_path / "compare.out")], capture_output=True, text=True, cwd=tmp_path)
     assert "Circuits match uniquely." in result.stdout, result.stdout[-2000:]
+    assert "roperty errors" not in result.stdout, result.stdout[-2000:]
 
 
-def test_a_changed_cell_is_not_the_studied_circuit(tmp_path):
+def test_a_narrower_rail_is_not_the_studied_circuit(tmp_path):
     if shutil.which("netgen") is None:
         pytest.skip("netgen is not on PATH")
     netlist = tmp_path / "leak_bias.spice"
-    LeakBias("leak_bias", rfr_pairs=4).write_spice(str(netlist))
+    LeakBias("leak_bias", rail_scale=1).write_spice(str(netlist))
     setup = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
     result = subprocess.run(["netgen", "-batch", "lvs", f"{STUDY} leak_bias", f"{netlist} leak_bias", str(setup),
                              str(tmp_path / "compare.out")], capture_output=True, text=True, cwd=tmp_path)
-    assert "Circuits match uniquely." not in result.stdout
+    # The same topology with other widths: netgen matches the circuits and reports the sizes.
+    assert "Circuits match uniquely." not in result.stdout or "Property errors were found." in result.stdout
 
 
 @pytest.mark.parametrize("params, message", [
     (dict(rfr_pairs=0), "at least 1"),
     (dict(rfr_pairs=13), "over 12"),
     (dict(feed_fingers=13), "over 12"),
+    (dict(rail_scale=0), "at least 1"),
     (dict(feed_fingers="5"), "whole number"),
     (dict(parameters="x.json"), "takes rfr_pairs"),
 ])

@@ -67,6 +67,25 @@ def test_garbled_raw_fails(tmp_path, header, points):
         segments.read_raw(str(tmp_path / "r.raw"))
 
 
+OP_HEADER = ("Title: t\nFlags: real\nNo. Variables: 3\nNo. Points: 1\nVariables:\n"
+             "\t0\tv(a)\tvoltage\n\t1\tv(x1.b)\tvoltage\n\t2\tv1#branch\tcurrent\nBinary:\n")
+
+
+def test_operating_point_holds_every_node(tmp_path):
+    raw_file(tmp_path / "op.raw", OP_HEADER, [[0.25, 0.5, 1e-9]])
+    assert segments.operating_point(str(tmp_path / "op.raw")) == [".ic v(a)=0.25", ".ic v(x1.b)=0.5"]
+
+
+@pytest.mark.parametrize("header, points", [
+    (HEADER, [[0, 1, 2], [1e-6, 3, 4]]),
+    (OP_HEADER.replace("No. Points: 1", "No. Points: 2"), [[0.25, 0.5, 1e-9], [0.3, 0.6, 1e-9]]),
+])
+def test_operating_point_of_a_transient_or_of_two_points_fails(tmp_path, header, points):
+    raw_file(tmp_path / "op.raw", header, points)
+    with pytest.raises(DesignError):
+        segments.operating_point(str(tmp_path / "op.raw"))
+
+
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(DesignError):
         segments.read_raw(str(tmp_path / "none.raw"))
@@ -118,7 +137,7 @@ def test_ic_lines_hold_only_node_voltages():
 
 
 # RUNS
-def fake_run(tmp_path, monkeypatch, fail, hard=(), start=()):
+def fake_run(tmp_path, monkeypatch, fail, hard=(), start=(), until=None):
     fake = tmp_path / "fake.py"
     fake.write_text(FAKE)
     base = (f"fake\n* fail {' '.join(str(moment) for moment in fail)}\n* hard {' '.join(str(moment) for moment in hard)}"
@@ -133,7 +152,8 @@ def fake_run(tmp_path, monkeypatch, fail, hard=(), start=()):
 
     monkeypatch.setattr(segments, "segment_deck", deck)
     starts, last = segments.run(base, [("I1", "0", "a", [(0, 0), (1, 0)])], 1.0, str(output), ["a"],
-                                step=0.01, max_step=0.01, command=(sys.executable, str(fake)), start=start)
+                                step=0.01, max_step=0.01, command=(sys.executable, str(fake)), start=start,
+                                until=until)
     with open(output) as handle:
         table = [[float(word) for word in line.split()] for line in handle.readlines()[1:]]
     return starts, table, last
@@ -184,3 +204,28 @@ def test_run_with_a_missing_node_fails(tmp_path):
     with pytest.raises(DesignError):
         segments.run("fake\n* fail\n* hard\n.end\n", [], 1.0, str(tmp_path / "b.txt"), ["b"], step=0.01, max_step=0.01,
                      command=(sys.executable, str(fake)))
+
+
+# RUNS THAT END AT A LEVEL
+def test_run_ends_once_the_node_passes_the_level(tmp_path, monkeypatch):
+    # The stand-in ignores the stop line and runs the whole span, so the run ends after its first segment.
+    starts, table, last = fake_run(tmp_path, monkeypatch, [], until=("a", 0.3))
+    assert starts == [0.0]
+    with open(tmp_path / "a_segment.sp") as handle:
+        assert "stop when v(a) > 0.3" in handle.read()
+
+
+def test_run_under_the_level_goes_on_to_the_end(tmp_path, monkeypatch):
+    starts, table, last = fake_run(tmp_path, monkeypatch, [], until=("a", 5.0))
+    assert table[-1][0] == pytest.approx(1.0) and starts == [0.0]
+
+
+def test_run_with_a_stop_before_the_level_goes_on_past_it(tmp_path, monkeypatch):
+    # The first segment stops at 0.5 s with a at 0.5 V, under the level, so a second segment runs.
+    starts, table, last = fake_run(tmp_path, monkeypatch, [0.5], until=("a", 0.7))
+    assert len(starts) == 2 and max(row[1] for row in table) > 0.7
+
+
+def test_run_ended_by_a_node_not_kept_fails(tmp_path):
+    with pytest.raises(DesignError, match="must be kept"):
+        segments.run("fake\n.end\n", [], 1.0, str(tmp_path / "b.txt"), ["a"], until=("b", 0.5))

@@ -41,18 +41,21 @@ def stack(nets, name):
 class LeakBias(Cell):
     """The neuron's bias cell: a self-biased reference and the rails VREST, VBLEAK and VRFR, from VDD and
     VSS alone. rfr_pairs sets the VRFR loop's feed in 48ths of the core current, feed_fingers the VREST
-    rail's two feeds in 24ths."""
+    rail's two feeds in 24ths, and rail_scale the width of the rail's bias stack and of its follower M1
+    against the study's attempt 5 (4 cuts VREST's mismatch from 14 mV to 6 mV sigma on the schematic)."""
 
     kind = "leak_bias"
     ports = PORTS
 
     def check(self):
-        unknown = set(self.params) - {"rfr_pairs", "feed_fingers"}
+        unknown = set(self.params) - {"rfr_pairs", "feed_fingers", "rail_scale"}
         if unknown:
-            raise DesignError(f"leak_bias takes rfr_pairs and feed_fingers, not {sorted(unknown)}")
+            raise DesignError(f"leak_bias takes rfr_pairs, feed_fingers and rail_scale, not {sorted(unknown)}")
         self.rfr_pairs = count(self.params.get("rfr_pairs", 3), "rfr_pairs")
         self.feed_fingers = count(self.params.get("feed_fingers", 5), "feed_fingers")
-        for value, what in ((self.rfr_pairs, "rfr_pairs"), (self.feed_fingers, "feed_fingers")):
+        self.rail_scale = count(self.params.get("rail_scale", 4), "rail_scale")
+        for value, what in ((self.rfr_pairs, "rfr_pairs"), (self.feed_fingers, "feed_fingers"),
+                            (self.rail_scale, "rail_scale")):
             if value > 12:
                 raise DesignError(f"{what} of {value} is over 12, more than the row holds")
         self.layout_rows = self.design()
@@ -86,6 +89,8 @@ class LeakBias(Cell):
                 "rail_pull_4", "rail_pull_3", "rail_pull_2", "rail_pull_1", "rail_gate"]
         bias_names = [f"bias{k}_rail" for k in range(1, 6)] + [f"pull{k}_rail" for k in range(5, 0, -1)]
         shift, shift_names = stack(["VDD", "rail_shift_1", "rail_shift_2", "rail_shift_3", "rail_gate"], "shift")
+        scale = self.rail_scale
+        follower = ["VREST"] + ["rail_m1_drain", "VREST"] * scale
         rows.append(("nmos", [
             nmos(0.15, 0.13, "d2", ["d2", "gv"], ["NB2"]),
             nmos(0.15, 0.13, "d2", ["vp", "a1"], ["NA2"]),
@@ -97,10 +102,10 @@ class LeakBias(Cell):
             nmos(0.5, 2.0, "x", ["VDD", "y"], ["NF"]),
             nmos(0.5, 2.0, "yr", ["xr", "zr"], ["NRK"]),
             nmos(0.5, 2.0, "xr", ["VDD", "yr"], ["NRF"]),
-            nmos(0.15, 0.13, "rail_iref", ["rail_iref", "rail_vb"], ["cascode_diode_rail"]),
-            nmos(0.15, 0.13, "rail_vb", bias, bias_names),
+            nmos(0.15 * scale, 0.13, "rail_iref", ["rail_iref", "rail_vb"], ["cascode_diode_rail"]),
+            nmos(0.15 * scale, 0.13, "rail_vb", bias, bias_names),
             nmos(0.15, 0.13, "rail_top", shift, [f"{name}_rail" for name in shift_names]),
-            nmos(2.5, 0.13, "rail_vb", ["VREST", "rail_m1_drain", "VREST"], ["m1_rail_1", "m1_rail_2"]),
+            nmos(2.5, 0.13, "rail_vb", follower, [f"m1_rail_{k}" for k in range(1, 2 * scale + 1)]),
             nmos(2.0, 0.13, "rail_iref", ["rail_top", "rail_m1_drain"], ["cascode_rail"]),
             nmos(1.0, 0.13, "rail_gate", ["VREST", "VSS"], ["m2_1_rail"]),
         ]))

@@ -33,6 +33,21 @@ def pairs(prefix, drain, count):
     return lines
 
 
+def scaled(name, words, factor):
+    """The rail's bias stack, its cascode diode and M1 widened by factor (M1 in more fingers), which cuts
+    VREST's mismatch; the other devices as they are."""
+    if factor == 1 or not name.startswith(("Xcascode_diode", "Xbias", "Xpull", "Xm1")):
+        return words
+    out = []
+    for word in words:
+        if word.startswith("w="):
+            word = f"w={float(word[2:-1]) * factor:g}u"
+        elif word.startswith("ng=") and name.startswith("Xm1"):
+            word = f"ng={int(word[3:]) * factor}"
+        out.append(word)
+    return out
+
+
 def cell(args):
     core = body(CORE, "leak_bias_core")
     cut = core.index("* DISCHARGE BIAS COPIES")
@@ -51,7 +66,7 @@ def cell(args):
                     break
                 nodes.append(word)
             mapped = [n if n in ("VDD", "VSS", "VREST") else f"rail_{n.lower()}" for n in nodes]
-            line = " ".join([f"X{words[0][1:]}_rail"] + mapped + words[1 + len(nodes):])
+            line = " ".join([f"X{words[0][1:]}_rail"] + mapped + scaled(words[0], words[1 + len(nodes):], args.rail_scale))
         renamed.append(line)
     lines = [
         "* leak_bias: reference, VBLEAK, VRFR and the VREST rail",
@@ -90,6 +105,7 @@ parser.add_argument("--rfr-pairs", type=int, default=3)
 parser.add_argument("--rfr-cascode-width", type=float, default=0.5)
 parser.add_argument("--rfr-cascode-length", type=float, default=2)
 parser.add_argument("--feed-fingers", type=int, default=5)
+parser.add_argument("--rail-scale", type=int, default=1)
 parser.add_argument("--output", default=os.path.join(HERE, "leak_bias.spice"))
 args = parser.parse_args()
 args.describe = " ".join(f"--{k.replace('_', '-')}={v}" for k, v in vars(args).items() if k != "output")

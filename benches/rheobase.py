@@ -1,0 +1,148 @@
+"""Sign-off bench: the least DC input current that fires the extracted neuron at its default bias, the
+extracted bias cell. Only VDD and the input are ideal in the runs that decide.
+
+1. rheobase_bias.sp: the cell's rails at its operating point with the neuron at rest on them.
+2. rheobase_onset.sp: the DC onset of firing, swept with the rails held at those values.
+3. Two transients of the neuron on the cell from that operating point, in segments (sugartile.segments), since runs on
+   a shared rail stop at spike edges: no spike within 250 ms at 0.9 times the onset, and a spike at
+   1.1 times it, which ends its run. The onset is the figure only when both hold.
+An onset outside the rheobase row's range is printed without the confirmations: they could only
+confirm it, which fails the row, or refute it, which fails the bench, so the verdict is the same."""
+import os
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from sugartile import crosstalk, segments  # noqa: E402
+from sugartile.errors import DesignError  # noqa: E402
+
+START_S = 1e-6
+CONFIRM_S = 250e-3
+# The old bench's ideal rails showed a 5 us limit within 0.03% of 2 us on the first spike's time.
+MAX_STEP = 5e-6
+OPTIONS = "klu abstol=1e-14 reltol=1e-4"
+MOST_SEGMENTS = 60
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+
+def deck(name, extra=()):
+    """A bench deck with the corner's header and the extracted cells included after its title."""
+    with open(os.path.join(ROOT, "benches", name)) as handle:
+        lines = handle.read().splitlines()
+    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return "\n".join(lines[:1] + includes + list(extra) + lines[1:]) + "\n"
+
+
+def simulate(folder, name, text, command):
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        subprocess.run(list(command) + [f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=False)
+    with open(os.path.join(folder, f"{name}.log")) as handle:
+        return handle.read()
+
+
+def read_output(path, column):
+    """The times and one column of a segments output file."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DesignError(f"cannot read {path}: {error}") from error
+    if not lines or column not in lines[0].split():
+        raise DesignError(f"{path} has no column {column}")
+    index = lines[0].split().index(column)
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:]]
+    except ValueError:
+        raise DesignError(f"{path} holds a line that is not numbers") from None
+    if not rows or any(len(row) != len(lines[0].split()) for row in rows):
+        raise DesignError(f"{path} holds no points or a short line")
+    return [row[0] for row in rows], [row[index] for row in rows]
+
+
+def first_past(times, values, level):
+    """The first time at which the values lie above the level, or None."""
+    for time, value in zip(times, values):
+        if value > level:
+            return time
+    return None
+
+
+def confirmed(below, above, level):
+    """Whether the run at 0.9 times stays under the level throughout and the run at 1.1 times passes it;
+    each run is (times, values)."""
+    return first_past(*below, level) is None and first_past(*above, level) is not None
+
+
+def row_range(path=os.path.join(ROOT, "signoff", "lif.limits.toml")):
+    """The least and greatest current of the locked rheobase row, in pA."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DesignError(f"cannot read the rheobase row from {path}: {error}") from error
+    found = [row for row in rows if row.get("name") == "rheobase"]
+    if len(found) != 1 or "min" not in found[0] or "max" not in found[0]:
+        raise DesignError(f"{path} holds no one rheobase row with min and max")
+    return float(found[0]["min"]), float(found[0]["max"])
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\n")
+        handle.write("".join(f"osdi {os.path.join(kit, name)}.osdi\n" for name in OSDI))
+    command = ("ngspice", "-b")
+
+    # DEFAULT BIAS AND ONSET
+    rails = crosstalk.printed(simulate(folder, "bias", deck("rheobase_bias.sp"), command),
+                              ("vrest_v", "vbleak_v", "vrfr_v"), "the bias run")
+    for name, value in rails.items():
+        print(f"{name} = {value:.6g}")
+    rest = segments.operating_point(os.path.join(folder, "bias_op.raw"))
+    held = ".param " + " ".join(f"{name}={value:.9g}" for name, value in rails.items())
+    swept_a = crosstalk.printed(simulate(folder, "onset", deck("rheobase_onset.sp", [held]), command),
+                                ("swept_a",), "the onset sweep")["swept_a"]
+    print(f"swept_pa = {swept_a * 1e12:.6g}")
+    least, most = row_range()
+    if not least <= swept_a * 1e12 <= most:
+        print(f"rheobase: the onset lies outside {least:g} pA to {most:g} pA, so it is not confirmed")
+        print(f"current_pa = {swept_a * 1e12:.6g}")
+        return 0
+
+    # CONFIRMATIONS
+    with open(os.path.join(folder, "base.sp"), "w") as handle:
+        handle.write(deck("rheobase_base.sp"))
+    with open(os.path.join(folder, "base.sp")) as handle:
+        base = handle.read()
+    half = vdd / 2
+    results = {}
+    for name, factor, until in (("below", 0.9, None), ("above", 1.1, ("spike", half))):
+        level = factor * swept_a
+        source = ("Iin", "0", "iin", [(0, 0), (START_S, 0), (START_S + 1e-6, level), (CONFIRM_S, level)])
+        output = os.path.join(folder, f"{name}.txt")
+        starts, _ = segments.run(base, [source], CONFIRM_S, output, ["spike", "vrest"], max_step=MAX_STEP,
+                                 options=OPTIONS, command=command, most=MOST_SEGMENTS, until=until, start=rest)
+        print(f"{name}_segments = {len(starts)}")
+        results[name] = read_output(output, "v(spike)")
+
+    if confirmed(results["below"], results["above"], half):
+        print(f"current_pa = {swept_a * 1e12:.6g}")
+        print(f"first_spike_ms = {first_past(*results['above'], half) * 1e3:.6g}")
+        return 0
+    print(f"rheobase not confirmed: swept {swept_a * 1e12:.6g} pA, SPIKE peaks {max(results['below'][1]):.4g} V at "
+          f"0.9 times and {max(results['above'][1]):.4g} V at 1.1 times within {CONFIRM_S * 1e3:g} ms")
+    return 1
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except DesignError as error:
+        print(f"rheobase: {error}")
+        sys.exit(1)
