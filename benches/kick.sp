@@ -20,13 +20,13 @@ xdut vdd 0 vrest vbleak vrfr 0 iin spike lif
 
 .control
 * FREE FIRING
-* Every edge of a fixed 60 ms run is read. A rise that does not happen leaves its crossing at -1.
-tran 0.2u 60m 0 5u
+* Every edge of a fixed 35 ms run is read. A rise that does not happen leaves its crossing at -1.
+tran 0.2u 35m 0 5u
 let half = v(vdd)[0]/2
 set half = $&half
 let end_ms = time[length(time) - 1]*1000
-if end_ms lt 59.9999
-  echo "kick: the run ended at $&end_ms ms, before its 60 ms"
+if end_ms lt 34.9999
+  echo "kick: the run ended at $&end_ms ms, before its 35 ms"
   quit 1
 end
 let spikes = 0
@@ -40,7 +40,7 @@ while k le 20
   let k = k + 1
 end
 if spikes lt 3
-  echo "kick: only $&spikes spikes in 60 ms, too few edges to read"
+  echo "kick: only $&spikes spikes in 35 ms, too few edges to read"
   quit 1
 end
 

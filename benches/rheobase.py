@@ -3,9 +3,16 @@ extracted bias cell. Only VDD and the input are ideal in the runs that decide.
 
 1. rheobase_bias.sp: the cell's rails at its operating point with the neuron at rest on them.
 2. rheobase_onset.sp: the DC onset of firing, swept with the rails held at those values.
-3. Two transients of the neuron on the cell from that operating point, in segments (sugartile.segments), since runs on
-   a shared rail stop at spike edges: no spike within 250 ms at 0.9 times the onset, and a spike at
-   1.1 times it, which ends its run. The onset is the figure only when both hold.
+3. Two transients of the neuron on the cell from that operating point, in segments (sugartile.segments),
+   since runs on a shared rail stop at spike edges: at 0.9 times the onset the neuron does not fire
+   within 250 ms, and at 1.1 times it fires. The onset is the figure only when both hold.
+The membrane approaches its level at 0.9 times with a time constant of about 33 ms (typical), so the
+quiet run first takes steps of up to 50 us. It counts as quiet if the membrane stays at least 20 mV
+under its level at the onset, away from the trip level, where long steps can damp the regeneration;
+otherwise (ff_hot, where the first inverter's current lifts VREST and the membrane with it) it runs
+again with steps of up to 5 us and counts as quiet if SPIKE stays under half the supply. The run at
+1.1 times takes steps of up to 20 us until the membrane is 50 mV under its level at the onset, and of
+up to 5 us from there to the spike.
 An onset outside the rheobase row's range is printed without the confirmations: they could only
 confirm it, which fails the row, or refute it, which fails the bench, so the verdict is the same."""
 import os
@@ -22,6 +29,10 @@ START_S = 1e-6
 CONFIRM_S = 250e-3
 # The old bench's ideal rails showed a 5 us limit within 0.03% of 2 us on the first spike's time.
 MAX_STEP = 5e-6
+QUIET_STEP = 50e-6
+APPROACH_STEP = 20e-6
+GUARD_V = 20e-3
+APPROACH_V = 50e-3
 OPTIONS = "klu abstol=1e-14 reltol=1e-4"
 MOST_SEGMENTS = 60
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
@@ -71,10 +82,14 @@ def first_past(times, values, level):
     return None
 
 
-def confirmed(below, above, level):
-    """Whether the run at 0.9 times stays under the level throughout and the run at 1.1 times passes it;
-    each run is (times, values)."""
-    return first_past(*below, level) is None and first_past(*above, level) is not None
+def far_below(membrane, onset_v):
+    """Whether a run's membrane, (times, values), stays GUARD_V under its level at the onset throughout."""
+    return first_past(*membrane, onset_v - GUARD_V) is None
+
+
+def fires(spike, half):
+    """Whether a run's SPIKE, (times, values), passes half the supply."""
+    return first_past(*spike, half) is not None
 
 
 def row_range(path=os.path.join(ROOT, "signoff", "lif.limits.toml")):
@@ -106,9 +121,11 @@ def main():
         print(f"{name} = {value:.6g}")
     rest = segments.operating_point(os.path.join(folder, "bias_op.raw"))
     held = ".param " + " ".join(f"{name}={value:.9g}" for name, value in rails.items())
-    swept_a = crosstalk.printed(simulate(folder, "onset", deck("rheobase_onset.sp", [held]), command),
-                                ("swept_a",), "the onset sweep")["swept_a"]
+    onset = crosstalk.printed(simulate(folder, "onset", deck("rheobase_onset.sp", [held]), command),
+                              ("swept_a", "onset_v"), "the onset sweep")
+    swept_a, onset_v = onset["swept_a"], onset["onset_v"]
     print(f"swept_pa = {swept_a * 1e12:.6g}")
+    print(f"onset_mv = {onset_v * 1e3:.6g}")
     least, most = row_range()
     if not least <= swept_a * 1e12 <= most:
         print(f"rheobase: the onset lies outside {least:g} pA to {most:g} pA, so it is not confirmed")
@@ -116,27 +133,45 @@ def main():
         return 0
 
     # CONFIRMATIONS
+    base = deck("rheobase_base.sp")
     with open(os.path.join(folder, "base.sp"), "w") as handle:
-        handle.write(deck("rheobase_base.sp"))
-    with open(os.path.join(folder, "base.sp")) as handle:
-        base = handle.read()
+        handle.write(base)
     half = vdd / 2
-    results = {}
-    for name, factor, until in (("below", 0.9, None), ("above", 1.1, ("spike", half))):
-        level = factor * swept_a
-        source = ("Iin", "0", "iin", [(0, 0), (START_S, 0), (START_S + 1e-6, level), (CONFIRM_S, level)])
-        output = os.path.join(folder, f"{name}.txt")
-        starts, _ = segments.run(base, [source], CONFIRM_S, output, ["spike", "vrest"], max_step=MAX_STEP,
-                                 options=OPTIONS, command=command, most=MOST_SEGMENTS, until=until, start=rest)
-        print(f"{name}_segments = {len(starts)}")
-        results[name] = read_output(output, "v(spike)")
 
-    if confirmed(results["below"], results["above"], half):
+    def confirm(name, factor, max_step, until, start, offset=0.0):
+        level = factor * swept_a
+        points = [(0, 0), (START_S, 0), (START_S + 1e-6, level), (CONFIRM_S, level)] if offset == 0 else \
+            [(0, level), (CONFIRM_S - offset, level)]
+        output = os.path.join(folder, f"{name}.txt")
+        starts, last = segments.run(base, [("Iin", "0", "iin", points)], CONFIRM_S - offset, output, ["spike", "iin"],
+                                    max_step=max_step, options=OPTIONS, command=command, most=MOST_SEGMENTS,
+                                    until=until, start=start)
+        print(f"{name}_segments = {len(starts)}")
+        times, spike = read_output(output, "v(spike)")
+        _, membrane = read_output(output, "v(iin)")
+        return [time + offset for time in times], spike, membrane, last
+
+    times, spike, membrane, _ = confirm("below", 0.9, QUIET_STEP, None, rest)
+    print(f"below_peak_mv = {max(membrane) * 1e3:.6g}")
+    quiet = far_below((times, membrane), onset_v)
+    if not quiet:
+        print(f"rheobase: at 0.9 times the membrane comes within {GUARD_V * 1e3:g} mV of its level at the onset, "
+              f"so the run is repeated with steps of up to {MAX_STEP * 1e6:g} us")
+        times, spike, membrane, _ = confirm("below_fine", 0.9, MAX_STEP, None, rest)
+        quiet = not fires((times, spike), half)
+    times_1, spike_1, membrane_1, last = confirm("approach", 1.1, APPROACH_STEP, ("iin", onset_v - APPROACH_V), rest)
+    fired = False
+    if first_past(times_1, membrane_1, onset_v - APPROACH_V) is not None:
+        times_2, spike_2, _, _ = confirm("above", 1.1, MAX_STEP, ("spike", half), last, offset=times_1[-1])
+        times_1, spike_1 = times_1 + times_2, spike_1 + spike_2
+        fired = fires((times_1, spike_1), half)
+    if quiet and fired:
         print(f"current_pa = {swept_a * 1e12:.6g}")
-        print(f"first_spike_ms = {first_past(*results['above'], half) * 1e3:.6g}")
+        print(f"first_spike_ms = {first_past(times_1, spike_1, half) * 1e3:.6g}")
         return 0
-    print(f"rheobase not confirmed: swept {swept_a * 1e12:.6g} pA, SPIKE peaks {max(results['below'][1]):.4g} V at "
-          f"0.9 times and {max(results['above'][1]):.4g} V at 1.1 times within {CONFIRM_S * 1e3:g} ms")
+    print(f"rheobase not confirmed: swept {swept_a * 1e12:.6g} pA; at 0.9 times SPIKE peaks at {max(spike):.4g} V "
+          f"and the membrane at {max(membrane) * 1e3:.4g} mV ({onset_v * 1e3:.4g} mV at the onset), and at 1.1 times "
+          f"SPIKE peaks at {max(spike_1):.4g} V within {CONFIRM_S * 1e3:g} ms")
     return 1
 
 

@@ -21,5 +21,7 @@ let gain_part = deriv(v(spike))/deriv(v(iin))/11
 let spike_part = v(spike)/$threshold
 let onset = gain_part + (spike_part - gain_part)*(spike_part gt gain_part)
 meas dc swept_a when onset=1 rise=1
+* The membrane at the onset, against which the confirmations judge how near a run came to firing.
+meas dc onset_v find v(iin) when onset=1 rise=1
 .endc
 .end

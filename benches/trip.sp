@@ -7,8 +7,14 @@ xbias vdd 0 vrest vbleak vrfr leak_bias
 Vmem iin 0 0.2
 xdut vdd 0 vrest vbleak vrfr 0 iin spike lif
 
+* At tt_cold the first operating point converged only by ngspice's transient fallback. A nodeset on the
+* cell's two PMOS gate lines (a guess, released after the first point) lets it converge directly, with
+* the same trip level within 0.1 uV.
+.nodeset v(xbias.vp)=0.85 v(xbias.gr)=0.7
+
 .control
-dc vmem 0.2 1.0 0.5m
+* The row's range is 450 mV to 750 mV; steps of 1 mV from 0.3 V, with the crossing interpolated.
+dc vmem 0.3 1.0 1m
 let half = v(vdd)[0]/2
 meas dc level_v find v(iin) when v(spike)=$&half rise=1
 let level_mv = level_v*1000

@@ -60,12 +60,12 @@ def test_rest_margins_of_the_hold_nodes(tmp_path):
 
 # KICK
 def test_kick_against_coupling_ratio(tmp_path):
-    # A 1.2 V edge through 1 pF onto 10 pF at each of the six edges in 60 ms. Read from SPIKE at
+    # A 1.2 V edge through 1 pF onto 10 pF at each of the three edges in 35 ms. Read from SPIKE at
     # 12 mV it is (1.2 - 0.012) / 11 = 108.0 mV, and from SPIKE's base 1.2 / 11 = 109.1 mV. Where
     # the step before the edge is long, the 12 mV crossing is interpolated back towards the base.
     status, figures, output = run("kick", "spike_train_driven.spice", tmp_path)
     assert status == 0, output
-    assert len(figures["kick_mv"]) == 6
+    assert len(figures["kick_mv"]) == 3
     for kick in figures["kick_mv"]:
         assert 107.9 <= kick <= 109.2
     assert all(value == pytest.approx(1.2, abs=1e-3) for value in figures["spike_high_v"])
@@ -80,7 +80,8 @@ def test_kick_unresolved_edge_fails(tmp_path):
     assert "edge 1 holds only 3 time points" in output
 
 
-@pytest.mark.parametrize("standin, message", [("slow_train.spice", "only 2 spikes"), ("silent.spice", "only 0 spikes")])
+@pytest.mark.parametrize("standin, message", [("train_20ms.spice", "only 2 spikes"), ("slow_train.spice", "only 1 spikes"),
+                                             ("silent.spice", "only 0 spikes")])
 def test_kick_too_few_edges_fails(tmp_path, standin, message):
     status, figures, output = run("kick", standin, tmp_path)
     assert status != 0

@@ -52,14 +52,19 @@ def test_first_past_takes_the_earliest():
     assert module.first_past([0, 1], [0.1, 0.6], 0.6) is None
 
 
-@pytest.mark.parametrize("below, above, expected", [
-    (([0, 1], [0.1, 0.2]), ([0, 1], [0.1, 0.9]), True),
-    (([0, 1], [0.1, 0.61]), ([0, 1], [0.1, 0.9]), False),     # the run at 0.9 times fires
-    (([0, 1], [0.1, 0.2]), ([0, 1], [0.1, 0.59]), False),     # the run at 1.1 times does not
-    (([0, 1], [0.9, 0.2]), ([0, 1], [0.1, 0.9]), False),      # a spike at the start counts too
+@pytest.mark.parametrize("membrane, expected", [
+    (([0, 1], [0.2, 0.479]), True),
+    (([0, 1], [0.2, 0.481]), False),     # within 20 mV of the membrane's 0.5 V at the onset
+    (([0, 1], [0.481, 0.2]), False),     # early or late alike
 ])
-def test_confirmed(below, above, expected):
-    assert bench().confirmed(below, above, 0.6) is expected
+def test_far_below(membrane, expected):
+    assert bench().far_below(membrane, 0.5) is expected
+
+
+@pytest.mark.parametrize("spike, expected", [(([0, 1], [0.1, 0.61]), True), (([0, 1], [0.1, 0.6]), False),
+                                             (([0, 1], [0.9, 0.1]), True)])
+def test_fires(spike, expected):
+    assert bench().fires(spike, 0.6) is expected
 
 
 # THE ROW'S RANGE
