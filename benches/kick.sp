@@ -11,17 +11,18 @@ xdut vdd 0 vrest vbleak vrfr 0 iin spike lif
 
 * With the default tolerances an edge is taken in a few steps, or in one, and the membrane's peak
 * reads up to 6 mV low. At trtol 0.5 and reltol 1e-4 every edge holds 20 points or more, and the
-* kick agrees with trtol 0.1 within 0.5 mV. Between edges the step may grow to 5 us: on the extracted
-* neuron with ideal rails the kicks moved by under 0.02 mV and the spike times by under 0.002% against
-* a 0.2 us limit. On the drawn cell single runs stop (time step too small at the first node of the
-* cell's gate stack) at five of seven corners with a 5 us limit and at three with 2 us, so sign-off
-* runs this deck in segments (benches/segmented.py) and measures the joined waveforms.
+* kick agrees with trtol 0.1 within 0.5 mV. Between edges the step may grow to 10 us: on the extracted
+* neuron with ideal rails 5 us moved the kicks by under 0.02 mV and the spike times by under 0.002%
+* against a 0.2 us limit, and on the cell 10 us moved the kicks by under 0.005 mV against 5 us. On
+* the drawn cell single runs stop (time step too small at the first node of the cell's gate stack)
+* at five of seven corners with a 5 us limit and at three with 2 us, so sign-off runs this deck in
+* segments (benches/segmented.py) and measures the joined waveforms.
 .option method=gear trtol=0.5 reltol=1e-4
 
 .control
 * FREE FIRING
 * Every edge of a fixed 35 ms run is read. A rise that does not happen leaves its crossing at -1.
-tran 0.2u 35m 0 5u
+tran 0.2u 35m 0 10u
 let half = v(vdd)[0]/2
 set half = $&half
 let end_ms = time[length(time) - 1]*1000
@@ -72,7 +73,7 @@ while k le spikes
   * the peak unresolved, and the run fails.
   meas tran top_s when v(spike)=$&upper rise=1 from=start_s
   let window = inside*(time gt start_s)*(time lt top_s)
-  let edge_points = mean(window)*length(window)
+  let edge_points = floor(mean(window)*length(window) + 0.5)
   print kick_mv spike_high_v edge_points
   if edge_points lt 4
     echo "kick: edge $&k holds only $&edge_points time points between 10% and 90% of VDD"

@@ -7,12 +7,13 @@ extracted bias cell. Only VDD and the input are ideal in the runs that decide.
    since runs on a shared rail stop at spike edges: at 0.9 times the onset the neuron does not fire
    within 250 ms, and at 1.1 times it fires. The onset is the figure only when both hold.
 The membrane approaches its level at 0.9 times with a time constant of about 33 ms (typical), so the
-quiet run first takes steps of up to 50 us. It counts as quiet if the membrane stays at least 20 mV
+quiet run first takes steps of up to 100 us. It counts as quiet if the membrane stays at least 20 mV
 under its level at the onset, away from the trip level, where long steps can damp the regeneration;
 otherwise (ff_hot, where the first inverter's current lifts VREST and the membrane with it) it runs
 again with steps of up to 5 us and counts as quiet if SPIKE stays under half the supply. The run at
-1.1 times takes steps of up to 20 us until the membrane is 50 mV under its level at the onset, and of
-up to 5 us from there to the spike.
+1.1 times takes steps of up to 50 us until the membrane is 50 mV under its level at the onset, and of
+up to 5 us from there to the spike. Against limits of 50 us and 20 us, the first spike moved by at
+most 0.05% and the quiet run's highest membrane by at most 0.18 mV at seven corners.
 An onset outside the rheobase row's range is printed without the confirmations: they could only
 confirm it, which fails the row, or refute it, which fails the bench, so the verdict is the same."""
 import os
@@ -29,8 +30,8 @@ START_S = 1e-6
 CONFIRM_S = 250e-3
 # The old bench's ideal rails showed a 5 us limit within 0.03% of 2 us on the first spike's time.
 MAX_STEP = 5e-6
-QUIET_STEP = 50e-6
-APPROACH_STEP = 20e-6
+QUIET_STEP = 100e-6
+APPROACH_STEP = 50e-6
 GUARD_V = 20e-3
 APPROACH_V = 50e-3
 OPTIONS = "klu abstol=1e-14 reltol=1e-4"

@@ -39,17 +39,20 @@ set rest_dc = $&value
 * One ramp after the other; each run starts with every node at 0 V and must end settled within 5%
 * of the DC values. A run that ends early or does not settle fails. At ss_cold a 5 us step limit
 * stopped the 1 us ramp's run at 11 us (time step too small at the gate stack); limits of 2 us and
-* 0.5 us both ran, with settling times within 0.05% of each other.
+* 0.5 us both ran, with settling times within 0.05% of each other. The 10 ms ramp's run takes steps of
+* up to 10 us: its settling times moved by at most 0.005% against 2 us at seven corners.
 foreach ramp 1u 10m
   if $ramp eq 1u
     set stop = 4e-3
+    set limit = 2u
     set run = 1us
   else
     set stop = 14e-3
+    set limit = 10u
     set run = 10ms
   end
   alter @vdd[pwl] = [ 0 0 $ramp $supply ]
-  tran 1u $stop 0 2u uic
+  tran 1u $stop 0 $limit uic
   let n = length(time) - 1
   let end_s = time[n]
   if end_s lt $stop*0.9999

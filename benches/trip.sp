@@ -13,8 +13,11 @@ xdut vdd 0 vrest vbleak vrfr 0 iin spike lif
 .nodeset v(xbias.vp)=0.85 v(xbias.gr)=0.7
 
 .control
-* The row's range is 450 mV to 750 mV; steps of 1 mV from 0.3 V, with the crossing interpolated.
-dc vmem 0.3 1.0 1m
+* The row's range is 450 mV to 750 mV; steps of 2 mV from 0.4 V to 0.8 V, with the crossing
+* interpolated. A trip level outside the sweep leaves no figure, which fails the row. Against 1 mV
+* steps from 0.3 V the levels moved by at most 0.4 mV at seven corners and the sigma over 40 samples
+* from 12.03 mV to 12.05 mV.
+dc vmem 0.4 0.8 2m
 let half = v(vdd)[0]/2
 meas dc level_v find v(iin) when v(spike)=$&half rise=1
 let level_mv = level_v*1000

@@ -209,12 +209,14 @@ not simulated.
      - The bias cell gets a start-up circuit that pulls the core out of its
        zero-current state and then lets go of it. Its leftover current is
        budgeted against the reference.
-     - Not built yet, comes with the bias cell (release 0.1). A start-up
-       bench of the extracted ``leak_bias`` as a row of our own: all nodes at
-       0 V, ``VDD`` ramps of 1 us and 10 ms, every corner, every output within
-       5% of its DC value in a bounded time, and the start-up device's
-       leftover current under 1% of the reference at ``ff_hot``. One run of
-       that bench over 40 mismatch samples at typical.
+     - Met. The start-up bench (``benches/startup.sp``) on the extracted
+       ``leak_bias``: all nodes at 0 V, ``VDD`` ramps of 1 us and 10 ms,
+       every output within 5% of its DC value 202 us to 615 us after the
+       fast ramp and 7.1 ms to 9.4 ms from the start of the slow one, and
+       the start-up device's leftover current at most 0.020% of the core
+       current (``ff_hot``); rows ``startup_fast``, ``startup_slow``,
+       ``startup_leftover`` and ``startup_leftover_fast``, sign-off run of
+       commit a28a9b2. The 40-sample run of this bench is not made.
    * - DR-11 ``VREST`` sinks current but nothing drives it
      - ``inv1_n`` and the reset return to ``VREST``. Each neuron puts the
        first inverter's crowbar current on the rail (98 nA peak at
@@ -247,9 +249,12 @@ not simulated.
        extracted neuron is the sign-off bench ``rail_pair``, a command
        (``benches/rail_pair.py``) that runs in segments too: ``rail_idle``
        and ``rail_near`` are met at seven corners and gate sign-off, and the
-       stretch row ``rail_rate`` misses at ``ss_cold`` (6.80%). The trip and
-       rheobase benches take ``VREST`` from the drawn rail once the bias cell
-       exists.
+       stretch row ``rail_rate`` misses at ``ss_cold`` (6.80%, 5.76% in the
+       sign-off run of commit a28a9b2). The trip, rheobase, kick and rest
+       benches now take ``VREST`` from the drawn, extracted cell, with only
+       ``VDD`` and the input ideal, and their rows hold at seven corners
+       (``doc/leak_bias/cell_2/report.md``); ten neurons on the drawn cell
+       are not run.
    * - DR-12 nine idle synapse switches out-leak the leak
      - With the membrane at 0.55 V an off minimum PMOS switch passes 27.5 pA
        at ``tt_hot`` and 436 pA at ``ff_hot``. Nine of them leave a rheobase
@@ -296,10 +301,13 @@ not simulated.
      - The bias cell's supply current is shared out over the neurons it
        serves and counted in each neuron's rest current. The datasheet states
        how many neurons one cell serves.
-     - Not built yet, comes with the bias cell (release 0.1). The bias cell's
-       supply current at ``ff_hot`` divided by the neurons served, plus one
-       neuron's rest current, must be at most 5 nA, with the number of
-       neurons given in the datasheet.
+     - Met. The bias bench (``benches/bias.sp``) and the rest bench print a
+       tenth of the extracted cell's supply plus one neuron's rest current:
+       2.82 nA to 4.87 nA over seven corners (4.87 nA at ``ff_hot``) and at
+       most 3.76 nA over 40 samples at typical, against 5 nA (rows
+       ``bias_supply``, ``bias_supply_mismatch`` and the locked
+       ``rest_current``, sign-off run of commit a28a9b2). The datasheet
+       states that one cell serves ten neurons.
 
 Findings of the third round (DR-15 to DR-23)
 --------------------------------------------
@@ -407,8 +415,8 @@ seven corners) and the decks of attempt 2 in ``doc/refractory_adaptation/``.
        ``doc/refractory_adaptation/attempt2_inverter.sp``. On the schematic
        the reference of attempt 3 and the rail of attempt 5 draw 30.4 nA to
        36.0 nA (``doc/leak_bias/vrest_5/supply.sp``), within the 36.7 nA that
-       ten neurons leave at ``ff_hot``. The drawn cell's share comes with the
-       bias cell (issue 10).
+       ten neurons leave at ``ff_hot``. With the drawn cell's share the rest
+       row reads 4.86 nA at ``ff_hot`` (sign-off run of commit a28a9b2).
    * - DR-23 the refractory discharge is not the replica's current (minor)
      - The discharge carries more than the replica's current at a higher
        drain voltage, because of drain-induced barrier lowering.

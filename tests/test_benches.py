@@ -73,8 +73,8 @@ def test_kick_against_coupling_ratio(tmp_path):
 
 
 def test_kick_unresolved_edge_fails(tmp_path):
-    # A linear 1.6 us edge gets a time point only at its ends and where the 5 us step limit falls,
-    # which leaves 3 points between 10% and 90%, one under the bench's least.
+    # A linear 1.2 us edge with the bench's 10 us step limit gets 3 time points between 10% and 90%,
+    # one under the bench's least.
     status, figures, output = run("kick", "spike_train.spice", tmp_path)
     assert status != 0
     assert "edge 1 holds only 3 time points" in output

@@ -1,8 +1,8 @@
-# Leak-bias cell study
+# Leak-bias cell
 
-The bias cell `leak_bias` makes every rail that the neuron needs besides the supply: `VREST` (about 0.2 V, sinking what the neurons return), `VBLEAK` (the gate that sets 300 pA in the neuron's W 0.5 um, L 2 um leak with its source on `VREST`), and `VRFR` and `VADP` (gates of the hold nodes' discharge devices). It is powered from `VDD` and `VSS` alone. This note records the study on the schematic that comes before the layout. The cell is not drawn yet, because no attempt meets every row, and the reasons are below.
+The bias cell `leak_bias` makes every rail that the neuron needs besides the supply: `VREST` (about 0.2 V, sinking what the neurons return), `VBLEAK` (the gate that sets 300 pA in the neuron's W 0.5 um, L 2 um leak with its source on `VREST`), and `VRFR` and `VADP` (gates of the hold nodes' discharge devices). It is powered from `VDD` and `VSS` alone. This note records the study on the schematic that came before the layout, and the drawn cell (last sections).
 
-Every figure comes from ngspice 45 with the kit's `cornerMOSlv.lib` (and `mos_tt_mismatch` with seeds 1 to 40 for mismatch) at VDD 1.2 V. The decks and their `run_all.sh` scripts are in `doc/leak_bias/`, one folder per attempt (`reference_1` to `reference_3` for the current reference and its outputs, `vrest_1` to `vrest_5` for the `VREST` rail, `cell_1` for the whole cell), and each script reruns the figures of its attempt's own circuit into a `run/` folder. The exploration and variant decks are not kept, so a figure of a variant has no deck behind it; attempt 5 keeps its diagnosis decks. Run outputs are not kept. The scripts of attempts 1 to 3 were written in study folders beside the project and copied here with their include paths made relative, and only `vrest_4/run_all.sh`, the parts of `vrest_5/run_all.sh` and the steps of `cell_1/run_all.sh`, one at a time, were run from here as committed.
+Every figure comes from ngspice 45 with the kit's `cornerMOSlv.lib` (and `mos_tt_mismatch` with seeds 1 to 40 for mismatch) at VDD 1.2 V. The decks and their `run_all.sh` scripts are in `doc/leak_bias/`, one folder per attempt (`reference_1` to `reference_3` for the current reference and its outputs, `vrest_1` to `vrest_5` for the `VREST` rail, `cell_1` for the whole cell on the schematic, `cell_2` for the drawn cell), and each script reruns the figures of its attempt's own circuit into a `run/` folder. The exploration and variant decks are not kept, so a figure of a variant has no deck behind it; attempt 5 keeps its diagnosis decks. Run outputs are not kept. The scripts of attempts 1 to 3 were written in study folders beside the project and copied here with their include paths made relative, and only `vrest_4/run_all.sh`, the parts of `vrest_5/run_all.sh` and the steps of `cell_1/run_all.sh`, one at a time, were run from here as committed.
 
 ## What the devices allow
 
@@ -119,8 +119,16 @@ The ten-neuron study therefore runs each transient in segments (`sugartile.segme
 - The rheobase of the revised neuron biased by the cell alone, with the confirmations in segments: 300 pA to 572 pA at the seven corners. At ss_cold every point of the DC sweep falls back to a transient operating point and its 412 pA onset is wrong (the neuron fires at 0.9 times it), so 250 ms runs searched it instead: silent at 310 pA, firing at 320 pA.
 - Ten neurons on the cell (`vrest_5/ten.py --cell`), with only `VDD`, `VSS` and the inputs ideal: no idle or near-threshold neuron fires at the six corners that ran, and the rate at 1 nA moves by 0.5% to 9.2%, over 5% at typical, tt_hot, ff_cold and ff_hot. ss_cold's DC sweep did not finish in an hour.
 
+## The drawn cell
+
+`leak_bias/cell_2/report.md` has the figures. The drawn cell is the first cell with the rail's bias stack and follower four times wider (`rail_scale` 4): with the first cell in the trip bench the trip level's sigma was 17.6 mV against the row's 15 mV, because `VREST` moved with 13.5 mV sigma, and the wider stack brings `VREST`'s sigma to 7.4 mV and the trip's to 12.0 mV (extracted).
+
+- `sugartile/bias/` types out the netlist from the same rows of strands that the tiler draws, and a test compares it with `cell_2/leak_bias.spice` (written by `cell_1/gen_cell.py --rail-scale=4`) with netgen. The layout is 128.6 um x 61.2 um (7,872 um²): 13 rows of strands in two rings, the five plates over the NMOS rows, Metal3 tracks per row and Metal4 columns between rows. Sign-off's DRC, LVS and extraction are clean, and the kit's KLayout LVS deck matches.
+- Rows of our own on the extracted cell, met at seven corners: `VREST` 165 mV to 198 mV, the leak copy 285 pA to 411 pA, the discharge copy 0.43 nA to 0.69 nA, a tenth of the cell's supply plus one neuron's rest 2.82 nA to 4.87 nA (at most 5 nA, DR-14), start-up within 616 us of a 1 us ramp and 9.4 ms of a 10 ms ramp, and a start-up device's leftover of at most 0.02% of the core current. Over 40 samples at typical `VREST`, the leak copy and the supply per neuron hold; the discharge copy does not (0.09 nA to 15.7 nA, a stretch row).
+- The neuron's rheobase, trip, kick and rest benches now run the extracted neuron on the extracted cell, with only `VDD` and the input ideal: rheobase 291 pA to 510 pA, trip level 480 mV to 609 mV (sigma 12.0 mV), kick 105.4 mV to 106.4 mV, rest current with the cell's share 2.82 nA to 4.86 nA, all met at seven corners. Runs on the cell stop at spike edges and at the first node of the cell's gate stack, so the rheobase's confirmations and the kick run in segments (`benches/rheobase.py`, `benches/segmented.py`).
+- On the cell's `VREST` (168 mV at ss_cold rather than 200 mV) the adaptation node rested 8.8 mV above `VREST` at ss_cold, which missed our row that keeps the adaptation sink's gate under its source at rest. The adaptation leak went from W 0.15 um to W 0.6 um, which lowers the node's rest level by about 45 mV (schematic at ss_cold, 188.6 mV to 143.4 mV, study runs not kept); the margin is now 33.4 mV to 91.2 mV.
+
 ## Status
 
-- The reference core of attempt 3 meets the corners, mismatch at typical and the supply budget on the schematic. Mismatch at the other corners, the `VBLEAK` loop with ten neurons' gates on it, and supply dips are not run. The `VREST` rail of attempt 5 meets its DC level, its quiescent current, the supply budget of ten neurons with the reference, and ten neurons' crowbar current; a reset still lifts it by hundreds of millivolts and every load leaves an undershoot of 30 mV to 85 mV. With runs in segments, ten neurons on it show no spike of an idle or near-threshold neighbour, but a neuron's rate moves by more than 5% at three or four corners.
-- The cell is not drawn, so `release-0.1:cell:leak_bias` stays listed, and the neuron's sign-off benches still bias the neuron with an ideal `VREST` and the replica loop of the bench. The whole cell exists on the schematic (`cell_1`). A drawn rail will make the neuron's own benches share a non-ideal `VREST` too, and those runs then stop at spike edges as the cell's do, so those benches will need the segments of the rail bench. The tiler draws one row of single-finger devices without plates: the cell's 222 PMOS fingers of the reference alone, each W 0.3 um and L 2 um, would make that row several hundred micrometres long. Drawing the cell needs the interdigitated multi-finger rows that the mirror primitives already draw (`sugartile/primitives/row.py`, one diffusion with a common source), into which the reference's PMOS mirror of 24 and 192 fingers on `VDD` fits, beside the device block for the odd devices, in several rows with the cell's five plates.
-- The netlister and tiler of the cell exist (`sugartile/bias/`). They take a device list and draw it with the neuron's device block, and a small stand-in cell passed sign-off's DRC, LVS and extraction and the kit's LVS deck in a copy of the project.
+- The cell is drawn and extracted, and the rows above hold. Still open (listed under `release-0.1:cell:leak_bias` in `signoff/pending`): the firing, refractory, adaptation, f-I and energy benches bias the neuron with ideal rails and replicas; the cell makes no `VADP`; ten neurons on one drawn rail (DR-11) were studied on the first cell's schematic only; the refractory hold on the cell's `VRFR` was run only on the first cell's schematic; and the cell is not compacted.
+- Earlier findings that still stand: a reset lifts the rail by hundreds of millivolts on the schematic study, and with ten neurons on the first cell a neuron's rate moved by up to 9.2%; the discharge copy spreads over two decades with mismatch.

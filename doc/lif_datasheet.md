@@ -2,7 +2,7 @@
 
 The `lif` cell is an Axon-Hillock leaky integrate-and-fire neuron with 11 transistors (`sg13_lv_nmos`, `sg13_lv_pmos`), a 10 pF membrane capacitor `Cmem` in two equal `cap_cmim` plates, a 1 pF feedback capacitor `Cfb`, and two `cap_cmim` hold plates (2 pF on the refractory node, 1 pF on the adaptation node). Input current charges the membrane (`IIN`) until the first inverter trips. The second inverter drives `SPIKE` high, and `Cfb` kicks the membrane up by about 100 mV, which latches the spike. While `fire_n` is low, a PMOS from `SPIKE` charges the refractory node, whose reset device then pulls the membrane back to `VREST`, and a second PMOS from `SPIKE` pumps the adaptation node, whose sink device draws current from the membrane. The refractory node discharges through a referenced current on `VRFR`, and the adaptation node through a PMOS to `VSS` on `VADP`.
 
-The leak, the first inverter's NMOS, the reset and the adaptation sink return to `VREST` (0.2 V). When they are off their gates sit at or below their sources, which cuts their off current at the hot corners. The two chargers have their sources on `SPIKE`, not on `VDD`: at rest their gates sit 1.2 V above both terminals, and only their n-well junctions (at most 1.3 pA each at ff_hot) feed the hold nodes. A charger from `VDD` conducted before the spike and stalled the membrane (design review DR-20, DR-21). The first inverter is starved on its PMOS (W 0.15 um, L 8 um), which keeps its crowbar current under 190 nA at every corner.
+The leak, the first inverter's NMOS, the reset and the adaptation sink return to `VREST` (about 0.2 V, 165 mV to 198 mV from the bias cell). When they are off their gates sit at or below their sources, which cuts their off current at the hot corners. The two chargers have their sources on `SPIKE`, not on `VDD`: at rest their gates sit 1.2 V above both terminals, and only their n-well junctions (at most 1.3 pA each at ff_hot) feed the hold nodes. A charger from `VDD` conducted before the spike and stalled the membrane (design review DR-20, DR-21). The first inverter is starved on its PMOS (W 0.15 um, L 8 um), which keeps its crowbar current under 190 nA at every corner.
 
 The binding rows are judged on the extracted layout, with wire resistance and capacitance. The schematic's figures stand beside them.
 
@@ -21,14 +21,19 @@ The binding rows are judged on the extracted layout, with wire resistance and ca
 
 ## Default biases
 
-| bias | default | how it is set |
-|---|---|---|
-| `VREST` | 0.2 V | voltage |
-| `VBLEAK` | 300 pA in a W 0.5 um, L 2 um `sg13_lv_nmos` replica with its source on `VREST` and its drain at 0.5 V | current; 140.6 mV at ff_hot to 361.2 mV at ss_cold |
-| `VRFR` | 0.56 nA in a W 0.15 um, L 0.13 um `sg13_lv_nmos` replica of the refractory discharge with its source on `VSS` and its drain at 0.5 V | current; 22.3 mV at ff_hot to 339.9 mV at ss_cold |
-| `VADP` | 0 V | voltage |
+The default bias is the bias cell `leak_bias` (`doc/leak_bias.md`), which makes `VREST`, `VBLEAK` and `VRFR` from `VDD` alone: connect its three rails to the neurons' pins of the same names and each neuron's `VADP` to `VSS`, since the cell makes no `VADP`. One cell serves ten neurons (design review DR-14): a tenth of its supply plus one neuron's rest current stays within the 5 nA of the rest row (4.86 nA at ff_hot). Its rails, with one neuron at rest on them, from the sign-off run of commit a28a9b2 (`benches/bias.sp`, extracted):
 
-`VBLEAK` and `VRFR` are current references, not voltages. Until the bias cell is built, every neuron bench models both bias loops with replicas of its own on ideal rails, and `VREST` is an ideal source. No bias cell is built yet, and one fixed `VBLEAK` cannot hold the rheobase over the corners (the bias study gives the figures), so the transistor-level bias cell is an open item of release 0.1. The bias voltages per corner above are the replicas' in the sign-off run of commit 01fc992.
+| corner | `VREST` (mV) | `VBLEAK` (mV) | `VRFR` (mV) | current of a copy of the leak (pA) | of a copy of the refractory discharge (nA) |
+|---|---|---|---|---|---|
+| typical | 180.4 | 249.0 | 194.3 | 296.3 | 0.465 |
+| tt_cold | 171.3 | 273.2 | 230.3 | 286.7 | 0.446 |
+| tt_hot | 196.1 | 192.0 | 113.7 | 342.1 | 0.547 |
+| ss_cold | 167.7 | 322.4 | 331.8 | 284.7 | 0.427 |
+| ss_hot | 197.8 | 245.8 | 219.0 | 323.3 | 0.498 |
+| ff_cold | 165.2 | 215.7 | 143.6 | 292.1 | 0.466 |
+| ff_hot | 170.7 | 117.9 | 31.7 | 411.0 | 0.692 |
+
+The copies have the neuron's leak and discharge sizes with their drains at 0.5 V, the leak's source on `VREST`. The rheobase, trip, kick and rest benches run the extracted neuron on the extracted cell. The firing, refractory, adaptation, f-I and energy benches still bias the neuron as before the cell: `VREST` an ideal 0.2 V source, and `VBLEAK` and `VRFR` set by replicas of the bench's own to 300 pA in the leak and 0.56 nA in the discharge (drain at 0.5 V), with `VADP` at 0 V. That is open in `signoff/pending`.
 
 ## Device sizes
 
@@ -43,7 +48,7 @@ The binding rows are judged on the extracted layout, with wire resistance and ca
 | rfr_charge | pmos | 0.15 | 0.5 | refractory fire_n SPIKE VDD |
 | rfr_discharge | nmos | 0.15 | 0.13 | refractory VRFR VSS VSS |
 | adp_pump | pmos | 0.15 | 10 | adaptation fire_n SPIKE VDD |
-| adp_leak | pmos | 0.15 | 1 | VSS VADP adaptation VDD |
+| adp_leak | pmos | 0.6 | 1 | VSS VADP adaptation VDD |
 | adp_sink | nmos | 0.15 | 10 | IIN adaptation VREST VSS |
 
 | plate | from | to | W (um) | L (um) |
@@ -100,36 +105,36 @@ The kick bench reads the membrane's step at every output edge while the cell fir
 
 ## Binding rows after extraction
 
-Every figure in this section comes from two runs of commit 01fc992. The extracted figures are from `taskset -c 0,1 signoff run signoff/lif.toml`, which extracts the layout with wire resistance and capacitance (the per-corner logs under `build/signoff/lif/spec`). The schematic figures, in brackets with the change from schematic to extraction, are from `signoff sim signoff/lif.toml BENCH --schematic` on the same commit. The benches set `VBLEAK` and `VRFR` from their own replicas at 300 pA and 0.56 nA, and `VREST` is an ideal 0.2 V source, until the bias cell is built. A change over 5% is marked with an asterisk and explained below.
+Every figure in this section comes from runs of commit a28a9b2. The extracted figures are from `taskset -c 0-7 signoff run signoff/lif.toml`, which extracts the neuron with wire resistance and capacitance and the bias cell with capacitance (the per-corner logs under `build/signoff/lif/spec`). The schematic figures, in brackets with the change from schematic to extraction, are from `signoff sim signoff/lif.toml BENCH --schematic` on the same commit. The trip, kick, rheobase and rest benches run the neuron on the bias cell, and the rest current includes a tenth of the cell's supply. The firing and refractory benches still use an ideal 0.2 V `VREST` and the benches' own replicas for `VBLEAK` and `VRFR`. A change over 5% is marked with an asterisk and explained below.
 
-| corner | trip level (mV) | kick, least (mV) | rheobase (pA) | rest current (nA) | spikes within 100 ms at 1 nA | spikes within 20 ms at 5 nA |
+| corner | trip level (mV) | kick, least (mV) | rheobase (pA) | rest current with the cell's share (nA) | spikes within 100 ms at 1 nA | spikes within 20 ms at 5 nA |
 |---|---|---|---|---|---|---|
-| typical | 579.4 (579.5, -0.0%) | 105.7 (105.8, -0.1%) | 312.2 (312.2, -0.0%) | 0.0543 (0.0554, -1.8%) | 12 (13, -7.7%) * | 7 (7, +0.0%) |
-| tt_cold | 598.7 (598.8, -0.0%) | 105.7 (105.8, -0.1%) | 317.3 (317.3, -0.0%) | 0.0383 (0.0391, -2.1%) | 12 (12, +0.0%) | 7 (7, +0.0%) |
-| tt_hot | 535.7 (535.8, -0.0%) | 105.7 (105.9, -0.2%) | 321.8 (321.8, -0.0%) | 0.3118 (0.3136, -0.6%) | 13 (13, +0.0%) | 7 (7, +0.0%) |
-| ss_cold | 636.5 (636.5, -0.0%) | 106.1 (106.0, +0.0%) | 331.5 (335.2, -1.1%) | 0.0138 (0.0140, -1.7%) | 10 (10, +0.0%) | 6 (7, -14.3%) * |
-| ss_hot | 579.6 (579.7, -0.0%) | 106.0 (106.1, -0.0%) | 326.6 (326.6, -0.0%) | 0.0785 (0.0791, -0.8%) | 11 (11, +0.0%) | 6 (6, +0.0%) |
-| ff_cold | 562.1 (562.1, -0.0%) | 105.5 (105.6, -0.1%) | 306.8 (306.9, -0.0%) | 0.0912 (0.0940, -3.0%) | 15 (15, +0.0%) | 8 (8, +0.0%) |
-| ff_hot | 496.6 (496.6, -0.0%) | 105.3 (105.6, -0.2%) | 326.2 (326.4, -0.1%) | 1.3291 (1.3362, -0.5%) | 16 (17, -5.9%) * | 8 (8, +0.0%) |
+| typical | 562.0 (562.0, -0.0%) | 106.0 (105.9, +0.1%) | 302.3 (302.4, -0.0%) | 2.959 (2.962, -0.1%) | 13 (13, +0.0%) | 7 (7, +0.0%) |
+| tt_cold | 572.7 (572.8, -0.0%) | 106.0 (105.8, +0.2%) | 296.6 (296.7, -0.0%) | 2.863 (2.864, -0.0%) | 12 (13, -7.7%) * | 7 (7, +0.0%) |
+| tt_hot | 534.5 (534.6, -0.0%) | 105.9 (106.0, -0.1%) | 362.1 (364.9, -0.8%) | 3.578 (3.585, -0.2%) | 13 (14, -7.1%) * | 7 (7, +0.0%) |
+| ss_cold | 609.2 (609.2, -0.0%) | 106.4 (106.1, +0.2%) | 306.1 (306.0, +0.0%) | 2.818 (2.818, -0.0%) | 10 (11, -9.1%) * | 6 (7, -14.3%) * |
+| ss_hot | 578.4 (578.5, -0.0%) | 106.3 (106.3, +0.0%) | 346.5 (346.4, +0.0%) | 3.179 (3.179, -0.0%) | 11 (11, +0.0%) | 6 (6, +0.0%) |
+| ff_cold | 529.0 (529.1, -0.0%) | 105.6 (105.6, +0.0%) | 291.4 (292.1, -0.2%) | 2.956 (2.973, -0.6%) | 15 (15, +0.0%) | 8 (8, +0.0%) |
+| ff_hot | 480.4 (480.6, -0.1%) | 105.4 (105.6, -0.2%) | 510.0 (511.7, -0.3%) | 4.864 (4.910, -0.9%) | 16 (17, -5.9%) * | 8 (8, +0.0%) |
 | limit | 450 to 750 | 90 to 130 | 100 to 2000 | at most 5 | at least 5 | at least 3 (our own) |
 
 | corner | refractory time (ms) | reset margin at rest (mV) | sink margin at rest (mV) | crowbar peak at 1 nA (nA) |
 |---|---|---|---|---|
-| typical | 1.967 (1.776, +10.8%) * | 199.99 | 81.2 (71.9) | 85.62 (85.59) |
-| tt_cold | 1.921 (1.730, +11.1%) * | 199.99 | 50.1 (40.3) | 76.86 (76.83) |
-| tt_hot | 2.216 (2.028, +9.3%) * | 199.91 | 73.5 (72.6) | 106.23 (106.21) |
-| ss_cold | 2.050 (1.837, +11.6%) * | 200.00 | 20.5 (11.9) | 27.96 (27.93) |
-| ss_hot | 2.360 (2.085, +13.2%) * | 199.93 | 17.5 (17.2) | 51.74 (51.72) |
-| ff_cold | 1.743 (1.539, +13.3%) * | 199.98 | 89.2 (80.0) | 160.95 (160.93) |
-| ff_hot | 2.010 (1.829, +9.9%) * | 199.86 | 131.3 (129.2) | 184.13 (184.15) |
+| typical | 2.007 (1.801, +11.4%) * | 180.4 (180.3, +0.0%) | 89.1 (81.6, +9.2%) * | 85.61 (85.59) |
+| tt_cold | 1.885 (1.746, +8.0%) * | 171.2 (171.2, +0.0%) | 52.2 (43.6, +19.7%) * | 76.85 (76.83) |
+| tt_hot | 2.193 (1.988, +10.4%) * | 195.9 (195.9, -0.0%) | 76.8 (76.6, +0.3%) | 106.22 (106.20) |
+| ss_cold | 2.011 (1.783, +12.7%) * | 167.6 (167.6, +0.0%) | 33.4 (24.7, +35.4%) * | 27.96 (27.93) |
+| ss_hot | 2.345 (2.112, +11.0%) * | 197.6 (197.6, +0.0%) | 36.7 (36.7, +0.1%) | 51.74 (51.71) |
+| ff_cold | 1.726 (1.554, +11.1%) * | 165.2 (165.2, -0.0%) | 62.8 (54.6, +14.9%) * | 160.95 (160.94) |
+| ff_hot | 1.991 (1.840, +8.3%) * | 169.0 (169.5, -0.3%) | 91.2 (90.8, +0.4%) | 184.16 (184.07) |
 | limit | 1.4 to 2.6 (stretch row, and our own binding copy) | at least 0 (our own) | at least 0 (our own) | none |
 
-The trip level's sigma over 40 fixed-seed mismatch samples at typical is 11.875 mV extracted and 12.27 mV on the schematic (limit 15 mV). The footprint bench reads 1.0836 (limit 1.25). `make handvalues` finds the typical mean kick at 0.969 of the hand value of 109.1 mV, ½·C·VDD² from the extracted plates at 1.000 of 7.2 pJ, the crowbar peak at 1.004 of the DC sweep's 85.26 nA, and the hold at 1.041 of the 1.889 ms integrated from the discharge's DC current. The adaptation ratio (a stretch row) is missed: 1.002 to 1.026 at four corners, and the run stops with a time step too small at typical, tt_hot and ss_cold (the refractory and adaptation note). Every bench's operating point converges without ngspice's transient fallback.
+The trip level's sigma over 40 fixed-seed mismatch samples at typical, with the cell's devices sampled too, is 12.03 mV extracted and 13.14 mV on the schematic (limit 15 mV); the cell's `VREST` moves with 7.4 mV of sigma under it. The footprint bench reads 1.0836 (limit 1.25). The adaptation ratio (a stretch row) is missed at every corner that gives a value, and two corners' runs stop with a time step too small (the refractory and adaptation note).
 
-- Trip level, kick and rheobase hardly move, because DC currents that wiring does not carry set them. The rheobase at ss_cold falls by 1.1%.
+- Trip level, kick and rheobase hardly move, because DC currents that wiring does not carry set them.
 - Refractory time. The extracted node peaks 60 mV to 90 mV higher after a spike than the schematic's, and at about 0.6 nA of discharge 60 mV on 2 pF is 0.2 ms, which is the difference. Why the extracted spike charges the node further we did not test.
 - Spikes within 100 ms at 1 nA, and at 5 nA within 20 ms at ss_cold. A count in a fixed window moves by one when the last spike moves across its end, and the longer extracted hold moves every spike later. The counts keep twice the row's 5 and 3 at every corner.
-- Sink margin. The adaptation node rests where the chargers' n-well leakage balances the PMOS leak's subthreshold current, so a few picoamps either way move it by millivolts. The extracted node rests 2 mV to 10 mV lower than the schematic's, which we did not trace. The smallest margin, 11.9 mV on the schematic at ss_cold, is the one to watch.
+- Sink margin. The adaptation node rests where the chargers' n-well leakage balances the PMOS leak's subthreshold current, so a few picoamps either way move it by millivolts, and a margin of tens of millivolts moves by tens of percent. The extracted node rests up to 9 mV lower than the schematic's, which we did not trace. On the cell's `VREST` (168 mV at ss_cold) the leak is W 0.6 um, and the smallest margin is 24.7 mV on the schematic at ss_cold.
 
 ## Spike rate against input current
 

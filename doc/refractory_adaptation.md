@@ -95,6 +95,8 @@ From the same sign-off run (`benches/rest.sp`), with the schematic in brackets w
 
 The margins are `VREST` less the node, that is how far the reset's and the sink's gates rest below their sources, and both are rows of our own (at least 0 mV). The refractory node rests at `VSS`. The adaptation node rests between 69 mV and 183 mV, where the n-well junction leakage of the two PMOS chargers into it balances the PMOS leak's subthreshold current (table below). Its smallest margin, 11.9 mV on the schematic at ss_cold, is the one to watch in attempt 3.
 
+Since the rest bench runs the neuron on the drawn bias cell (commit b9d626e), `VREST` rests at 168 mV at ss_cold rather than 200 mV, and with `adp_leak` at W 0.15 um the adaptation node rested 8.8 mV above it there, which missed the sink row. `adp_leak` is now W 0.6 um: four times the subthreshold current lowers the node's rest level by about 45 mV at ss_cold on the schematic (study runs, not kept), and on the cell the sink margin is 33.4 mV (ss_cold) to 91.2 mV (ff_hot) in the sign-off run of commit a28a9b2. The wider leak takes charge from the node faster, which weakens adaptation further; attempt 3 of the adaptation row has to choose the leak again.
+
 No bench's operating point needs ngspice's transient fallback any more: the logs of the sign-off run show gmin stepping on some DC sweeps and no transient operating point. The benches start `VBLEAK` at 0.27 V and `VRFR` at 0.2 V, near their typical levels, before the replicas set them. From 0 V the leak and the discharge are off, the membrane and the refractory node are held by picoamps, and that first operating point converged only through the transient fallback.
 
 ### Leakage of the hold nodes' devices
