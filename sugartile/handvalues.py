@@ -149,7 +149,7 @@ def compare(hand_path, kick_log, netlist, firing_log, refractory_log, vdd=1.2, k
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m sugartile.handvalues")
     parser.add_argument("--hand", default="build/sizing/lif.json")
-    parser.add_argument("--kick", default="build/signoff/lif/spec/kick/typical/run.log")
+    parser.add_argument("--kick", default="build/signoff/lif/spec/kick/typical/command.log")
     parser.add_argument("--netlist", default="build/signoff/lif/netlists/lif.spice")
     parser.add_argument("--firing", default="build/signoff/lif/spec/firing/typical/run.log")
     parser.add_argument("--refractory", default="build/signoff/lif/spec/refractory/typical/run.log")

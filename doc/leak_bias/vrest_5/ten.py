@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Ten neurons on one VREST rail at the seven corners: the default bias from ten_bias.sp, then the
 four crosstalk runs of ten_base.sp, each in segments (sugartile.segments). With --cell the neurons sit
-on the whole bias cell (../cell_1), whose decks of the same names take the rail's and the replicas' place.
-Usage: ten.py [--cores 1,2,3] [--cell] [--runs busy,alone] [--stop-ms 200] [CORNER ...]"""
+on the whole bias cell (../cell_1), whose decks of the same names take the rail's and the replicas' place,
+and with --drawn on the drawn cell's schematic (../cell_2) with the neuron as it is now (../cell_2/lif.spice).
+Usage: ten.py [--cores 1,2,3] [--cell | --drawn] [--runs busy,alone] [--stop-ms 200] [CORNER ...]"""
 import argparse
 import os
 import shutil
@@ -16,7 +17,10 @@ SETUPS = {                      # decks, the netlist they include, and the runs'
     "rail": (HERE, os.path.join(HERE, "vrest_rail.spice"), os.path.join(HERE, "run", "ten_segments")),
     "cell": (os.path.join(HERE, "..", "cell_1"), os.path.join(HERE, "..", "cell_1", "leak_bias.spice"),
              os.path.join(HERE, "run", "ten_cell")),
+    "drawn": (os.path.join(HERE, "..", "cell_1"), os.path.join(HERE, "..", "cell_2", "leak_bias.spice"),
+              os.path.join(HERE, "run", "ten_drawn")),
 }
+NEURONS = {"drawn": os.path.join(HERE, "..", "cell_2", "lif.spice")}   # the others take lif.spice here
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
 sys.path.insert(0, ROOT)
 from sugartile import crosstalk, segments  # noqa: E402
@@ -114,8 +118,8 @@ def corner_runs(corner, cores, setup, runs=tuple(RUNS), stop=STOP):
     shutil.copy(os.path.join(PDK, ".spiceinit"), os.path.join(folder, ".spiceinit"))
     with open(os.path.join(folder, ".spiceinit"), "a") as handle:
         handle.write("set num_threads=1\n")
-    for name in (netlist, os.path.join(HERE, "lif.spice")):
-        shutil.copy(name, folder)
+    shutil.copy(netlist, folder)
+    shutil.copy(NEURONS.get(setup, os.path.join(HERE, "lif.spice")), os.path.join(folder, "lif.spice"))
     try:
         values = bias(folder, corner, cores[0], setup, keep=set(runs) != set(RUNS) or stop != STOP)
     except DesignError as error:
@@ -150,6 +154,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cores", default="1,2,3,4,5,6,7")
     parser.add_argument("--cell", action="store_true", help="the neurons on the whole bias cell")
+    parser.add_argument("--drawn", action="store_true", help="the neurons on the drawn cell's schematic")
     parser.add_argument("--runs", default=",".join(RUNS), help="which of the four runs")
     parser.add_argument("--stop-ms", type=float, default=STOP * 1e3,
                         help="length of the runs; other than 50 ms, their files are named NAME_<ms>ms.txt")
@@ -157,7 +162,8 @@ def main():
     options = parser.parse_args()
     cores = options.cores.split(",")
     with ThreadPoolExecutor(max_workers=len(cores)) as pool:
-        jobs = [pool.submit(corner_runs, corner, [cores[index % len(cores)]], "cell" if options.cell else "rail",
+        setup = "drawn" if options.drawn else "cell" if options.cell else "rail"
+        jobs = [pool.submit(corner_runs, corner, [cores[index % len(cores)]], setup,
                             options.runs.split(","), options.stop_ms * 1e-3)
                 for index, corner in enumerate(options.corners)]
         for job in jobs:

@@ -26,12 +26,12 @@ Not rerun with the wider rail: ten neurons on one rail (`../vrest_5/ten.py --cel
 | | |
 |---|---|
 | size | 128.64 um x 61.195 um, 7,872 um² |
-| devices | 351 transistors (298 PMOS, 53 NMOS) and 10 dummy fingers, in an n+ ring on `VDD` (PMOS, 10 rows) and a p+ ring on `VSS` (NMOS, 3 rows); 5 plates over the NMOS rows |
+| devices | 357 transistors (298 PMOS, 59 NMOS) and 10 dummy fingers, in an n+ ring on `VDD` (PMOS, 10 rows) and a p+ ring on `VSS` (NMOS, 3 rows); 5 plates over the NMOS rows |
 | wiring | each row has one Metal3 track per gate net below it and one per strip net above it, each as wide as the cell; a net with two or more tracks is joined by a Metal4 column; each ring reaches its rail through a via stack on its left side; each plate's top comes down on Metal4 to the nearest track of its net, and the plates' common `VSS` sheet likewise |
-| checks | sign-off's DRC (the kit's deck), LVS (356 devices and 5 ports) and extraction clean; the kit's KLayout LVS deck matches (`make klayout-lvs`); our ring check: 2 rings, 361 of 361 devices enclosed |
+| checks | sign-off's DRC (the kit's deck), LVS (362 devices and 5 ports) and extraction clean; the kit's KLayout LVS deck matches (`make klayout-lvs`); our ring check: 2 rings, 367 of 367 devices enclosed |
 | extraction | capacitance only (`parasitics = "c"`): the cell's currents are nanoamps, so its wires drop microvolts, and the smaller netlist keeps the neuron's long runs on it within CI's time |
 
-The cell is not compacted. The row of short devices holds 16 strands in 40 um but carries 33 tracks across the whole width, about 14 um of height; tracks that only span their own strands, or the short devices spread over the wide rows, would take most of that back.
+The cell is not compacted. The row of short devices holds 16 strands in under 50 um but carries 33 tracks across the whole width, about 14 um of height; tracks that only span their own strands, or the short devices spread over the wide rows, would take most of that back.
 
 ## Benches on the extracted cell
 
