@@ -13,7 +13,7 @@ import math
 
 from ..errors import DesignError
 from ..neuron.floorplan import PlateRow
-from ..primitives.block import BUS_ROOM, RING_GAP, Rules
+from ..primitives.block import RING_GAP, Rules
 from ..primitives.guard_ring import enclose, tap_width
 from ..tiler import Box, snap_up
 
@@ -102,7 +102,6 @@ class Layout:
         self.side = kit.nm("V1_a") // 2 + kit.nm("V1_c")
         self.half_cut = kit.nm("Cnt_a") // 2
         self.tracks = []        # (net, y) of every Metal3 track
-        self.points = []        # (net, x, y) of every Metal2 line's end on a track
 
     # LINES
     def line(self, metal, x, y_from, y_to):
@@ -177,7 +176,6 @@ class Layout:
             tiler.via(1, strip.centre_x, via_y, horizontal_below=False, horizontal_above=False)
             tiler.via(2, strip.centre_x, upper[net], horizontal_below=False, horizontal_above=True)
             self.line("Metal2", strip.centre_x, via_y, upper[net])
-            self.points.append((net, strip.centre_x, upper[net]))
 
         # GATES contacted below on one Metal1 line; a dummy's gate is contacted above and strapped.
         top_contact = max(s.top for s in d.strips) + kit.nm("M1_b") + half_cut
@@ -206,7 +204,6 @@ class Layout:
         tiler.via(1, x, contact_y, horizontal_below=True, horizontal_above=False)
         tiler.via(2, x, lower[strand.gate], horizontal_below=False, horizontal_above=True)
         self.line("Metal2", x, contact_y, lower[strand.gate])
-        self.points.append((strand.gate, x, lower[strand.gate]))
 
     # THE WHOLE CELL
     def draw(self):
