@@ -253,8 +253,10 @@ not simulated.
        sign-off run of commit a28a9b2). The trip, rheobase, kick and rest
        benches now take ``VREST`` from the drawn, extracted cell, with only
        ``VDD`` and the input ideal, and their rows hold at seven corners
-       (``doc/leak_bias/cell_2/report.md``); ten neurons on the drawn cell
-       are not run.
+       (``doc/leak_bias/cell_2/report.md``). Ten neurons on the drawn cell's
+       schematic at six corners: no idle or near-threshold spike, a rate
+       shift of 0.8% to 17.9% and resets that lift ``VREST`` by 196 mV to
+       318 mV, so the finding stays open.
    * - DR-12 nine idle synapse switches out-leak the leak
      - With the membrane at 0.55 V an off minimum PMOS switch passes 27.5 pA
        at ``tt_hot`` and 436 pA at ``ff_hot``. Nine of them leave a rheobase

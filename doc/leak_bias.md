@@ -130,5 +130,5 @@ The ten-neuron study therefore runs each transient in segments (`sugartile.segme
 
 ## Status
 
-- The cell is drawn and extracted, and the rows above hold. Still open (listed under `release-0.1:cell:leak_bias` in `signoff/pending`): the firing, refractory, adaptation, f-I and energy benches bias the neuron with ideal rails and replicas; the cell makes no `VADP`; ten neurons on one drawn rail (DR-11) were studied on the first cell's schematic only; the refractory hold on the cell's `VRFR` was run only on the first cell's schematic; and the cell is not compacted.
+- The cell is drawn and extracted, and the rows above hold. Still open (listed under `release-0.1:cell:leak_bias` in `signoff/pending`): the firing, refractory, adaptation, f-I and energy benches bias the neuron with ideal rails and replicas; the cell makes no `VADP`; ten neurons on the drawn cell were run on its schematic only, at six corners (no idle or near-threshold spike; the rate at 1 nA moves by 0.8% to 17.9%, and the resets lift `VREST` by 196 mV to 318 mV); the refractory hold on the cell's `VRFR` was run only on the first cell's schematic; and the cell is not compacted.
 - Earlier findings that still stand: a reset lifts the rail by hundreds of millivolts on the schematic study, and with ten neurons on the first cell a neuron's rate moved by up to 9.2%; the discharge copy spreads over two decades with mismatch.

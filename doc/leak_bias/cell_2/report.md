@@ -17,7 +17,7 @@ Why: with the first cell in the trip bench, the trip level's sigma over 40 sampl
 
 The schematic figures of this cell are from `signoff sim signoff/lif.toml bias --schematic` on a copy of the project with this cell (study run, not kept); those of the first cell from its report. The extracted figures of the first cell are from `signoff sim signoff/lif.toml bias` and `trip` on commit 41120e5's cell (study runs, not kept), and this cell's from the sign-off run below. `VREST` rises by up to 34 mV at the fast corners, where the wider stack's threshold is lower (narrow devices keep a higher threshold); it stays within the row's 100 mV to 250 mV.
 
-Not rerun with the wider rail: ten neurons on one rail (`../vrest_5/ten.py --cell` ran on the first cell's schematic) and the refractory hold on the cell's `VRFR` in segments (`../cell_1/segmented.py`).
+Not rerun with the wider rail: the refractory hold on the cell's `VRFR` in segments (`../cell_1/segmented.py`). Ten neurons on the rail are below.
 
 ## Layout
 
@@ -77,5 +77,20 @@ The neuron on the cell (only `VDD` and the input ideal):
 | ff_cold | 291.4 | 46.3 | 529.0 | 166.4 | 105.6, 5 | 2.956 | 62.8 |
 | ff_hot | 510.0 | 16.6 | 480.4 | 184.0 | 105.4, 5 | 4.864 | 91.2 |
 | row | 100 to 2000 | | 450 to 750 | | 90 to 130 | at most 5 | at least 0 |
+
+## Ten neurons on the drawn cell (schematic)
+
+`run_all.sh` runs `../vrest_5/ten.py --drawn`: ten neurons as they are now (`lif.spice`, written by the netlister) on this cell's schematic, with only `VDD`, `VSS` and the inputs ideal, every run 50 ms in segments from a state settled for 30 ms, and `python3 -m sugartile.crosstalk` on each corner (design review DR-11). Runs made on commit d61df48's files; ss_cold is left out, because its DC sweep of neuron 1's onset with the whole cell in it falls back to a transient operating point at every point and did not finish in an hour on the first cell. All 24 runs reached 50 ms.
+
+| corner | settled `VREST` (mV) | rise (mV) | dip (mV) | idle neuron's spikes | spikes at 0.9 times its rheobase | rate at 1 nA, neighbours at 5 nA (Hz) | neighbours idle (Hz) | shift (%) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 180.4 | 285.3 | 101.9 | 0 | 0 | 137.07 | 130.08 | 5.38 |
+| tt_cold | 171.3 | 318.1 | 101.3 | 0 | 0 | 137.25 | 123.06 | 11.53 |
+| tt_hot | 196.4 | 228.3 | 96.4 | 0 | 0 | 144.32 | 143.17 | 0.80 |
+| ss_hot | 197.7 | 291.3 | 98.7 | 0 | 0 | 120.32 | 114.93 | 4.69 |
+| ff_cold | 165.3 | 252.8 | 102.7 | 0 | 0 | 151.63 | 147.97 | 2.47 |
+| ff_hot | 177.2 | 196.3 | 87.3 | 0 | 0 | 193.86 | 164.48 | 17.86 |
+
+No idle or near-threshold neuron fires while nine neighbours fire at 5 nA. The resets lift `VREST` by 196 mV to 318 mV, far from DR-11's 25 mV, and the rate of a neuron at 1 nA moves by up to 17.9% (ff_hot), more than on the first cell's schematic (0.5% to 9.2% at six corners); whether the wider follower's gate capacitance, which the resets' steps couple into its bias node, or the neuron's wider adaptation leak makes the difference was not separated.
 
 Sign-off run: `taskset -c 0-7 signoff run signoff/lif.toml` on commit a28a9b2 (per-corner logs under `build/signoff/lif/spec`).
