@@ -7,7 +7,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from sugartile import crosstalk, segments  # noqa: E402
+from sugartile import crosstalk, segdeck, segments  # noqa: E402
 from sugartile.errors import DesignError  # noqa: E402
 
 START = 1e-3
@@ -16,22 +16,16 @@ SETTLE_S = 30e-3
 OPTIONS = "klu abstol=1e-14 reltol=1e-4"
 MAX_STEP = 5e-6
 MOST_SEGMENTS = 100
-OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 
 def deck(path, extra=()):
     with open(path) as handle:
-        lines = handle.read().splitlines()
-    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    return "\n".join(lines[:1] + includes + list(extra) + lines[1:]) + "\n"
+        return segdeck.with_cells(handle.read(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], extra)
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n")
-        handle.write("".join(f"osdi {os.path.join(kit, name)}.osdi\n" for name in OSDI))
+    segdeck.spiceinit(folder)
     command = ("ngspice", "-b")
 
     # DEFAULT BIAS

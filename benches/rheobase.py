@@ -23,7 +23,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from sugartile import crosstalk, segments  # noqa: E402
+from sugartile import crosstalk, segdeck, segments  # noqa: E402
 from sugartile.errors import DesignError  # noqa: E402
 
 START_S = 1e-6
@@ -36,15 +36,12 @@ GUARD_V = 20e-3
 APPROACH_V = 50e-3
 OPTIONS = "klu abstol=1e-14 reltol=1e-4"
 MOST_SEGMENTS = 60
-OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 
 def deck(name, extra=()):
     """A bench deck with the corner's header and the extracted cells included after its title."""
     with open(os.path.join(ROOT, "benches", name)) as handle:
-        lines = handle.read().splitlines()
-    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    return "\n".join(lines[:1] + includes + list(extra) + lines[1:]) + "\n"
+        return segdeck.with_cells(handle.read(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], extra)
 
 
 def simulate(folder, name, text, command):
@@ -58,20 +55,10 @@ def simulate(folder, name, text, command):
 
 def read_output(path, column):
     """The times and one column of a segments output file."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DesignError(f"cannot read {path}: {error}") from error
-    if not lines or column not in lines[0].split():
+    names, rows = segdeck.read_table(path)
+    if column not in names:
         raise DesignError(f"{path} has no column {column}")
-    index = lines[0].split().index(column)
-    try:
-        rows = [[float(word) for word in line.split()] for line in lines[1:]]
-    except ValueError:
-        raise DesignError(f"{path} holds a line that is not numbers") from None
-    if not rows or any(len(row) != len(lines[0].split()) for row in rows):
-        raise DesignError(f"{path} holds no points or a short line")
+    index = names.index(column)
     return [row[0] for row in rows], [row[index] for row in rows]
 
 
@@ -109,10 +96,7 @@ def row_range(path=os.path.join(ROOT, "signoff", "lif.limits.toml")):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n")
-        handle.write("".join(f"osdi {os.path.join(kit, name)}.osdi\n" for name in OSDI))
+    segdeck.spiceinit(folder)
     command = ("ngspice", "-b")
 
     # DEFAULT BIAS AND ONSET

@@ -13,7 +13,6 @@ from sugartile.errors import DesignError  # noqa: E402
 
 OPTIONS = "klu"
 MOST_SEGMENTS = 100
-OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 
 def main(arguments):
@@ -21,10 +20,7 @@ def main(arguments):
         raise DesignError("usage: segmented.py BENCH")
     bench = arguments[0]
     folder = os.environ["SIGNOFF_DIR"]
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n")
-        handle.write("".join(f"osdi {os.path.join(kit, name)}.osdi\n" for name in OSDI))
+    segdeck.spiceinit(folder)
     command = ("ngspice", "-b")
     try:
         with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
@@ -32,9 +28,8 @@ def main(arguments):
     except OSError as error:
         raise DesignError(f"no deck for {bench}: {error}") from error
     base, sources, (step, stop, limit), kept, nodes = segdeck.split(text)
-    lines = base.splitlines()
-    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    base = "\n".join(lines[:1] + includes + lines[1:]) + "\n"
+    title = base.splitlines()[0]
+    base = segdeck.with_cells(base, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     output = os.path.join(folder, f"{bench}.txt")
     starts, _ = segments.run(base, sources, stop, output, nodes, step=step, max_step=limit, options=OPTIONS,
                              command=command, most=MOST_SEGMENTS)
@@ -42,7 +37,7 @@ def main(arguments):
     names, rows = segdeck.read_table(output)
     segdeck.write_raw(os.path.join(folder, "joined.raw"), names, rows)
     with open(os.path.join(folder, "measure.sp"), "w") as handle:
-        handle.write(segdeck.measure_deck(lines[0], "joined.raw", kept))
+        handle.write(segdeck.measure_deck(title, "joined.raw", kept))
     result = subprocess.run(list(command) + ["measure.sp"], cwd=folder, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0:

@@ -5,6 +5,7 @@ its control section. The tran is run in segments; the joined waveforms of the no
 lines name are written as a raw file, and a second ngspice run loads that file and runs the control
 lines without their analyses (op, dc, tran, ac), then quits with 0 unless a line has quit first."""
 import array
+import os
 import re
 import sys
 
@@ -15,6 +16,28 @@ SUFFIXES = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), 
             ("g", 1e9), ("t", 1e12))
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)$", re.IGNORECASE)
 NODE = re.compile(r"\bv\(([^()\s,]+)\)", re.IGNORECASE)
+# The kit's compiled models that the MOS devices need, loaded by every run of a bench's folder.
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+
+# BENCH FOLDERS
+def spiceinit(folder, pdk_root=None):
+    """Writes the folder's .spiceinit: one thread, and the kit's compiled models."""
+    root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    path = os.path.join(folder, ".spiceinit")
+    with open(path, "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\n")
+        handle.write("".join(f"osdi {os.path.join(kit, name)}.osdi\n" for name in OSDI))
+    return path
+
+
+def with_cells(text, header, netlist, extra=()):
+    """A deck with the corner's header and the cells' netlist included after its title, then extra lines."""
+    lines = text.splitlines()
+    if not lines:
+        raise DesignError("an empty deck has no title")
+    return "\n".join(lines[:1] + [f".include {header}", f".include {netlist}"] + list(extra) + lines[1:]) + "\n"
 
 
 def number(word):

@@ -45,9 +45,10 @@ def test_ratios_are_parameters():
     assert "XPRX_3_s1" not in names and "XPRX_2_s2" in names and "XPFR_5" not in names and "XPFT_4" in names
 
 
-@pytest.mark.skipif(shutil.which("netgen") is None, reason="netgen is not on PATH")
 def test_default_cell_is_the_studied_circuit(tmp_path):
     """The netlister types out the circuit of the study on the schematic, up to names (netgen compares)."""
+    if shutil.which("netgen") is None:
+        pytest.fail("netgen is not on PATH")
     netlist = tmp_path / "leak_bias.spice"
     LeakBias("leak_bias").write_spice(str(netlist))
     setup = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
@@ -59,7 +60,7 @@ def test_default_cell_is_the_studied_circuit(tmp_path):
 
 def test_a_narrower_rail_is_not_the_studied_circuit(tmp_path):
     if shutil.which("netgen") is None:
-        pytest.skip("netgen is not on PATH")
+        pytest.fail("netgen is not on PATH")
     netlist = tmp_path / "leak_bias.spice"
     LeakBias("leak_bias", rail_scale=1).write_spice(str(netlist))
     setup = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"

@@ -118,3 +118,21 @@ def test_measure_deck_reads_the_joined_file(tmp_path):
 def test_measure_deck_keeps_a_failing_exit(tmp_path):
     result = measure(tmp_path, ["echo failed on purpose", "quit 1"])
     assert result.returncode == 1
+
+
+# BENCH FOLDERS
+def test_spiceinit_loads_the_kit_models_on_one_thread(tmp_path):
+    text = open(segdeck.spiceinit(str(tmp_path), "/kit")).read()
+    assert text.startswith("set num_threads=1\n")
+    assert "osdi /kit/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi\n" in text
+    assert text.count("osdi ") == len(segdeck.OSDI)
+
+
+def test_with_cells_puts_the_includes_after_the_title():
+    text = segdeck.with_cells("bench: t\nR1 a 0 1\n.end\n", "h.spice", "c.spice", [".param x=1"])
+    assert text.splitlines() == ["bench: t", ".include h.spice", ".include c.spice", ".param x=1", "R1 a 0 1", ".end"]
+
+
+def test_with_cells_of_an_empty_deck_fails():
+    with pytest.raises(DesignError):
+        segdeck.with_cells("", "h.spice", "c.spice")
