@@ -19,7 +19,7 @@ because its diffusion is a frame and the deck counts the inner edge too. For `pa
 
 ## Results
 
-On the commit that added the view, `taskset -c 0,1 make klayout-lvs` matched all 19 drawn cells in 36 s (two runs at a time). With the neuron drawn, the same deck matched all 20 cells in 43 s (`python3 -m sugartile klayout-lvs --jobs 2` on the GDS and views of the neuron's first layout commit, under `taskset -c 6,7`). The neuron's view holds its eleven transistors with no dummies, its three plates, and one ring tie each for `VSS` and `VDD`. The run folder of a cell is emptied before each run, because the deck appends to its log and a verdict left there by an earlier run would otherwise be read again.
+On the commit that added the view, `taskset -c 0,1 make klayout-lvs` matched all 19 drawn cells in 36 s (two runs at a time). With the neuron drawn, the same deck matched all 20 cells in 43 s (`python3 -m sugartile klayout-lvs --jobs 2` on the GDS and views of the neuron's first layout commit, under `taskset -c 6,7`). The neuron's view holds its eleven transistors with no dummies, its three plates, and one ring tie each for `VSS` and `VDD`. With the bias cell drawn the deck matches all 21 cells (`.ci/run` on commit 2c68c35); its view lists the 357 transistors, the ten dummy fingers of its mirror strands from the cell's `rows()`, its five plates and one ring tie each for `VSS` and `VDD`. The run folder of a cell is emptied before each run, because the deck appends to its log and a verdict left there by an earlier run would otherwise be read again.
 
 The deck's behaviour, from the cases in `tests/test_klayout_lvs.py` on `pair_n_wide`:
 
