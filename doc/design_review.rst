@@ -210,13 +210,14 @@ not simulated.
        zero-current state and then lets go of it. Its leftover current is
        budgeted against the reference.
      - Met. The start-up bench (``benches/startup.sp``) on the extracted
-       ``leak_bias``: all nodes at 0 V, ``VDD`` ramps of 1 us and 10 ms,
-       every output within 5% of its DC value 202 us to 615 us after the
-       fast ramp and 7.1 ms to 9.4 ms from the start of the slow one, and
-       the start-up device's leftover current at most 0.020% of the core
-       current (``ff_hot``); rows ``startup_fast``, ``startup_slow``,
-       ``startup_leftover`` and ``startup_leftover_fast``, sign-off run of
-       commit a28a9b2. The 40-sample run of this bench is not made.
+       ``leak_bias`` with no neuron on its rails: all nodes at 0 V, ``VDD``
+       ramps of 1 us and 10 ms, every output within 5% of its DC value
+       202 us to 615 us after the fast ramp and 7.1 ms to 9.4 ms from the
+       start of the slow one, and the start-up device's leftover current at
+       most 0.020% of the core current (``ff_hot``); rows ``startup_fast``,
+       ``startup_slow``, ``startup_leftover`` and ``startup_leftover_fast``,
+       sign-off run of commit a28a9b2. Neurons on the cell's rails lengthen
+       the start-up. The 40-sample run of this bench is not made.
    * - DR-11 ``VREST`` sinks current but nothing drives it
      - ``inv1_n`` and the reset return to ``VREST``. Each neuron puts the
        first inverter's crowbar current on the rail (98 nA peak at
@@ -241,7 +242,8 @@ not simulated.
        (tests in ``tests/test_crosstalk.py``); the run is ``ten.py`` with its
        ``restart_check.py`` on the commit that added them, run one at a time
        as ``run_all.sh`` lists them. At the seven
-       corners no idle or near-threshold neuron fires, the rate at 1 nA
+       corners neither an idle neuron nor one at 0.9 times its rheobase
+       fires, the rate at 1 nA
        moves by 3.3% to 10.7% (over 5% at ``tt_cold``, ``ff_cold`` and
        ``ff_hot``), and the resets lift ``VREST`` by 196 mV to 508 mV (one reset
        alone about as far) and
@@ -254,9 +256,10 @@ not simulated.
        benches now take ``VREST`` from the drawn, extracted cell, with only
        ``VDD`` and the input ideal, and their rows hold at seven corners
        (``doc/leak_bias/cell_2/report.md``). Ten neurons on the drawn cell's
-       schematic at six corners: no idle or near-threshold spike, a rate
-       shift of 0.8% to 17.9% and resets that lift ``VREST`` by 196 mV to
-       318 mV, so the finding stays open.
+       schematic at six corners: no idle spike and none at 0.9 times the
+       rheobase, a rate shift of 0.8% to 17.9% and resets that lift
+       ``VREST`` by 196 mV to 318 mV. A neuron held nearer its rheobase can
+       fire at a neighbour's reset, so the finding stays open.
    * - DR-12 nine idle synapse switches out-leak the leak
      - With the membrane at 0.55 V an off minimum PMOS switch passes 27.5 pA
        at ``tt_hot`` and 436 pA at ``ff_hot``. Nine of them leave a rheobase

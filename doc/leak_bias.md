@@ -81,7 +81,7 @@ The test device is a copy of the neuron's leak (W 0.5 um, L 2 um, gate `VBLEAK`,
 | 2 | attempt 1 with a 20 x 20 um plate on the stand-in bias node (704 um² of plates), and the firing input raised from 1 nA to 3 nA after the precharge | unchanged | unchanged | dip unchanged (9.9 mV to 14.3 mV where the run completed); the quiet neuron tripped at tt_hot and ss_hot and held by 0.1 mV at ff_hot | no run completed | missed |
 | 3 | attempt 2's rail, with the stopped runs traced and one pull-down on the sink's gate tried | unchanged | unchanged | dip unchanged (13.8 mV at typical, 9.9 mV at ff_hot); the other corners' runs still stopped | no run completed | missed |
 | 4 | attempt 3 without the plate from the follower's drain to `VREST` and without the `IB` plate, with a PMOS clamp from `VREST` to `VSS`, for the revised neuron | 170.4 mV to 206.3 mV | 7.59 nA to 7.99 nA, 30.5 nA to 36.0 nA with the reference of attempt 3 | 5 pC lifts the rail alone to 0.90 V to 1.02 V, then 101 mV to 126 mV under rest | every run stops at the first output edge, also with one neuron; 1.85 uA of crowbar lifts the rail alone by 238 mV to 429 mV | missed |
-| 5 | attempt 4 with stacks of five and four devices, an 8 x 8 um plate from the follower's drain to `VSS` as the dominant pole, and the `VBLEAK` replica on the rail | 131.7 mV to 196.6 mV | 7.75 nA to 7.98 nA, 30.4 nA to 36.0 nA with the reference of attempt 3 | 5 pC as an ideal 20 uA lifts the rail alone by 771 mV to 824 mV, to 0.90 V to 1.02 V, then 30 mV to 51 mV under rest | 1.85 uA of crowbar lifts the rail alone by 1 mV to 11 mV, then 59 mV to 85 mV under rest when it ends; ten neurons, run in segments: no spike of an idle or a near-threshold neuron, rate shift 3.3% to 10.7%, resets lift the rail by 196 mV to 508 mV and leave it 74 mV to 80 mV under rest | crowbar, idle and near met; rate missed at tt_cold, ff_cold and ff_hot |
+| 5 | attempt 4 with stacks of five and four devices, an 8 x 8 um plate from the follower's drain to `VSS` as the dominant pole, and the `VBLEAK` replica on the rail | 131.7 mV to 196.6 mV | 7.75 nA to 7.98 nA, 30.4 nA to 36.0 nA with the reference of attempt 3 | 5 pC as an ideal 20 uA lifts the rail alone by 771 mV to 824 mV, to 0.90 V to 1.02 V, then 30 mV to 51 mV under rest | 1.85 uA of crowbar lifts the rail alone by 1 mV to 11 mV, then 59 mV to 85 mV under rest when it ends; ten neurons, run in segments: no spike of an idle neuron or of one at 0.9 times its rheobase, rate shift 3.3% to 10.7%, resets lift the rail by 196 mV to 508 mV and leave it 74 mV to 80 mV under rest | crowbar, idle and near met; rate missed at tt_cold, ff_cold and ff_hot |
 
 - The crowbar of one neuron moves `VREST` by 3.1 mV to 4.5 mV. Sinking 7 uA at DC lifts it by 1.7 mV to 10.7 mV.
 - The reset pushes about 21 uA into `VREST` for about 0.4 us. The rise does no harm, because it raises the quiet neuron's trip level too. The dip that follows does, because the sink's gate drains through only 2 nA and the sink keeps pulling `VREST` down.
@@ -106,7 +106,7 @@ Attempt 5 (`vrest_5/report.md`) shortens every stack to five devices or fewer an
 
 Attempt 5 also finds why the runs with neurons on the rail stop, which attempt 4 put down to the follower. In our runs the stops needed two things: neurons that share a `VREST` node which is not an ideal source (ten neurons on an ideal source behind 10 kOhm stop too, with no rail at all), and the neuron's two PMOS chargers from `SPIKE`, whose source and drain sit within millivolts of each other at the start of each output edge (without them the same run completes). The 16-device stacks of attempts 1 to 4 add their own stop, even with one neuron. After a failed Newton step ngspice's built-in models restart from a prediction, but the OSDI device load, which runs the kit's PSP model, restarts from the failed iterate. A stopped run leaves NaN on every capacitor, so once an iterate holds NaN every retry fails. No option that we tried removed the stops.
 
-The ten-neuron study therefore runs each transient in segments (`sugartile.segments`): a stopped segment is cut 20 us before its last accepted point, and the next starts there with every node voltage held by `.ic`. All 28 runs reached 50 ms, and a rerun with a fifth of the step limit and forced cuts every 10 ms agrees on every spike count, on the last spike within 0.25% and on the excursion within 0.9 mV at five corners. Neither an idle neuron nor one at 0.9 times its rheobase fires at any corner while nine neighbours fire at 5 nA. The rate at 1 nA moves by 3.4% at typical and misses the 5% at tt_cold (8.8%), ff_cold (7.0%) and ff_hot (10.7%). Over 200 ms the shift grows, to 4.2% at typical and 8.4% to 11.9% at the three others. The resets lift `VREST` by 196 mV to 508 mV, far from DR-11's 25 mV, and one reset alone lifts it about as far, so what the neighbours add is the number of lifts and dips during a neuron's ramp rather than their size. The sign-off bench `rail_pair` runs the two-neuron short form on the extracted neuron the same way, as a command: no idle or near-threshold spike at seven corners, and a rate shift of 0.2% to 6.8%, over 5% at ss_cold.
+The ten-neuron study therefore runs each transient in segments (`sugartile.segments`): a stopped segment is cut 20 us before its last accepted point, and the next starts there with every node voltage held by `.ic`. All 28 runs reached 50 ms, and a rerun with a fifth of the step limit and forced cuts every 10 ms agrees on every spike count, on the last spike within 0.25% and on the excursion within 0.9 mV at five corners. Neither an idle neuron nor one at 0.9 times its rheobase fires at any corner while nine neighbours fire at 5 nA. The rate at 1 nA moves by 3.4% at typical and misses the 5% at tt_cold (8.8%), ff_cold (7.0%) and ff_hot (10.7%). Over 200 ms the shift grows, to 4.2% at typical and 8.4% to 11.9% at the three others. The resets lift `VREST` by 196 mV to 508 mV, far from DR-11's 25 mV, and one reset alone lifts it about as far, so what the neighbours add is the number of lifts and dips during a neuron's ramp rather than their size. The sign-off bench `rail_pair` runs the two-neuron short form on the extracted neuron the same way, as a command: no spike of an idle neuron or of one at 0.9 times its rheobase at seven corners, and a rate shift of 0.2% to 6.8%, over 5% at ss_cold.
 
 ## The whole cell on the schematic
 
@@ -117,18 +117,19 @@ The ten-neuron study therefore runs each transient in segments (`sugartile.segme
 - Over 40 mismatch samples at typical the leak copy spreads 24% (sigma) and stays in the rheobase range, `VREST` by 14 mV, and the discharge copy over more than two decades (0.03 nA to 7.9 nA), because the discharge and its replica are minimum devices in weak inversion. One sample draws 37.05 nA, above the budget that ten neurons leave.
 - The refractory hold of the revised neuron on the cell's `VRFR`, with every run in segments (`segmented.py`): 1.19 ms to 3.19 ms at the seven corners, met at five, missed at ss_cold (3.19 ms) and ff_hot (1.19 ms).
 - The rheobase of the revised neuron biased by the cell alone, with the confirmations in segments: 300 pA to 572 pA at the seven corners. At ss_cold every point of the DC sweep falls back to a transient operating point and its 412 pA onset is wrong (the neuron fires at 0.9 times it), so 250 ms runs searched it instead: silent at 310 pA, firing at 320 pA.
-- Ten neurons on the cell (`vrest_5/ten.py --cell`), with only `VDD`, `VSS` and the inputs ideal: no idle or near-threshold neuron fires at the six corners that ran, and the rate at 1 nA moves by 0.5% to 9.2%, over 5% at typical, tt_hot, ff_cold and ff_hot. ss_cold's DC sweep did not finish in an hour.
+- Ten neurons on the cell (`vrest_5/ten.py --cell`), with only `VDD`, `VSS` and the inputs ideal: neither an idle neuron nor one at 0.9 times its rheobase fires at the six corners that ran, and the rate at 1 nA moves by 0.5% to 9.2%, over 5% at typical, tt_hot, ff_cold and ff_hot. ss_cold's DC sweep did not finish in an hour.
 
 ## The drawn cell
 
 `leak_bias/cell_2/report.md` has the figures. The drawn cell is the first cell with the rail's bias stack and follower four times wider (`rail_scale` 4): with the first cell in the trip bench the trip level's sigma was 17.6 mV against the row's 15 mV, because `VREST` moved with 13.5 mV sigma, and the wider stack brings `VREST`'s sigma to 7.4 mV and the trip's to 12.0 mV (extracted).
 
 - `sugartile/bias/` types out the netlist from the same rows of strands that the tiler draws, and a test compares it with `cell_2/leak_bias.spice` (written by `cell_1/gen_cell.py --rail-scale=4`) with netgen. The layout is 128.6 um x 61.2 um (7,872 um²): 13 rows of strands in two rings, the five plates over the NMOS rows, Metal3 tracks per row and Metal4 columns between rows. Sign-off's DRC, LVS and extraction are clean, and the kit's KLayout LVS deck matches.
-- Rows of our own on the extracted cell, met at seven corners: `VREST` 165 mV to 198 mV, the leak copy 285 pA to 411 pA, the discharge copy 0.43 nA to 0.69 nA, a tenth of the cell's supply plus one neuron's rest 2.82 nA to 4.87 nA (at most 5 nA, DR-14), start-up within 616 us of a 1 us ramp and 9.4 ms of a 10 ms ramp, and a start-up device's leftover of at most 0.02% of the core current. Over 40 samples at typical `VREST`, the leak copy and the supply per neuron hold; the discharge copy does not (0.09 nA to 15.7 nA, a stretch row).
+- Rows of our own on the extracted cell, met at seven corners: `VREST` 165 mV to 198 mV, the leak copy 285 pA to 411 pA, the discharge copy 0.43 nA to 0.69 nA, a tenth of the cell's supply plus one neuron's rest 2.82 nA to 4.87 nA (at most 5 nA, DR-14), start-up within 616 us of a 1 us ramp and 9.4 ms of a 10 ms ramp, and a start-up device's leftover of at most 0.02% of the core current. The start-up figures are for the cell with no neuron on its rails, and neurons on its rails lengthen the start-up. Over 40 samples at typical `VREST`, the leak copy and the supply per neuron hold; the discharge copy does not (0.09 nA to 15.7 nA, a stretch row).
 - The neuron's rheobase, trip, kick and rest benches now run the extracted neuron on the extracted cell, with only `VDD` and the input ideal: rheobase 291 pA to 510 pA, trip level 480 mV to 609 mV (sigma 12.0 mV), kick 105.4 mV to 106.4 mV, rest current with the cell's share 2.82 nA to 4.86 nA, all met at seven corners. Runs on the cell stop at spike edges and at the first node of the cell's gate stack, so the rheobase's confirmations and the kick run in segments (`benches/rheobase.py`, `benches/segmented.py`).
 - On the cell's `VREST` (168 mV at ss_cold rather than 200 mV) the adaptation node rested 8.8 mV above `VREST` at ss_cold, which missed our row that keeps the adaptation sink's gate under its source at rest. The adaptation leak went from W 0.15 um to W 0.6 um, which lowers the node's rest level by about 45 mV (schematic at ss_cold, 188.6 mV to 143.4 mV, study runs not kept); the margin is now 33.4 mV to 91.2 mV.
 
 ## Status
 
-- The cell is drawn and extracted, and the rows above hold. Still open (listed under `release-0.1:cell:leak_bias` in `signoff/pending`): the firing, refractory, adaptation, f-I and energy benches bias the neuron with ideal rails and replicas; the cell makes no `VADP`; ten neurons on the drawn cell were run on its schematic only, at six corners (no idle or near-threshold spike; the rate at 1 nA moves by 0.8% to 17.9%, and the resets lift `VREST` by 196 mV to 318 mV); the refractory hold on the cell's `VRFR` was run only on the first cell's schematic; and the cell is not compacted.
+- The cell is drawn and extracted, and the rows above hold. Still open (listed under `release-0.1:cell:leak_bias` in `signoff/pending`): the firing, refractory, adaptation, f-I and energy benches bias the neuron with ideal rails and replicas; the cell makes no `VADP`; ten neurons on the drawn cell were run on its schematic only, at six corners (no idle spike and none at 0.9 times the rheobase; the rate at 1 nA moves by 0.8% to 17.9%, and the resets lift `VREST` by 196 mV to 318 mV); the refractory hold on the cell's `VRFR` was run only on the first cell's schematic, where it misses the stretch row at ss_cold (3.19 ms) and ff_hot (1.19 ms); and the cell is not compacted.
+- A neighbour's reset lifts `VREST` and then leaves it below its level for a while. A neuron held at 0.9 times its rheobase stays silent through it, but a neuron held nearer its rheobase can fire at a neighbour's reset.
 - Earlier findings that still stand: a reset lifts the rail by hundreds of millivolts on the schematic study, and with ten neurons on the first cell a neuron's rate moved by up to 9.2%; the discharge copy spreads over two decades with mismatch.

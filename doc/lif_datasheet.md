@@ -21,7 +21,7 @@ The binding rows are judged on the extracted layout, with wire resistance and ca
 
 ## Default biases
 
-The default bias is the bias cell `leak_bias` (`doc/leak_bias.md`), which makes `VREST`, `VBLEAK` and `VRFR` from `VDD` alone: connect its three rails to the neurons' pins of the same names and each neuron's `VADP` to `VSS`, since the cell makes no `VADP`. One cell serves ten neurons (design review DR-14): a tenth of its supply plus one neuron's rest current stays within the 5 nA of the rest row (4.86 nA at ff_hot). Its rails, with one neuron at rest on them, from the sign-off run of commit a28a9b2 (`benches/bias.sp`, extracted):
+The default bias is the bias cell `leak_bias` (`doc/leak_bias.md`), which makes `VREST`, `VBLEAK` and `VRFR` from `VDD` alone: connect its three rails to the neurons' pins of the same names and each neuron's `VADP` to `VSS`, since the cell makes no `VADP`. One cell serves ten neurons (design review DR-14): a tenth of its supply plus one neuron's rest current stays within the 5 nA of the rest row (4.86 nA at ff_hot). A neighbour's reset lifts `VREST` by hundreds of millivolts (196 mV to 318 mV with ten neurons on the drawn cell's schematic, `doc/leak_bias/cell_2/report.md`) and then leaves it below its level for a while. A neuron held at 0.9 times its rheobase stays silent through it, but a neuron held nearer its rheobase can fire at a neighbour's reset. Its rails, with one neuron at rest on them, from the sign-off run of commit a28a9b2 (`benches/bias.sp`, extracted):
 
 | corner | `VREST` (mV) | `VBLEAK` (mV) | `VRFR` (mV) | current of a copy of the leak (pA) | of a copy of the refractory discharge (nA) |
 |---|---|---|---|---|---|
@@ -128,6 +128,8 @@ Every figure in this section comes from runs of commit a28a9b2. The extracted fi
 | ff_cold | 1.726 (1.554, +11.1%) * | 165.2 (165.2, -0.0%) | 62.8 (54.6, +14.9%) * | 160.95 (160.94) |
 | ff_hot | 1.991 (1.840, +8.3%) * | 169.0 (169.5, -0.3%) | 91.2 (90.8, +0.4%) | 184.16 (184.07) |
 | limit | 1.4 to 2.6 (stretch row, and our own binding copy) | at least 0 (our own) | at least 0 (our own) | none |
+
+The refractory figures hold on the benches' replica biases. On the drawn bias cell, the default bias, the refractory time misses the stretch row at ss_cold (3.19 ms) and ff_hot (1.19 ms) (first cell's schematic, `segmented.py` in `doc/leak_bias/cell_1/report.md`, not from the run named above).
 
 The trip level's sigma over 40 fixed-seed mismatch samples at typical, with the cell's devices sampled too, is 12.03 mV extracted and 13.14 mV on the schematic (limit 15 mV); the cell's `VREST` moves with 7.4 mV of sigma under it. The footprint bench reads 1.0836 (limit 1.25). The adaptation ratio (a stretch row) is missed at every corner that gives a value, and two corners' runs stop with a time step too small (the refractory and adaptation note).
 

@@ -132,7 +132,7 @@ With the bench's 0.56 nA replica the extracted neuron holds for 1.715 ms to 2.36
 | ff_hot | 571.5 | 150.14 | 0 | 0 | 27 | 126.32 | 137.99 | 9.24 | 175.6 / 77.4 |
 | limit | | | 0 | 0 | | | | at most 5 | |
 
-- No idle or near-threshold neuron fires at the six corners that ran.
+- Neither an idle neuron nor one at 0.9 times its rheobase fires at the six corners that ran.
 - The rate shift misses the 5% at typical (5.78%), tt_hot (7.49%), ff_cold (6.25%) and ff_hot (9.24%). With the rail's stand-ins it missed at tt_cold, ff_cold and ff_hot instead (`../vrest_5/report.md`), 8.81% at tt_cold against 0.99% here. The figure rests on five to seven spikes of neuron 1 in 50 ms; on the rail with stand-ins, runs of 200 ms gave larger shifts than 50 ms at all four corners tried, so the misses are not an artefact of the short window, but which corners miss may be.
 - The resets lift `VREST` by 176 mV to 311 mV and leave it 77 mV to 81 mV under rest, as on the rail with stand-ins.
 
