@@ -130,6 +130,5 @@ The ten-neuron study therefore runs each transient in segments (`sugartile.segme
 
 ## Status
 
-- The cell is drawn and extracted, and the rows above hold. Still open (listed under `release-0.1:cell:leak_bias` in `signoff/pending`): the firing, refractory, adaptation, f-I and energy benches bias the neuron with ideal rails and replicas; the cell makes no `VADP`; ten neurons on the drawn cell were run on its schematic only, at six corners (no idle spike and none at 0.9 times the rheobase; the rate at 1 nA moves by 0.8% to 17.9%, and the resets lift `VREST` by 196 mV to 318 mV); the refractory hold on the cell's `VRFR` was run only on the first cell's schematic, where it misses the stretch row at ss_cold (3.19 ms) and ff_hot (1.19 ms); and the cell is not compacted.
-- A neighbour's reset lifts `VREST` and then leaves it below its level for a while. A neuron held at 0.9 times its rheobase stays silent through it, but a neuron held nearer its rheobase can fire at a neighbour's reset.
+- The cell is drawn and extracted, and the rows above hold. Still open (listed under `release-0.1:cell:leak_bias` in `signoff/pending`): the firing, refractory, adaptation, f-I and energy benches bias the neuron with ideal rails and replicas; the cell makes no `VADP`; ten neurons on the drawn cell were run on its schematic only, at six corners (no idle spike and none at 0.9 times the rheobase; the rate at 1 nA moves by 0.8% to 17.9%, and the resets lift `VREST` by 196 mV to 318 mV and then leave it below its level for a while, so a neuron held nearer its rheobase than 0.9 times can fire at a neighbour's reset); the refractory hold on the cell's `VRFR` was run only on the first cell's schematic, where it misses the stretch row at ss_cold and ff_hot (above); and the cell is not compacted.
 - Earlier findings that still stand: a reset lifts the rail by hundreds of millivolts on the schematic study, and with ten neurons on the first cell a neuron's rate moved by up to 9.2%; the discharge copy spreads over two decades with mismatch.

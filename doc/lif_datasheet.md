@@ -129,7 +129,7 @@ Every figure in this section comes from runs of commit a28a9b2. The extracted fi
 | ff_hot | 1.991 (1.840, +8.3%) * | 169.0 (169.5, -0.3%) | 91.2 (90.8, +0.4%) | 184.16 (184.07) |
 | limit | 1.4 to 2.6 (stretch row, and our own binding copy) | at least 0 (our own) | at least 0 (our own) | none |
 
-The refractory figures hold on the benches' replica biases. On the drawn bias cell, the default bias, the refractory time misses the stretch row at ss_cold (3.19 ms) and ff_hot (1.19 ms) (first cell's schematic, `segmented.py` in `doc/leak_bias/cell_1/report.md`, not from the run named above).
+The refractory figures hold on the benches' replica biases. On the drawn bias cell, the default bias, the refractory time misses the stretch row at ss_cold (3.19 ms) and ff_hot (1.19 ms) (the first cell's schematic, `doc/leak_bias/cell_1/report.md`).
 
 The trip level's sigma over 40 fixed-seed mismatch samples at typical, with the cell's devices sampled too, is 12.03 mV extracted and 13.14 mV on the schematic (limit 15 mV); the cell's `VREST` moves with 7.4 mV of sigma under it. The footprint bench reads 1.0836 (limit 1.25). The adaptation ratio (a stretch row) is missed at every corner that gives a value, and two corners' runs stop with a time step too small (the refractory and adaptation note).
 

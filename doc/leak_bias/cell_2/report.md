@@ -63,7 +63,7 @@ Hand values: the leak's feed is a 24th of the core current and the discharge's t
 | ff_hot | 215.6 | 8.01 | 0.020 |
 | row | at most 1000 | at most 12 | at most 1 |
 
-`benches/startup.sp`: the cell with no neuron on its rails (neurons on its rails lengthen the start-up), every node at 0 V, `VDD` ramped over 1 us and then over 10 ms; settled when both test copies and `VREST` stay within 5% of their DC values, and each run must end settled. The start-up device's current is read through a copy of it that sees its three nodes through ideal followers.
+`benches/startup.sp`: the cell with no neuron on its rails, every node at 0 V, `VDD` ramped over 1 us and then over 10 ms; settled when both test copies and `VREST` stay within 5% of their DC values, and each run must end settled. The start-up device's current is read through a copy of it that sees its three nodes through ideal followers.
 
 The neuron on the cell (only `VDD` and the input ideal):
 
@@ -91,6 +91,6 @@ The neuron on the cell (only `VDD` and the input ideal):
 | ff_cold | 165.3 | 252.8 | 102.7 | 0 | 0 | 151.63 | 147.97 | 2.47 |
 | ff_hot | 177.2 | 196.3 | 87.3 | 0 | 0 | 193.86 | 164.48 | 17.86 |
 
-Neither an idle neuron nor one at 0.9 times its rheobase fires while nine neighbours fire at 5 nA. A neuron held nearer its rheobase can fire at a neighbour's reset, which lifts `VREST` and then leaves it below its level for a while. The resets lift `VREST` by 196 mV to 318 mV, far from DR-11's 25 mV, and the rate of a neuron at 1 nA moves by up to 17.9% (ff_hot), more than on the first cell's schematic (0.5% to 9.2% at six corners); whether the wider follower's gate capacitance, which the resets' steps couple into its bias node, or the neuron's wider adaptation leak makes the difference was not separated.
+Neither an idle neuron nor one at 0.9 times its rheobase fires while nine neighbours fire at 5 nA. The resets lift `VREST` by 196 mV to 318 mV, far from DR-11's 25 mV, and the rate of a neuron at 1 nA moves by up to 17.9% (ff_hot), more than on the first cell's schematic (0.5% to 9.2% at six corners); whether the wider follower's gate capacitance, which the resets' steps couple into its bias node, or the neuron's wider adaptation leak makes the difference was not separated.
 
 Sign-off run: `taskset -c 0-7 signoff run signoff/lif.toml` on commit a28a9b2 (per-corner logs under `build/signoff/lif/spec`).
